@@ -1,0 +1,56 @@
+* kick: supply- and bias-loop stability of tia_top with no resonator (review R4)
+* Run 1 (the plan's figure): a 1 uA, 1 ns current pulse into ELIN at 100 ns; ring_ratio is
+*   |v(ELOUT) - its DC| 100 ns after the peak of the response, over that peak.
+* Run 2 (second review of the plan, case 2: a mode that grows slowly can pass one instant's ratio):
+*   a 10 uA, 0.1 ns pulse (its spectrum is flat to several GHz, with no null at 1 GHz), run to 2.5 us;
+*   the peak-to-peak of v(ELOUT) in the windows 0.5-0.9 us and 2.1-2.5 us. kick_late_ratio is the last
+*   window's peak-to-peak over the response's peak; kick_trend is the last window's over the first
+*   late window's, each floored at 1e-6 of the peak so that two windows at the numerical floor read 1.
+*   A decaying response gives kick_trend < 1; a growing one > 1.
+.param code_c=8 code_f=8 test=0 ramp=0
+.include fixtures/tia_fixture.inc
+.include fixtures/pads_idle.inc
+iin 0 ELIN dc 0 pulse(0 1u 100n 10p 10p 1n 1)
+
+.control
+set num_threads=1
+tran 20p 400n 0 20p
+meas tran vdc find v(ELOUT) at=99n
+let dv = abs(v(ELOUT) - vdc)
+meas tran pk max dv from=100n to=400n
+* the time of the peak, found by walking the run (a 'when' at a maximum touches and need not cross)
+let tt = time
+let i = 0
+let tpk = 0
+while i < length(tt)
+  if (tt[i] ge 100n) and (dv[i] eq pk)
+    let tpk = tt[i]
+  end
+  let i = i + 1
+end
+let tring = tpk + 100n
+meas tran ring find dv at=$&tring
+let ring_ratio = ring/pk
+print ring_ratio
+alter @iin[pulse] = [ 0 10u 100n 10p 10p 100p 1 ]
+tran 50p 2.5u 0 50p
+meas tran vdc2 find v(ELOUT) at=99n
+let dv2 = abs(v(ELOUT) - vdc2)
+meas tran pk2 max dv2 from=100n to=500n
+meas tran pp1 pp v(ELOUT) from=0.5u to=0.9u
+meas tran pp5 pp v(ELOUT) from=2.1u to=2.5u
+let pfloor = 1e-6*pk2
+let kick_late_ratio = pp5/pk2
+let late = pp5
+let early = pp1
+if pp5 < pfloor
+  let late = pfloor
+end
+if pp1 < pfloor
+  let early = pfloor
+end
+let kick_trend = late/early
+print kick_late_ratio
+print kick_trend
+.endc
+.end

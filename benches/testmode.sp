@@ -1,0 +1,58 @@
+* testmode: production test conversion of tia_top against its normal-mode transimpedance
+* The tester procedure of the plan (architecture, Benches and figures; review R7), with the tester modelled:
+*  1. test mode; force +5 uA and -5 uA of DC into TIN: Rt,DC = delta(V(TIN) - V(TSNS)) / delta(I);
+*  2. TIN's DC set to V(TSNS) (no DC current through Rt), 1 V AC at TIN through the tester's 50 ohm:
+*     Z_T,test = V(TAP) * Rt,DC / V(TIN) at 149.3 MHz;
+*  3. normal mode, 1 A AC into ELIN: Z_T = V(ELOUT);  test_error_db = |Z_T,test| - |Z_T| in dB.
+* Tester loads: 50 ohm source on TIN, a 50 pF meter on TSNS, TAP probed like the electrode (200 fF).
+.param code_c=8 code_f=8 test=1 ramp=0
+.include fixtures/tia_fixture.inc
+iin   0 ELIN dc 0 ac 0
+vt    vt_s 0 dc 0 ac 0
+rts   vt_s TIN 50
+ift   0 TIN dc 0
+cmeter TSNS 0 50p
+rmeter TSNS 0 1e12
+cprobe TAP 0 200f
+rprobe TAP 0 1e9
+
+.control
+set num_threads=1
+* 1. DC sense of Rt: the 50 ohm source lifted, a current forced.
+alter rts resistance=1e12
+alter ift dc=5e-6
+op
+let vp5 = v(TIN) - v(TSNS)
+set vp5 = $&vp5
+alter ift dc=-5e-6
+op
+let vm5 = v(TIN) - v(TSNS)
+let rt_dc = ($vp5 - vm5)/10e-6
+set rtdc = $&rt_dc
+let rt_dc_kohm = rt_dc/1e3
+print rt_dc_kohm
+* 2. TIN's DC set to the sensed level, then 1 V AC through 50 ohm.
+alter ift dc=0
+op
+let vsense = v(TSNS)
+alter vt dc=$&vsense
+alter vt acmag=1
+alter rts resistance=50
+ac lin 1 149.3e6 149.3e6
+let ztest = v(TAP)*$rtdc/v(TIN)
+let zt_test_db = db(ztest)
+let zt_test_phase_deg = cph(ztest)*180/pi
+print zt_test_db
+print zt_test_phase_deg
+set ztt = $&zt_test_db
+* 3. Normal mode: the tester stays on its pads, the gates change over.
+alter vtest dc=0
+alter vt acmag=0
+alter iin acmag=1
+ac lin 1 149.3e6 149.3e6
+let zt_norm_db = vdb(ELOUT)
+print zt_norm_db
+let test_error_db = $ztt - zt_norm_db
+print test_error_db
+.endc
+.end

@@ -1,0 +1,52 @@
+* tia_top: the limber-disc sustaining TIA, the whole IP (hand-written level above the leaves).
+* Ports as the plan lists them (architecture, Blocks: tia_top). Two supply domains:
+* VDDA/VSSA for the quiet front (pre-amp, Cherry-Hooper, bias, input-side gate drivers),
+* VDDO/VSSO for the buffer, the output-side gate drivers and the logic (review R4).
+* The leaves (tia_preamp, tia_ch, tia_buf, tia_bias, tia_testpath) and the synthesised
+* tia_ctrl are supplied by the sign-off tool from their schematics; tia_core is included here.
+.include tia_core.spice
+
+.subckt tia_top VDDA VSSA VDDO VSSO ELIN ELOUT TIN TSNS TAP IREF TEST TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0
+
+* Pre-amp and Cherry-Hooper: the drawn core. AIN is the amplifier's input behind TG_in.
+xcore AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
+
+* Common-source buffer on the output domain; V2 is AC-coupled inside it.
+xbuf V2 AOUT IBF1 IBF2 VDDO VSSO tia_buf
+
+* Bias: IREF into a cascode diode, the trimmed master I_M, and six cascoded sinks,
+* two for each stage (every quiescent current is a mirror copy of I_M).
+xbias IREF CTH14 CTH13 CTH12 CTH11 CTH10 CTH9 CTH8 CTH7 CTH6 CTH5 CTH4 CTH3 CTH2 CTH1 CTH0
++ FTH14 FTH13 FTH12 FTH11 FTH10 FTH9 FTH8 FTH7 FTH6 FTH5 FTH4 FTH3 FTH2 FTH1 FTH0
++ IPA1 IPA2 ICH1 ICH2 IBF1 IBF2 VDDA VSSA tia_bias
+
+* Production test path: electrode gates, Rt, the sense path and the tap.
+xtp ELIN ELOUT AIN AOUT TIN TSNS TAP NRM NRMB TST TSTB VDDA VSSA VDDO VSSO tia_testpath
+
+* Trim decoder and mode logic, kit standard cells on VDDO/VSSO.
+xctrl TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0 TEST
++ CTH14 CTH13 CTH12 CTH11 CTH10 CTH9 CTH8 CTH7 CTH6 CTH5 CTH4 CTH3 CTH2 CTH1 CTH0
++ FTH14 FTH13 FTH12 FTH11 FTH10 FTH9 FTH8 FTH7 FTH6 FTH5 FTH4 FTH3 FTH2 FTH1 FTH0
++ NRM NRMB TST TSTB VDDO VSSO tia_ctrl
+
+* The kit's 2 kV ESD pair on each of the five signal pads (about 52 fF a pair at 0.6 V, tt).
+* ELIN's pair sits on the quiet domain, the others on VDDO/VSSO (plan, Signal chain).
+xesd_in_p  VDDA ELIN  VSSA diodevdd_2kv
+xesd_in_n  VDDA ELIN  VSSA diodevss_2kv
+xesd_out_p VDDO ELOUT VSSO diodevdd_2kv
+xesd_out_n VDDO ELOUT VSSO diodevss_2kv
+xesd_tin_p VDDO TIN   VSSO diodevdd_2kv
+xesd_tin_n VDDO TIN   VSSO diodevss_2kv
+xesd_sns_p VDDO TSNS  VSSO diodevdd_2kv
+xesd_sns_n VDDO TSNS  VSSO diodevss_2kv
+xesd_tap_p VDDO TAP   VSSO diodevdd_2kv
+xesd_tap_n VDDO TAP   VSSO diodevss_2kv
+
+* Damped on-chip decoupling, 20.7 pF a domain (review R4): 22 cmim units of 25 x 25 um
+* (0.94 pF each at tt) in series with 7.4 ohm of rppd (two 10 x 0.3 um bars, 14.8 ohm each),
+* near sqrt(L/C) = 10 ohm for the package's 2 nH loop, so the pin resonance near 0.8 GHz is damped.
+xcda  VDDA DCA cap_cmim w=25e-6 l=25e-6 m=22
+xrda  DCA VSSA VSSA rppd w=10e-6 l=0.3e-6 b=0 m=2
+xcdo  VDDO DCO cap_cmim w=25e-6 l=25e-6 m=22
+xrdo  DCO VSSO VSSO rppd w=10e-6 l=0.3e-6 b=0 m=2
+.ends tia_top
