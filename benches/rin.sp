@@ -14,7 +14,19 @@ let xin_ohm = imag(v(ELIN))
 print rin_ohm
 print xin_ohm
 ac dec 100 1e6 1e10
-let rin_min_ohm = vecmin(real(v(ELIN)))
+let rin_all = real(v(ELIN))
+let rin_min_ohm = vecmin(rin_all)
+let f = mag(frequency)
+let i = 0
+let fmin = 0
+while i < length(f)
+  if rin_all[i] eq rin_min_ohm
+    let fmin = f[i]
+  end
+  let i = i + 1
+end
+let rin_min_f_mhz = fmin/1e6
 print rin_min_ohm
+print rin_min_f_mhz
 .endc
 .end

@@ -1,0 +1,85 @@
+# Design notes
+
+Each design failure met while building limber-disc, with its cause and fix, newest block last.
+Figures name the bench and corner that gave them. Attempts at a missed limit are numbered under
+"Attempts at missed limits".
+
+## Pre-amplifier (tia_preamp)
+
+- **M3:M4 mirror gave about 5.1 instead of 8.** Cause: at L = 0.13 um, channel-length modulation
+  and DIBL with M3's Vds at 0.84 V and M4's at 0.28 V. Fix: M4's drain raised to about 0.4 V by its
+  cascode (VCAS = Vgs of a replica + I*RCS); N set to 5 with gm4/gm3 about 0.85*N accepted, since a
+  wider M4 costs capacitance at G while the V1 lag depends only on gain and current.
+- **Re{Zin} stuck at 60-65 ohm (first sizing).** Cause: the booster's DC gain was only 13-18 (M2 at
+  about 0.25 V of Vsd, M4's Cgd doubled through the cascode), so Re{Zin} is about g_G/(gm2*gm3) and not
+  the plan's DC formula (review R3). Fix (partial): M2 at L = 0.25 um, gm3 raised to about 2.4 mS.
+- **AIN followed |Vth,p| and pushed M1 out of saturation at ss_cold_highrc.** Cause: AIN was set as
+  VB2 = I*R plus Vsg2, 0.85 V. Fix: a replica of M2 (M2R) standing on VR = I*RB, so AIN = VR.
+- **The plan's damping formula with operating-point capacitances disagrees with the simulated
+  damping** (zeta 0.35 by formula, about 0.96 fitted from the response at tt, benches/preamp.sp).
+  Cause: the formula leaves out the booster's output conductance g_G, which damps the pair, and
+  the Miller capacitance of M4's Cgd through the cascode. Fix: the bench prints both, named.
+
+## Cherry-Hooper stage (tia_ch)
+
+- **Gm sub-stage not built as an inverter starved at both ends.** Cause: at 1.08 V at ss, Vgs,n +
+  Vgs,p + two saturation voltages do not fit. Fix: a mirror-biased NMOS with a PMOS mirror source; no
+  current rests on a trip point (review R5 kept), but it departs from the plan's inverter form.
+- **13.4 dB of peaking in the first cut (35 dB at ss_cold_highrc).** Cause: the shunt-feedback
+  sub-stage had gm2*RF about 46, so zeta = (C_X + C_L)/(2*sqrt(gm2*RF*C_X*C_L)) was about 0.2, and the
+  tee, whose zero raises the loop gain with frequency, made it worse. In the whole chain this showed
+  as 21.5 dB of peaking (zt bench, tt) and a sustained oscillation after a short kick (kick bench,
+  tt: 0.37 V peak-to-peak still 2 us after the pulse). Fix: see the second pass below.
+
+## Buffer (tia_buf)
+
+- **Buffer load acted like 0.94 pF.** Cause: MP1's gate (the IB1 diode node) was not bypassed, so its
+  Cgd fed AOUT back through MP1's gm. Fix: CIB1, 3 pF to VDDO (+2.4 dB).
+- **AOUT drifted 0.16-0.19 V above its replica level (0.76 V at ss_cold_highrc).** Cause: the replica
+  of M1 was a plain diode at Vds about 0.9 V against M1's 0.4 V, and its PMOS feed ran out of headroom.
+  Fix: the replica sits at the same Vds, fed from IB1 like MP1, with a cascode holding it at VR2.
+- **VCC stack starved at tt.** Cause: two L = 2 um diodes stacked needed 1.12 V. Fix: a wide, low-Vgs
+  top device.
+- **About 1 dB of gain lost.** Cause: AOUT at 0.47-0.49 V put M1 at the edge of triode. Fix: a higher VR2.
+- **IB1 node at 0.24 V at ss_cold_highrc, below the bias sinks' compliance.** Cause: the IB1 PMOS
+  mirror ran at high current density (Vsg about 0.8 V). Fix: twice the width (cost 0.35 dB).
+
+## Bias (tia_bias)
+
+- **Reference cascode in triode.** Cause: the unit legs run in weak inversion (Vgs 0.29 V), so a
+  wide-swing reference diode cannot fit. Fix: a plain NMOS cascode diode over the reference, whose top
+  node biases the legs' common cascode.
+- **Sinks out of saturation at 0.35 V, 2.3-4 % compliance error.** Cause: the output mirror at ten
+  times the unit density had a Vdsat of 0.23 V. Fix: longer, wider output mirror and cascode.
+- **I_M 3 % low at ss_cold_highrc.** Cause: a narrow master PMOS diode left the sum node at 0.36 V,
+  putting the legs' cascode in triode. Fix: master and copy PMOS at 60/2 um.
+
+## Logic (tia_ctrl)
+
+- **The Yosys script could not read the kit's path.** Cause: a .ys script does not expand $PDK_ROOT.
+  Fix: a Tcl script reading $::env(PDK_ROOT).
+- **check -assert failed after abc.** Cause: the mapped cells were unknown, with no pin directions.
+  Fix: read_liberty -lib before reading the RTL.
+- **Outputs equal to an input or to each other (TST = NRMB = TEST, NRM = TSTB) became bare wires,**
+  which a SPICE subcircuit cannot hold without an ideal element. Fix: insbuf with sg13g2_buf_1.
+
+## Test path (tia_testpath)
+
+- **A plain transmission gate with stiffly driven gates cost too much capacitance:** 269 ohm per
+  40 um of PMOS at AIN 0.65 V, about 2 fF/um, so 30 ohm would have put about 720 fF on AIN. Fix: weak
+  gate drivers, so the gates follow the channel at 149.3 MHz (79 to 20 fF for the same device), and
+  floating n-wells held at the signal's DC (no body effect).
+- **PMOS well tied to its source:** 133 fF when open, and TN's junction could forward-bias into AIN.
+  Fix: a well of its own for each gate, biased through a long device and floating at 149.3 MHz.
+- **The input-side gate node followed AIN by only 0.50,** because it also drove the TN hold device.
+  Fix: that device driven from NRM directly (follow ratio 0.81-0.87).
+- **TG_out nearly off at the ss corners for AOUT between 0.45 and 0.60 V** (236-535 ohm at
+  ss_cold_highrc). Cause: at 1.08 V and -40 C the NMOS threshold with body effect plus the PMOS
+  threshold is about the supply. Fix: AOUT's DC moved into the PMOS's range (see the buffer's second pass).
+
+## Benches
+
+- **A one-point .noise sweep gives nothing to index** (ngspice: "indexing a scalar"). Fix: three points
+  around 149.3 MHz, the middle one exactly 149.3 MHz.
+- **Vectors made by let belong to their analysis's plot** and are gone once another analysis runs.
+  Fix: carry values across analyses in control variables (set NAME = $&VECTOR).
