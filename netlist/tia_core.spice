@@ -5,6 +5,7 @@
 .subckt tia_core AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA
 * AIN -> V1: -N*R1 transimpedance (current in raises M3, M4 pulls V1 down)
 xpa AIN V1 IPA1 IPA2 VDDA VSSA tia_preamp
-* V1 -> V2: two inverting sub-stages, +A2, the R-C-R tee's zero cancels the chain's lags
+* V1 -> V2: two inverting sub-stages, +A2; the C1-R2 input high-pass gives the lead that
+* cancels the chain's lags (the tee's zero is kept minimal, see xschem/draw/tia_ch.py)
 xch V1 V2 ICH1 ICH2 VDDA VSSA tia_ch
 .ends tia_core
