@@ -37,7 +37,8 @@ let gm3_ms = gm3*1e3
 let gm1_ms=@n.x1.xm1.nsg13_lv_pmos[gm]*1e3
 let gm5_ms=@n.x1.xm5.nsg13_lv_nmos[gm]*1e3
 let gm4_ms=@n.x1.xm4.nsg13_lv_nmos[gm]*1e3
-let cv1_ff=1e15*(@n.x1.xm6.nsg13_lv_pmos[cdd]+@n.x1.xm6.nsg13_lv_pmos[cgdol]+@n.x1.xm6.nsg13_lv_pmos[cjd]+@n.x1.xmc.nsg13_lv_nmos[cdd]+@n.x1.xmc.nsg13_lv_nmos[cgdol]+@n.x1.xmc.nsg13_lv_nmos[cjd])
+* C at V1 from the devices: the cascode MC's drain (M6 feeds D4, not V1)
+let cv1_ff=1e15*(@n.x1.xmc.nsg13_lv_nmos[cdd]+@n.x1.xmc.nsg13_lv_nmos[cgdol]+@n.x1.xmc.nsg13_lv_nmos[cjd])
 print gm1_ms gm4_ms gm5_ms cv1_ff
 let gds1_us=@n.x1.xm1.nsg13_lv_pmos[gds]*1e6
 let gds2_us=@n.x1.xm2.nsg13_lv_pmos[gds]*1e6

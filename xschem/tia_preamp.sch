@@ -6,12 +6,12 @@ S {}
 E {}
 T {tia_preamp: regulated current-mirror pre-amplifier (AIN -> V1, -N x R1)} -400 -400 0 0 0.3 0.3 {}
 T {Drawn by xschem/draw/tia_preamp.py; rebuilt by running it (python3 xschem/draw/tia_preamp.py).} -400 -375 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IB1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {MPB1: PMOS diode for IB1 (50 uA), unit of M1 and M6} -60 50 0 0 0.15 0.15 {}
+T {MPB1: PMOS diode for IB1 (50 uA), unit of M1} -60 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RF1 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=IB1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=PBF}
@@ -20,19 +20,19 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF1 w=36.5u l=36.5u m=1 model=cap_cmi
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l7 lab=PBF}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l8 lab=VDDA}
 T {CF1: holds PBF to VDDA} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=IB2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=IB2}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDDA}
 T {MPB2: PMOS diode for IB2 (50 uA)} 1140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l13 lab=NB}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=IB2}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=VDDA}
 T {MPN: 50 uA into the NMOS diode MNB} 1540 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=NB}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=VSSA}
@@ -46,107 +46,132 @@ C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CF2 w=36.5u l=36.5u m=1 model=cap_c
 C {devices/lab_pin.sym} 400 270 0 1 {name=l23 lab=NBF}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l24 lab=VSSA}
 T {CF2} 340 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPV l=0.5u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MT1 l=0.25u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l25 lab=VR}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=IB2}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=VBR}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l27 lab=VDDA}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=VDDA}
-T {MPV: 2 units (100 uA) into RB} 740 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RB w=0.5u l=22u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l29 lab=VR}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l30 lab=VSSA}
-T {RB: VR = 100 uA x RB, the DC level AIN is servoed to} 1140 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M2R l=0.25u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l31 lab=VBR}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l32 lab=VBR}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l33 lab=VR}
-C {devices/lab_pin.sym} 1620 300 0 1 {name=l34 lab=VDDA}
-T {M2R: replica of M2 at its current density (2.1 uA/um)} 1540 350 0 0 0.15 0.15 {}
-T {so VB2 = VR - Vsg(M2) and AIN rests at VR} 1540 364 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 1 {name=l35 lab=VBR}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l36 lab=NB}
-C {devices/lab_pin.sym} 2020 330 0 1 {name=l37 lab=VSSA}
-C {devices/lab_pin.sym} 2020 300 0 1 {name=l38 lab=VSSA}
-T {MNS: 50 uA sink of M2R} 1940 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RF3 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=VBR}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=VB2}
-T {RF3/CF3: 0.5 us filter to VSSA} -60 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CF3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 0 1 {name=l41 lab=VB2}
-C {devices/lab_pin.sym} 400 630 0 1 {name=l42 lab=VSSA}
-T {CF3} 340 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MPC l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l43 lab=VCR}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l44 lab=IB2}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l45 lab=VDDA}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l46 lab=VDDA}
-T {MPC: 50 uA into the cascode-bias diode} 740 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l47 lab=VCR}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l48 lab=VCR}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l49 lab=VCS}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l50 lab=VSSA}
-T {MNC: replica of MC at its density (12.5 uA/um)} 1140 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RCS w=0.5u l=17u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 570 0 1 {name=l51 lab=VCS}
-C {devices/lab_pin.sym} 1600 630 0 1 {name=l52 lab=VSSA}
-T {RCS: 50 uA x RCS sets Vds of M4; VCAS = Vgs(MC) + I x RCS} 1540 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=RF4 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 570 0 1 {name=l53 lab=VCR}
-C {devices/lab_pin.sym} 2000 630 0 1 {name=l54 lab=VCAS}
-T {RF4/CF4: 0.5 us filter to VSSA} 1940 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CF4 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l55 lab=VCAS}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l56 lab=VSSA}
-T {CF4} -60 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M1 l=0.5u w=6u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 930 0 1 {name=l57 lab=AIN}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l58 lab=PBF}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l59 lab=VDDA}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l60 lab=VDDA}
-T {M1: 9 units, 450 uA into AIN; one long device, no cascode (R3)} 340 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l61 lab=AIN}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l62 lab=G}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l63 lab=VSSA}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l64 lab=VSSA}
-T {M3: input NMOS, 200 uA (450 - 250 of M2)} 740 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M2 l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l65 lab=G}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l66 lab=VB2}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l67 lab=AIN}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l68 lab=VDDA}
-T {M2: booster, common gate AIN -> G, 250 uA; gm2 sized for Re{Zin} and zeta (R3)} 1140 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M5 l=2u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=l69 lab=G}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l70 lab=NBF}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l71 lab=VSSA}
-C {devices/lab_pin.sym} 1620 900 0 1 {name=l72 lab=VSSA}
-T {M5: 5 long units, 250 uA load at G} 1540 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M4 l=0.13u w=16u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=l73 lab=D4}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l74 lab=G}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l75 lab=VSSA}
-C {devices/lab_pin.sym} 2020 900 0 1 {name=l76 lab=VSSA}
-T {M4 = 5 x M3 (N = 5), 1 mA} 1940 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MC l=0.13u w=16u ng=4 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l77 lab=V1}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l78 lab=VCAS}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l79 lab=D4}
+T {MT1: triode, its Vsd is the headroom of M1 (Vdsat1 + margin)} 740 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M2R l=0.18u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l29 lab=VBR}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l30 lab=VBR}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l31 lab=VR}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=VDDA}
+T {M2R: replica of M2 at its density (2.1 uA/um), source at VR} 1140 350 0 0 0.15 0.15 {}
+T {so VB2 = VR - Vsg(M2) and AIN rests at VR} 1140 364 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l33 lab=VBR}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=NB}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l35 lab=VSSA}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l36 lab=VSSA}
+T {MNS: 50 uA sink of the stack} 1540 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RF3 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 270 0 1 {name=l37 lab=VBR}
+C {devices/lab_pin.sym} 2000 330 0 1 {name=l38 lab=VB2}
+T {RF3/CF3: 0.5 us filter} 1940 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=VB2}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=VSSA}
+T {CF3} -60 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPC l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=VCR}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l42 lab=IB2}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l44 lab=VDDA}
+T {MPC: 50 uA into the cascode-bias stack} 340 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNC l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l45 lab=VCR}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l46 lab=VCR}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l47 lab=VCS}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l48 lab=VSSA}
+T {MNC: replica of MC at its density (4.5 uA/um)} 740 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MT4 l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 lab=VCS}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l50 lab=VCR}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l51 lab=VSSA}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l52 lab=VSSA}
+T {MT4: triode, its Vds is the headroom of M4 (Vdsat4 + margin)} 1140 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RF4 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 570 0 1 {name=l53 lab=VCR}
+C {devices/lab_pin.sym} 1600 630 0 1 {name=l54 lab=VCAS}
+T {RF4/CF4: 0.5 us filter to VSSA} 1540 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CF4 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 2000 570 0 1 {name=l55 lab=VCAS}
+C {devices/lab_pin.sym} 2000 630 0 1 {name=l56 lab=VSSA}
+T {CF4} 1940 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M4R l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l57 lab=D4R}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l58 lab=G}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l59 lab=VSSA}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l60 lab=VSSA}
+T {M4R: M4/20 (30 uA), a half finger of M4; same Vds as M4 through MCR} -60 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MCR l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l61 lab=P6}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l62 lab=VCAS}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l63 lab=D4R}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l64 lab=VSSA}
+T {MCR: at the density of MC, so D4R = D4} 340 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MP6R l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l65 lab=P6}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l66 lab=P6}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l67 lab=VDDA}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l68 lab=VDDA}
+T {MP6R: PMOS diode of the M4 copy, unit of M6} 740 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RF5 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 870 0 1 {name=l69 lab=P6}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=l70 lab=P6F}
+T {RF5/CF5: 0.5 us filter to VDDA: M6 holds DC only} 1140 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CF5 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1600 870 0 1 {name=l71 lab=P6F}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=l72 lab=VDDA}
+T {CF5} 1540 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=M1 l=0.3u w=12u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l73 lab=AIN}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l74 lab=PBF}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l75 lab=VDDA}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l76 lab=VDDA}
+T {M1: 9 units, 450 uA into AIN; one device, no cascode (R3)} 1940 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l77 lab=AIN}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l78 lab=G}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l79 lab=VSSA}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l80 lab=VSSA}
-T {MC: cascode of M4, keeps Cgd(M4) Miller off G (R1)} -60 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R1 w=1u l=7u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 1170 0 1 {name=l81 lab=VDDA}
-C {devices/lab_pin.sym} 400 1230 0 1 {name=l82 lab=V1}
-T {R1: 7 squares, about 1.9 kOhm; load of V1, gain -N x R1} 340 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M6 l=0.5u w=6u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l83 lab=V1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l84 lab=PBF}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l85 lab=VDDA}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l86 lab=VDDA}
-T {M6: 500 uA of M4 current; V1 = VDDA - 500 uA x R1 (mirror balance)} 740 1250 0 0 0.15 0.15 {}
+T {M3: input NMOS, 200 uA (450 - 250 of M2)} -60 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M2 l=0.18u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l81 lab=G}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l82 lab=VB2}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l83 lab=AIN}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l84 lab=VDDA}
+T {M2: booster, common gate AIN -> G, 250 uA; gm2 sized for Re{Zin} and zeta (R3)} 340 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M5 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l85 lab=G}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l86 lab=NBF}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l87 lab=VSSA}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l88 lab=VSSA}
+T {M5: 5 long units, 250 uA load at G} 740 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M4 l=0.13u w=16u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l89 lab=D4}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l90 lab=G}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l91 lab=VSSA}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l92 lab=VSSA}
+T {M4 = 5 x M3 (N = 5), 1 mA} 1140 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MC l=0.13u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l93 lab=V1}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l94 lab=VCAS}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l95 lab=D4}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l96 lab=VSSA}
+T {MC: cascode of M4, keeps Cgd(M4) Miller off G (R1); carries I4 - I6 (about 180 uA)} 1540 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R1 w=1u l=7u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 1170 0 1 {name=l97 lab=VDDA}
+C {devices/lab_pin.sym} 2000 1230 0 1 {name=l98 lab=V1}
+T {R1: 7 squares of rppd (260 Ohm/sq typ); load of V1, gain -N x R1} 1940 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M6 l=0.5u w=4u ng=1 m=19 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l99 lab=D4}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l100 lab=P6F}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l101 lab=VDDA}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l102 lab=VDDA}
+T {M6: 19 x MP6R into D4: 0.68-0.76 of I4 as run; V1 = VDDA - (I4 - I6) x R1} -60 1550 0 0 0.15 0.15 {}
+T {Vsd6 = VDDA - D4 (0.6 V or more): long, narrow, little C at D4} -60 1564 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=AIN}
 C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=V1}
 C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=IB1}

@@ -2,63 +2,79 @@
 Run from anywhere: python3 xschem/draw/tia_preamp.py (rewrites the .sch beside this folder).
 Bias: IB1 and IB2 are 50 uA (I_M at mid code) sunk by tia_bias; every current below is a
 mirror copy of them. Signal: current into AIN -> M3/G booster loop -> M4 = N x M3 (N = 5)
--> cascode MC -> V1 = VDDA - (I4 - I6)*R1; AC gain -N*R1."""
+-> cascode MC -> V1 = VDDA - (I4 - I6)*R1; AC gain -N*R1. M6 bleeds I6 into D4 (the cascode's
+source), so MC and R1 carry only I4 - I6 and M6 neither loads V1 nor needs headroom there.
+DC levels (review R5): no level rests on a resistor times I_M. AIN sits a triode drop below
+VDDA (MT1 + M2R self-cascode, the drop goes as the overdrive, i.e. as sqrt(I_M)); D4 sits a
+triode drop above VSSA (MT4 + MNC); M6 carries a filtered copy of about 0.7 of M4's own current
+(M4R), so V1's drop is about 0.3 x I4 x R1 whatever M4's ratio to M3 is at the corner."""
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import write_sch
 
-PU = dict(w='6u', l='0.5u')          # PMOS mirror unit, 50 uA; L = 0.5u for output resistance
-NU = dict(w='2u', l='2u')            # NMOS mirror unit of M5, 50 uA; long for low noise into G
+PU = dict(w='12u', l='0.3u')         # PMOS mirror unit, 50 uA: 4.2 uA/um keeps Vdsat near 0.2 V at ss 1111
+NU = dict(w='4u', l='2u')            # NMOS mirror unit of M5, 50 uA; long for low noise into G, wide for Vdsat
 RFILT = dict(w='0.5u', l='480u', body='VSSA')   # 960 squares of rppd (260 Ohm/sq typ)
 CFILT = dict(w='36.5u', l='36.5u')              # about 2 pF: RC about 0.5 us (R4)
 M3 = dict(w='16u', l='0.13u', ng=2)  # input NMOS, 200 uA
+P6U = dict(w='4u', l='0.5u')         # PMOS unit of the M6 tracking mirror (MP6R), 1/19 of I6
 
 D = [
- # ---- bias: PMOS line of M1 and M6 from IB1, filtered to VDDA
+ # ---- bias: PMOS line of M1 from IB1, filtered to VDDA
  ('p', 'MPB1', dict(D='IB1', G='IB1', S='VDDA', B='VDDA'), PU,
-  'MPB1: PMOS diode for IB1 (50 uA), unit of M1 and M6'),
+  'MPB1: PMOS diode for IB1 (50 uA), unit of M1'),
  ('r', 'RF1', dict(P='IB1', M='PBF'), RFILT, 'RF1/CF1: 0.5 us gate filter, to VDDA (R4)'),
  ('c', 'CF1', dict(c0='PBF', c1='VDDA'), CFILT, 'CF1: holds PBF to VDDA'),
- # ---- bias: IB2 feeds the NMOS level of M5, the AIN reference and the cascode level
+ # ---- bias: IB2 feeds the NMOS level of M5 and the two reference stacks
  ('p', 'MPB2', dict(D='IB2', G='IB2', S='VDDA', B='VDDA'), PU, 'MPB2: PMOS diode for IB2 (50 uA)'),
  ('p', 'MPN', dict(D='NB', G='IB2', S='VDDA', B='VDDA'), PU, 'MPN: 50 uA into the NMOS diode MNB'),
  ('n', 'MNB', dict(D='NB', G='NB', S='VSSA', B='VSSA'), NU, 'MNB: NMOS diode, unit of M5'),
  ('r', 'RF2', dict(P='NB', M='NBF'), RFILT, 'RF2/CF2: 0.5 us filter to VSSA'),
  ('c', 'CF2', dict(c0='NBF', c1='VSSA'), CFILT, 'CF2'),
- ('p', 'MPV', dict(D='VR', G='IB2', S='VDDA', B='VDDA'), dict(PU, m=2),
-  'MPV: 2 units (100 uA) into RB'),
- ('r', 'RB', dict(P='VR', M='VSSA'), dict(w='0.5u', l='22u', body='VSSA'),
-  'RB: VR = 100 uA x RB, the DC level AIN is servoed to'),
- ('p', 'M2R', dict(D='VBR', G='VBR', S='VR', B='VDDA'), dict(w='24u', l='0.25u', ng=2),
-  'M2R: replica of M2 at its current density (2.1 uA/um)\nso VB2 = VR - Vsg(M2) and AIN rests at VR'),
- ('n', 'MNS', dict(D='VBR', G='NB', S='VSSA', B='VSSA'), NU, 'MNS: 50 uA sink of M2R'),
- ('r', 'RF3', dict(P='VBR', M='VB2'), RFILT, 'RF3/CF3: 0.5 us filter to VSSA'),
+ # AIN reference: MT1 (triode) over M2R (diode, replica of M2 at its density and body bias).
+ # VDDA - VR = Vsd(MT1) = Vov2*(sqrt(1 + b2/bT) - 1): scales with the overdrive like M1's Vdsat.
+ ('p', 'MT1', dict(D='VR', G='VBR', S='VDDA', B='VDDA'), dict(w='1.85u', l='0.25u'),
+  'MT1: triode, its Vsd is the headroom of M1 (Vdsat1 + margin)'),
+ ('p', 'M2R', dict(D='VBR', G='VBR', S='VR', B='VDDA'), dict(w='24u', l='0.18u', ng=2),
+  'M2R: replica of M2 at its density (2.1 uA/um), source at VR\nso VB2 = VR - Vsg(M2) and AIN rests at VR'),
+ ('n', 'MNS', dict(D='VBR', G='NB', S='VSSA', B='VSSA'), NU, 'MNS: 50 uA sink of the stack'),
+ ('r', 'RF3', dict(P='VBR', M='VB2'), RFILT, 'RF3/CF3: 0.5 us filter'),
  ('c', 'CF3', dict(c0='VB2', c1='VSSA'), CFILT, 'CF3'),
- ('p', 'MPC', dict(D='VCR', G='IB2', S='VDDA', B='VDDA'), PU, 'MPC: 50 uA into the cascode-bias diode'),
- ('n', 'MNC', dict(D='VCR', G='VCR', S='VCS', B='VSSA'), dict(w='4u', l='0.13u'),
-  'MNC: replica of MC at its density (12.5 uA/um)'),
- ('r', 'RCS', dict(P='VCS', M='VSSA'), dict(w='0.5u', l='17u', body='VSSA'),
-  'RCS: 50 uA x RCS sets Vds of M4; VCAS = Vgs(MC) + I x RCS'),
+ # D4 reference: MT4 (triode) under MNC (diode, replica of MC at its density and body bias).
+ ('p', 'MPC', dict(D='VCR', G='IB2', S='VDDA', B='VDDA'), PU, 'MPC: 50 uA into the cascode-bias stack'),
+ ('n', 'MNC', dict(D='VCR', G='VCR', S='VCS', B='VSSA'), dict(w='11u', l='0.13u', ng=2),
+  'MNC: replica of MC at its density (4.5 uA/um)'),
+ ('n', 'MT4', dict(D='VCS', G='VCR', S='VSSA', B='VSSA'), dict(w='0.9u', l='1u'),
+  'MT4: triode, its Vds is the headroom of M4 (Vdsat4 + margin)'),
  ('r', 'RF4', dict(P='VCR', M='VCAS'), RFILT, 'RF4/CF4: 0.5 us filter to VSSA'),
  ('c', 'CF4', dict(c0='VCAS', c1='VSSA'), CFILT, 'CF4'),
+ # M6 tracking: M4R = M4/20 with its own cascode; MP6R diode; M6 = 19 x MP6R: I6 = 0.68-0.76 x I4 (run).
+ ('n', 'M4R', dict(D='D4R', G='G', S='VSSA', B='VSSA'), dict(w='4u', l='0.13u'),
+  'M4R: M4/20 (30 uA), a half finger of M4; same Vds as M4 through MCR'),
+ ('n', 'MCR', dict(D='P6', G='VCAS', S='D4R', B='VSSA'), dict(w='6u', l='0.13u'),
+  'MCR: at the density of MC, so D4R = D4'),
+ ('p', 'MP6R', dict(D='P6', G='P6', S='VDDA', B='VDDA'), P6U,
+  'MP6R: PMOS diode of the M4 copy, unit of M6'),
+ ('r', 'RF5', dict(P='P6', M='P6F'), RFILT, 'RF5/CF5: 0.5 us filter to VDDA: M6 holds DC only'),
+ ('c', 'CF5', dict(c0='P6F', c1='VDDA'), CFILT, 'CF5'),
  # ---- signal path
  ('p', 'M1', dict(D='AIN', G='PBF', S='VDDA', B='VDDA'), dict(PU, m=9),
-  'M1: 9 units, 450 uA into AIN; one long device, no cascode (R3)'),
+  'M1: 9 units, 450 uA into AIN; one device, no cascode (R3)'),
  ('n', 'M3', dict(D='AIN', G='G', S='VSSA', B='VSSA'), M3,
   'M3: input NMOS, 200 uA (450 - 250 of M2)'),
- ('p', 'M2', dict(D='G', G='VB2', S='AIN', B='VDDA'), dict(w='120u', l='0.25u', ng=12),
+ ('p', 'M2', dict(D='G', G='VB2', S='AIN', B='VDDA'), dict(w='120u', l='0.18u', ng=12),
   'M2: booster, common gate AIN -> G, 250 uA; gm2 sized for Re{Zin} and zeta (R3)'),
  ('n', 'M5', dict(D='G', G='NBF', S='VSSA', B='VSSA'), dict(NU, m=5),
   'M5: 5 long units, 250 uA load at G'),
  ('n', 'M4', dict(D='D4', G='G', S='VSSA', B='VSSA'), dict(M3, m=5),
   'M4 = 5 x M3 (N = 5), 1 mA'),
- ('n', 'MC', dict(D='V1', G='VCAS', S='D4', B='VSSA'), dict(w='16u', l='0.13u', ng=4, m=5),
-  'MC: cascode of M4, keeps Cgd(M4) Miller off G (R1)'),
+ ('n', 'MC', dict(D='V1', G='VCAS', S='D4', B='VSSA'), dict(w='8u', l='0.13u', ng=2, m=5),
+  'MC: cascode of M4, keeps Cgd(M4) Miller off G (R1); carries I4 - I6 (about 180 uA)'),
  ('r', 'R1', dict(P='VDDA', M='V1'), dict(w='1u', l='7u', body='VSSA'),
   'R1: 7 squares of rppd (260 Ohm/sq typ); load of V1, gain -N x R1'),
- ('p', 'M6', dict(D='V1', G='PBF', S='VDDA', B='VDDA'), dict(PU, m=10),
-  'M6: 500 uA of M4 current; V1 = VDDA - 500 uA x R1 (mirror balance)'),
+ ('p', 'M6', dict(D='D4', G='P6F', S='VDDA', B='VDDA'), dict(P6U, m=19),
+  'M6: 19 x MP6R into D4: 0.68-0.76 of I4 as run; V1 = VDDA - (I4 - I6) x R1\nVsd6 = VDDA - D4 (0.6 V or more): long, narrow, little C at D4'),
 ]
 
 here = os.path.dirname(os.path.abspath(__file__))

@@ -20,6 +20,30 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   Cause: the formula leaves out the booster's output conductance g_G, which damps the pair, and
   the Miller capacitance of M4's Cgd through the cascode. Fix: the bench prints both, named.
 
+### Pre-amplifier, third pass (DC robustness over trim codes)
+
+- **AIN and V1 tracked the trim code.** AIN = 2*I_M*RB moved from 0.65 to 0.86 V over the codes; V1's
+  drop (I4 - I6)*R1, with I6 a fixed copy of IB1, turned M4's +-11 % ratio error over the corners into
+  about +-50 % in the drop. At code 1111 M1 and MC left saturation (-98 and -102 mV, headroom bench).
+  Fix: AIN and M4's drain level come from triode/diode replica stacks that follow sqrt(I_M) as the
+  devices' saturation voltages do, and I6 is a filtered copy of I4 itself, so the drop (about 0.28 V at
+  tt) no longer scales with the code. M6 now feeds M4's drain node D4 (the cascode's source), not V1.
+  Least pre-amp margin afterwards: 56.7 mV (M2, ss_hot_lowrc, code 1111).
+- **M4's ratio collapsed with D4 at 0.2 V** (I4/I3 from 3.8 to 2.7, DIBL at L = 0.13 um). Fix: the
+  triode reference narrowed so D4 sits at 0.3-0.4 V.
+- **Replica width miscounted.** w is the total over the ng fingers, so a replica sized as one per-finger
+  fraction asked M6 for 1.5 * I4, forced it into triode and pinned V1 near VDDA. Fix: resized; the
+  replica ratio tuned by run to 0.68-0.76.
+- **A wide, low-Vdsat M6 on V1 cost 6 dB of pre-amp gain** (its output resistance was about R1, and its
+  overlap capacitance added lag). Fix: M6 moved to D4, where it can be long and narrow.
+- **VB2's filter referenced to VDDA closed a supply-bounce loop near 0.4-0.5 GHz** (least Re{Zin}
+  -3.6 kOhm, tt). Fix: kept on VSSA.
+- **Negative input resistance at ff_cold_highrc** (Re{Zin} -7.7 ohm at 149.3 MHz, rin bench). Cause,
+  found by cutting a copy of the top: the chain's signal current, mostly the Cherry-Hooper's, flows in
+  the VSSA pin's 1 nH + 0.3 ohm, and the pre-amp's virtual ground is referenced to VSSA. Package
+  removed: +60 ohm; the Cherry-Hooper's input AC-grounded: +53 ohm; package on VSSA alone: -15.5 ohm.
+  Not fixable inside the pre-amp; see the open items.
+
 ## Cherry-Hooper stage (tia_ch)
 
 - **Gm sub-stage not built as an inverter starved at both ends.** Cause: at 1.08 V at ss, Vgs,n +
