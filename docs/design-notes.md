@@ -68,6 +68,38 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
 - **IB1 node at 0.24 V at ss_cold_highrc, below the bias sinks' compliance.** Cause: the IB1 PMOS
   mirror ran at high current density (Vsg about 0.8 V). Fix: twice the width (cost 0.35 dB).
 
+### Buffer, second pass (output level for the output gate)
+
+- **TG_out needs AOUT's DC at or above about 0.68 V at the ss corners** (see the test path), so AOUT
+  was moved to 0.70-0.80 V. No single diode level fits that window: process alone spreads any diode
+  95-110 mV over the corners, and trim adds more. Fix: VR2 = 0.7*(diode + I*RD) + 0.3*VDDO through
+  RV/RD. This departs from the plan's rule that every level is mirror-defined (review R5): a 0.3 share
+  of VDDO enters the level; the locked corners pair ss with 1.08 V and ff with 1.32 V, and the cases
+  ss at 1.32 V and ff at 1.08 V were not simulated (estimated +-35 mV). Open: PSRR not run.
+- **The cascode replica could not hold its drain at 0.75 V, and no PMOS could feed the gate bias.**
+  Cause: the cascode's gate would need about 1.35 V, and M1's gate needs 0.92-1.07 V on a 1.08 V
+  supply. Fix: a 1/3-scale replica of M1 whose drain is held at a reference by a small loop (a pair
+  compares the drain with an unloaded copy of VR2, and pulls the gate node down against a 6 kOhm
+  pull-up).
+- **DC latch: AOUT stuck near VDDO.** Cause: the loop's reference was VR2 itself, which RL loads, so
+  AOUT -> RL -> VR2 -> the pair formed a positive DC loop. Fix: a separate, unloaded reference copy.
+- **Stuck state with the pair's input device in triode.** Fix: a PMOS mirror load for the pair, a
+  standing current and a narrower pull-down.
+- **The loop broke at the trim extremes.** Cause: the pull-down's current was set by (VDDO - VG)/RX,
+  which does not scale with trim, while the pair's currents do. Fix: pull-down ratio 4, RX 6 kOhm and a
+  standing current.
+- **6-10 MHz oscillation of that loop.** Cause: a Miller capacitor from the gate node to the replica's
+  drain put a right-half-plane zero near 9 MHz, and a long pull-down put a pole near 10 MHz. Fix: 8 pF
+  from the replica's drain to VSSO as the dominant pole, and L = 2 um in the pull-downs.
+- **Mismatch moves AOUT:** sigma 44 mV with a one-finger replica; 20-26 mV with the 1/3-scale replica
+  (20 samples per corner). Still open: the 0.70-0.80 V window holds to about +-1.5 sigma.
+- **MP1 out of headroom at AOUT 0.75 V and 1.08 V.** Fix: MP1 192 um, RL 3.15 kOhm to recover gain at
+  ss_hot_lowrc.
+- **The IB1 node at 0.354 V at ss_cold_highrc**, at the bias sinks' compliance floor. Fix: port diodes
+  at 2.5 uA/um and an NMOS relay to the MP1-density diode; the node now stays at 0.468 V or more.
+- **Less degeneration for gate headroom cost phase:** RS at 123-130 ohm put ss_hot_lowrc at -5.9 to
+  -7.0 deg; RS stays at 154 ohm.
+
 ## Bias (tia_bias)
 
 - **Reference cascode in triode.** Cause: the unit legs run in weak inversion (Vgs 0.29 V), so a
