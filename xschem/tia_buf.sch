@@ -17,10 +17,10 @@ C {devices/iopin.sym} -200 100 0 0 {name=p3 lab=IB1}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=IB2}
 C {devices/iopin.sym} -200 140 0 0 {name=p5 lab=VDDO}
 C {devices/iopin.sym} -200 160 0 0 {name=p6 lab=VSSO}
-C {sg13g2_pr/cap_cmim.sym} 200 340 0 0 {name=C2 w=36e-6 l=36e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 340 0 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 200 310 0 1 {name=l1 lab=G}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l2 lab=V2}
-T {C2 1.9 pF: coupling; with RB 76k the high-pass sits near 1 MHz} 140 390 0 0 0.15 0.15 {}
+T {C2 about 0.3 pF: coupling; with RH to GF (an AC ground) the high-pass near 100 MHz is the chain's phase lead} 140 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 310 0 1 {name=l3 lab=AOUT}
 C {devices/lab_pin.sym} 500 340 0 0 {name=l4 lab=G}
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 1160 810 0 1 {name=l50 lab=VSSO}
 T {CN1 8 pF: dominant pole of the replica loop (a Miller cap to VG oscillated)} 1100 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1480 780 0 0 {name=RB w=0.5e-6 l=150e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1480 750 0 1 {name=l51 lab=VG}
-C {devices/lab_pin.sym} 1480 810 0 1 {name=l52 lab=G}
-T {RB 76k: M1 gate bias from VG} 1420 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 810 0 1 {name=l52 lab=GF}
+T {RB 76k: M1's gate bias from VG, through GF (DC path only)} 1420 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MT l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l53 lab=T}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l54 lab=NB}
@@ -209,3 +209,12 @@ C {sg13g2_pr/cap_cmim.sym} 200 1660 0 0 {name=CVREF w=26e-6 l=26e-6 m=1 model=ca
 C {devices/lab_pin.sym} 200 1630 0 1 {name=l117 lab=VREF}
 C {devices/lab_pin.sym} 200 1690 0 1 {name=l118 lab=VSSO}
 T {CVREF 1 pF: filters VREF} 140 1710 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1900 0 0 {name=CGF w=57e-6 l=57e-6 m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 200 1870 0 1 {name=l119 lab=GF}
+C {devices/lab_pin.sym} 200 1930 0 1 {name=l120 lab=VSSO}
+T {CGF about 5 pF: holds GF at AC ground from about 0.4 MHz up; GF = VG at DC (no gate current)} 140 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RH w=0.5e-6 l=8e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1870 0 1 {name=l121 lab=GF}
+C {devices/lab_pin.sym} 600 1930 0 1 {name=l122 lab=G}
+T {RH about 4.2k: with C2 and M1 input (about 0.38 pF) the high-pass corner near 100 MHz: its lead, about +30 deg at 149.3 MHz,} 540 1950 0 0 0.15 0.15 {}
+T {cancels the pre-amp's and the stages' lags (review R2); rppd x cmim, so it rises at lowrc where ss_hot lags most (review R6)} 540 1964 0 0 0.15 0.15 {}
