@@ -53,7 +53,43 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   sub-stage had gm2*RF about 46, so zeta = (C_X + C_L)/(2*sqrt(gm2*RF*C_X*C_L)) was about 0.2, and the
   tee, whose zero raises the loop gain with frequency, made it worse. In the whole chain this showed
   as 21.5 dB of peaking (zt bench, tt) and a sustained oscillation after a short kick (kick bench,
-  tt: 0.37 V peak-to-peak still 2 us after the pulse). Fix: see the second pass below.
+  tt: 0.37 V peak-to-peak still 2 us after the pulse).
+
+### Second pass
+
+- **RX damping.** A resistor RX from X to a replica of X's level (no DC current) lowered the loop
+  gain; core peaking fell to 2 dB or less, but the feedback sub-stage's fitted zeta stayed near 0.1.
+- **The tee's zero peaked at ff_cold_highrc** (CF of 24-150 fF gave 2.3-16.7 dB): the lead is R*C
+  while the lags are MOS C/gm (review R6). The second pass moved the lead into the C1-R2 high-pass
+  with its corner near 500 MHz, which held the chain's phase near 0 deg but made |Z_T| rise above
+  149.3 MHz: 8.9 dB of chain peaking at tt and 25 dB at ss_cold_highrc (zt bench). Undone in the
+  third pass.
+- **R2 and RX shared the replica node,** so X fed back into A and made a false band-pass near 200 MHz
+  that looked like lead. Fix: a separate replica for X's level.
+- **MG1's Miller capacitance on A and V1** (A to X gain about 10: about 220 fF on A, 127 fF on V1, a
+  4.9 dB divider loss and 9 deg of V1 lag). Fix in the second pass: a cascode; removed in the third
+  (below).
+
+### Third pass
+
+- **Hidden loop through the shared PMOS gate line.** MP1 and MP2 took their gate straight from the
+  IB1 diode (about 1.6 kOhm, no decoupling), so their Cgd fed V2 and X into each other's source
+  current: this caused the zeta of about 0.1 and V2/V1 peaks of up to 20.6 dB at the ff corners, and
+  faked part of the "lead". Fix: the gate line behind RB1 with CB1 (about 2 pF) to VDDA; V2/V1 then
+  peaks 0.5 dB or less at every corner.
+- **MG1 out of saturation under its cascode** at code 0000 and at ss (the cascode's bias followed the
+  trim current). Fix: cascode removed, the input replica made a diode, so MG1's Vds is X's level
+  (395 mV or more). MG1's Miller capacitance now loads V1 (1-4 deg more pre-amp lag) but damps the
+  pre-amp's rise at V1.
+- **A tee zero cannot be a lead on its own.** With load C_V2 the pair has
+  zeta = 0.5*sqrt(tau_d/tau_z), tau_d = C_V2*RF/(1+T): a zero below the pole rings, a zero on it only
+  flattens the response (CH phase +0.5 to +5 deg with 2.6-4.4 dB of rise). Kept: the tee's zero near
+  the stage's pole region, paired with RZ, a lag from the same rppd and cmim (review R6); it gives
+  about +6 deg at 149.3 MHz. The chain's lead then comes from the buffer (below).
+- **PMOS sources out of saturation at ss, code 1111** (4u/0.5u units left 4.5 mV). Fix: 6u/0.3u units.
+- **With the input high-pass back at 1.6 MHz the chain lagged 30-38 deg at every corner** (zt bench,
+  all five corners), failing the +-20 deg row. Fix: the lead moved to a 100 MHz high-pass at the
+  buffer's gate, where the source is the stage's low output impedance and the load a gate (next).
 
 ## Buffer (tia_buf)
 
@@ -99,6 +135,17 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   at 2.5 uA/um and an NMOS relay to the MP1-density diode; the node now stays at 0.468 V or more.
 - **Less degeneration for gate headroom cost phase:** RS at 123-130 ohm put ss_hot_lowrc at -5.9 to
   -7.0 deg; RS stays at 154 ohm.
+
+### Buffer, third pass (the chain's phase lead)
+
+- **Where the lead goes.** By the gain-phase relation a chain that is flat below 149.3 MHz and falls
+  above it lags; a zero phase needs |Z_T| to rise into 149.3 MHz from below, that is a high-pass corner
+  near 100 MHz. Tried at the Cherry-Hooper's input (R2 from 300 um down to 3 um): only +14 deg for
+  3-4 dB of gain, because C1 in series with a small R2 loads V1. Fix: at the buffer's gate, C2 cut to
+  about 0.3 pF and a shunt RH (about 4.2 kOhm) to GF, a copy of VG held at AC ground by 5 pF (RB stays
+  the DC path from VG, so the servo node carries no capacitor). Chain phase went from -30..-38 deg to
+  -15..+3 deg over the corners for about 3.5 dB of gain (zt bench, all corners; C2 and RH swept, the
+  smaller C2 with the larger RH loaded V2 least). A larger RL gave only 0.3 dB more.
 
 ## Bias (tia_bias)
 
