@@ -1,5 +1,7 @@
 * tia_preamp: regulated current-mirror pre-amplifier, AC current into AIN, figures at 149.3 MHz
 * AIN carries 0.35 pF (C0 + ESD pair + pad + TG_in); the bias ports are ideal 50 uA sinks.
+* V1's DC is servoed to the replica level VR (pair MSA/MSB steering I_B into MP6R); the servo is a
+* high-pass at V1 near 3 MHz, so peaking is taken against the 149.3 MHz value, as in benches/zt.sp.
 .param vdd=1.2
 Vdd VDDA 0 {vdd}
 Vss VSSA 0 0
@@ -60,6 +62,14 @@ let mg_m6 = 1e3*(abs(@n.x1.xm6.nsg13_lv_pmos[vds]) - abs(@n.x1.xm6.nsg13_lv_pmos
 print mg_m1 mg_m2 mg_m3 mg_m4 mg_mc mg_m5 mg_m6
 let vds_margin_pre_mv = min(mg_m1, min(mg_m2, min(mg_m3, min(mg_m4, min(mg_mc, min(mg_m5, mg_m6))))))
 print vds_margin_pre_mv
+* the V1 servo: V1 against its reference VR, the steered share I_B (of 24 uA), its devices' margins
+let vr_dc_v = v(x1.VR)
+let v1_minus_vr_mv = 1e3*(v(V1) - v(x1.VR))
+let ib_ua = @n.x1.xmsb.nsg13_lv_nmos[ids]*1e6
+let mg_msa = 1e3*(abs(@n.x1.xmsa.nsg13_lv_nmos[vds]) - abs(@n.x1.xmsa.nsg13_lv_nmos[vdss]))
+let mg_msb = 1e3*(abs(@n.x1.xmsb.nsg13_lv_nmos[vds]) - abs(@n.x1.xmsb.nsg13_lv_nmos[vdss]))
+let mg_mtt = 1e3*(abs(@n.x1.xmtt.nsg13_lv_nmos[vds]) - abs(@n.x1.xmtt.nsg13_lv_nmos[vdss]))
+print vr_dc_v v1_minus_vr_mv ib_ua mg_msa mg_msb mg_mtt
 
 * the point itself
 ac lin 1 149.3e6 149.3e6
@@ -78,7 +88,10 @@ print zin_ohm zt_pre_db zt_pre_phase_deg pair_lag_deg v1_lag_deg
 * the sweep: peaking, the G pole, least Re{Zin}
 ac dec 50 1e6 10e9
 let zv1 = mag(v(V1))
-let peak_db = db(vecmax(zv1)/zv1[0])
+meas ac zv1_149 find zv1 at=149.3e6
+let peak_db = db(vecmax(zv1)/zv1_149)
+meas ac zv1_1m find zv1 at=1e6
+let servo_hp_db = db(zv1_1m/zv1_149)
 let rin_min_ohm = vecmin(real(v(AIN)))
 * i(M4) = gm4 * v(G): the channel current of M4 over the input current
 * the AIN-G pole pair from the AC response of G: 1/Hn = 1 + s*b1 + s^2*b2 (Hn = v(G)/i_in over its 1 MHz value);
@@ -104,7 +117,7 @@ meas ac fg_hz when ai4 = ai4_0/sqrt(2) fall=1
 let fg_mhz = fg_hz/1e6
 let bst0 = mag(v(x1.G)/v(AIN))
 print bst0[0]
-print peak_db rin_min_ohm fg_mhz
+print peak_db servo_hp_db rin_min_ohm fg_mhz
 
 * input-referred noise at the point
 noise v(V1) Iin lin 3 149.2e6 149.4e6

@@ -30,14 +30,15 @@ def main(log_path, *tables):
     for (bench, corner), pairs in rows.items():
         for name, value in pairs:
             print(f"| {bench} | {corner} | {name} | {value} |")
-    for line in text.splitlines():
-        if re.match(r"^\w+ \w+: ", line) and "=" not in line:
-            print(f"| {line.split(':')[0]} | | (no figures) | {line.split(':', 1)[1].strip()} |")
+    failed = [line for line in text.splitlines() if re.match(r"^\w+ \w+: ", line) and "=" not in line.split(":", 1)[1].split(";")[0]]
+    for line in failed:
+        bench, why = line.split(":", 1)
+        print(f"| {bench} | | (no figures) | {why.strip()} |")
     for path in tables:
         print()
         print(open(path).read().rstrip())
-    if not rows:
-        sys.exit("no figures were printed by the run")
+    if not rows or failed:
+        sys.exit("a bench printed no figures: its run failed (see above)" if failed else "no figures were printed by the run")
 
 
 if __name__ == "__main__":

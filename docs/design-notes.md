@@ -44,6 +44,33 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   removed: +60 ohm; the Cherry-Hooper's input AC-grounded: +53 ohm; package on VSSA alone: -15.5 ohm.
   Not fixable inside the pre-amp; see the open items.
 
+### Pre-amplifier, fourth pass (V1 under mismatch, gain)
+
+- **V1's DC spread with mismatch** (50 samples: 0.66-0.90 V at ss_hot_lowrc, sigma 63 mV; sigma 77 mV
+  at ss_cold_highrc). Cause: V1 = VDDA - (I4 - I6)*R1 is the difference of two large currents, and I6
+  came from a half-finger replica multiplied by 19, whose offset was multiplied too. Fix: a small
+  servo: an NMOS pair compares V1 (at a small gate, MSA) with VR, the replica level AIN rests on, and
+  steers a share of an IB2 copy into M6's mirror, so I6 stays a bounded mirror copy; its one slow pole
+  is M6's gate filter, a high-pass at V1 near 4-5 MHz with no peaking. V1 now within -33/+44 mV in all
+  50 samples at ss_hot_lowrc (sigma 15.5 mV), and within -32/+37 mV at ss_cold_highrc.
+- **Sensing V1 through a resistor was rejected:** rppd's model puts half its area and perimeter
+  capacitance at each end, so a 250 kOhm sense resistor adds about 23 fF at V1.
+- **The first servo pair ran in triode** (M6's replica node too low for the pair's tail). Fix: the
+  replica and M6 unit at 8u/0.25u, ng = 2, and a narrower pair.
+- **The first servo's loop gain was too low** (about 3: V1 sigma 24 mV). Fix: 48 uA tail, a 4 um pair.
+- **Where the pre-amp's 1.8 dB went** (74.4 against 76.2 dBOhm at tt): current division at D4
+  (M4's gds 0.57-0.65 mS against the cascode's input conductance of about 2.4 mS, since the cascode
+  carries only I4 - I6), the cascode's output resistance beside R1, and M4/M3 at 3.35-3.67 rather than 5
+  (M4 at D4, 0.27-0.39 V, against M3 at AIN, 0.8-1.04 V). Fix (partial, +0.4 to +1.0 dB): D4 raised to
+  0.39-0.51 V, R1 at 7.5 squares. Tried and not taken: a cascode on M3 (+1.4-1.9 dB, but +7-10 ohm at
+  ELIN and about 1 deg more lag), R1 at 8.5 squares (+1.2 dB, 2.5 deg more lag), a wider cascode
+  (+0.4 dB for 1.8 deg more lag).
+- **The pre-amp bench's peak_db read 6-11 dB under the servo,** because it was referenced to the
+  1 MHz value and V1 now has a high-pass near 4-5 MHz. Fix: referenced to the 149.3 MHz value, as in
+  the zt bench; servo_hp_db printed.
+- **One operating point in 50 mismatch samples failed to converge at ss_cold_highrc** ("timestep too
+  small"); run by hand with node sets it converges to a normal state (V1 0.826 V), so it is the solver.
+
 ## Cherry-Hooper stage (tia_ch)
 
 - **Gm sub-stage not built as an inverter starved at both ends.** Cause: at 1.08 V at ss, Vgs,n +
