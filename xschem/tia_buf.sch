@@ -213,8 +213,8 @@ C {sg13g2_pr/cap_cmim.sym} 200 1900 0 0 {name=CGF w=57e-6 l=57e-6 m=1 model=cap_
 C {devices/lab_pin.sym} 200 1870 0 1 {name=l119 lab=GF}
 C {devices/lab_pin.sym} 200 1930 0 1 {name=l120 lab=VSSO}
 T {CGF about 5 pF: holds GF at AC ground from about 0.4 MHz up; GF = VG at DC (no gate current)} 140 1950 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RH w=0.5e-6 l=8e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RH w=0.5e-6 l=7e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 1870 0 1 {name=l121 lab=GF}
 C {devices/lab_pin.sym} 600 1930 0 1 {name=l122 lab=G}
-T {RH about 4.2k: with C2 and M1 input (about 0.38 pF) the high-pass corner near 100 MHz: its lead, about +30 deg at 149.3 MHz,} 540 1950 0 0 0.15 0.15 {}
+T {RH about 3.7k: with C2 and M1 input (about 0.38 pF) the high-pass corner near 110 MHz: its lead, about +35 deg at 149.3 MHz,} 540 1950 0 0 0.15 0.15 {}
 T {cancels the pre-amp's and the stages' lags (review R2); rppd x cmim, so it rises at lowrc where ss_hot lags most (review R6)} 540 1964 0 0 0.15 0.15 {}

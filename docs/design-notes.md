@@ -118,6 +118,36 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   all five corners), failing the +-20 deg row. Fix: the lead moved to a 100 MHz high-pass at the
   buffer's gate, where the source is the stage's low output impedance and the load a gate (next).
 
+### Fourth pass (V2 under mismatch, gain)
+
+- **V2's DC spread with mismatch** (50 samples: 0.42-0.90 V at ss_hot_lowrc, 0.40-1.00 V at
+  ss_cold_highrc), pushing MG2 or MP2 toward triode: V2/V1 spread 18.2-23.7 dB and 13.9-28.1 dB there
+  and the chain's Z_T fell to 102.7 and 101.3 dBOhm (review R5). Cause: V2's DC is the MG2/replica
+  offset times the large DC gain from X to V2. Fix: a DC servo of V2: V2 low-passed (RS1 + RS with
+  CS, a cmim) and compared with VXR by a tail-fed, degenerated pair whose mirror steers the
+  difference into VREP, the node that biases A. V2 now within -56/+39 mV of nominal in all 150
+  samples (tt, ss_hot_lowrc, ss_cold_highrc), V2/V1 spread 0.4-0.5 dB.
+- **A sense resistor straight at V2 cost 2 deg at 149.3 MHz** (r3_cmc lumps half a bar's substrate
+  capacitance at each end). Fix: a short RS1 isolates V2 from the long RS.
+- **A servo pair with grounded sources at L = 2 um was weak** (gm/Id about 5 at that level; sigma
+  33 mV), and wider versions left it in triode. Fix: a tail-fed pair at L = 0.5 um, degenerated.
+- **Two-finger signal units against one-finger replicas** put V2 56 mV low before the servo; a
+  replica with 0.5 um fingers was 2.5 uA off (18 mV through the servo). Fix: replicas with the same
+  finger width as the units they copy.
+- **An NMOS gate capacitor as the servo's CS leaked** (13 mV across the megaohm sense resistor at tt).
+  Fix: cmim.
+- **One operating point failed** (a ss_cold_highrc sample, gmin and source stepping and the transient
+  fall-back all failed, in two runs) with the undegenerated servo. Fix: the pair's degeneration and a
+  DC path of the sense node's own (RSH to VXR).
+- **The shared PMOS gate line at 24 + 24 units gave positive feedback** (V2 -> PB1 -> MP1 -> X -> V2):
+  about 3 dB of apparent gain, a negative Re{Zin} of -8 to -16 ohm near 0.8 GHz at the cold corners
+  and 23 deg of chain lag. Fix: MP2 has its own gate line (RB2, CB2); the gain came back from RF
+  13 + 13 squares and RX 12 squares. The stage now gives 27.4-32.1 dB over the corners (was 23.0-28.6).
+- **Chain phase moved 3-5 deg more negative at the cold corners and Re{Zin} rose (to 119 ohm at
+  ss_cold_highrc)** with the larger MG1 (24 units) loading V1. Fix for the phase: the buffer's
+  high-pass corner raised (RH 8 to 7 um), which centres the chain at -15.9 to +2.1 deg (zt bench,
+  all corners) for 0.5 dB. The input resistance stays within its row.
+
 ## Buffer (tia_buf)
 
 - **Buffer load acted like 0.94 pF.** Cause: MP1's gate (the IB1 diode node) was not bypassed, so its
