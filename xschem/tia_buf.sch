@@ -173,10 +173,10 @@ C {devices/lab_pin.sym} 1460 1220 0 0 {name=l96 lab=D}
 C {devices/lab_pin.sym} 1500 1250 0 1 {name=l97 lab=VSSO}
 C {devices/lab_pin.sym} 1500 1220 0 1 {name=l98 lab=VSSO}
 T {MR2 diode near its zero-TC density} 1420 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1220 0 0 {name=RD w=2e-6 l=9.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1220 0 0 {name=RD w=2e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 1190 0 1 {name=l99 lab=VR2}
 C {devices/lab_pin.sym} 1800 1250 0 1 {name=l100 lab=D}
-T {RD 1.25k: lifts VR2 above the diode} 1740 1270 0 0 0.15 0.15 {}
+T {RD 1.12k: lifts VR2 above the diode; 8.5 um (not 9.5) keeps MP1 50 mV in saturation at ss_hot_lowrc, code 1111} 1740 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 1440 0 0 {name=RV w=2e-6 l=23e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 1410 0 1 {name=l101 lab=VDDO}
 C {devices/lab_pin.sym} 200 1470 0 1 {name=l102 lab=VR2}
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1140 1440 0 0 {name=l110 lab=DR}
 C {devices/lab_pin.sym} 1180 1470 0 1 {name=l111 lab=VSSO}
 C {devices/lab_pin.sym} 1180 1440 0 1 {name=l112 lab=VSSO}
 T {MR3 = MR2/4} 1100 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1480 1440 0 0 {name=RD3 w=0.5e-6 l=9.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 1440 0 0 {name=RD3 w=0.5e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1480 1410 0 1 {name=l113 lab=VREF}
 C {devices/lab_pin.sym} 1480 1470 0 1 {name=l114 lab=DR}
 T {RD3 = 4 x RD} 1420 1490 0 0 0.15 0.15 {}

@@ -203,6 +203,10 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   the DC path from VG, so the servo node carries no capacitor). Chain phase went from -30..-38 deg to
   -15..+3 deg over the corners for about 3.5 dB of gain (zt bench, all corners; C2 and RH swept, the
   smaller C2 with the larger RH loaded V2 least). A larger RL gave only 0.3 dB more.
+- **MP1 had 45.8 mV of Vds - Vdsat at ss_hot_lowrc, code 1111** (headroom bench; AOUT rises with the
+  trim current through the diode level). Fix: RD and its copy RD3 from 9.5 to 8.5 um, AOUT about
+  10 mV lower: 53.3 mV, with Z_T, phase and the test conversion unchanged within 0.3 deg and 0.1 dB
+  (zt, headroom and testmode benches, all corners).
 
 ## Bias (tia_bias)
 
