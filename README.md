@@ -26,7 +26,52 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, **run S1**: `signoff run signoff/tia.toml` (the whole sign-off:
+every bench at the five locked corners, 50 mismatch samples at tt for the locked row and 50 each at
+ss_hot_lowrc and ss_cold_highrc), 2026-12-23 06:28 UTC, on commit b9a32e9, schematic netlists (the core
+is not drawn yet). Its verdict is SIGNOFF OPEN: every miss stands in `signoff/pending`. Mid code
+1000/1000, normal mode, C0 = 200 fF on both electrodes, package model on every supply pin.
+
+| Row (limit) | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc | Status |
+|---|---|---|---|---|---|---|
+| Z_T at 149.3 MHz, dBOhm (>= 106) | 112.72 | 107.49 | 114.34 | 116.04 | 111.09 | met (schematic) |
+| Z_T, 50 mismatch samples at tt, dBOhm (>= 106) | 111.91 to 113.21 | | | | | met (schematic) |
+| Z_T, 50 mismatch samples a corner, dBOhm (>= 106, project row) | | 106.84 (least) | up to 114.84 | | | met (schematic) |
+| Z_T phase at 149.3 MHz, deg (-20 to 20) | -8.18 | -0.91 | -16.13 | -15.38 | 2.03 | met (schematic) |
+| Re{Zin} at ELIN through TG_in, ohm (<= 150) | 90.9 | 96.0 | 120.0 | 101.1 | 80.8 | met (schematic) |
+| Input noise at 149.3 MHz, pA/rtHz (<= 20) | 13.20 | 13.78 | 12.05 | 12.35 | 12.35 | met |
+| Test-mode conversion error, dB (-1 to 1) | -0.087 | -0.093 | -0.069 | -0.105 | -0.137 | met |
+| Supply power at tt, mW (<= 20) | 6.77 | | | | | met |
+| Start-up margin, model (>= 1.3); model agreement (+-0.5 dB) | | | | | | open: the model is not built |
+| Z_T at tt, stretch (>= 115 dBOhm) | 112.72 | | | | | missed (stretch, printed only) |
+| Peaking above the 149.3 MHz value, dB (<= 3) | 1.35 | 1.82 | 1.78 | 0.01 | 0.63 | met |
+| Feedthrough loop with 2 fF (<= 0.5) | 2.71 | 1.63 | 3.20 | 3.02 | 2.14 | open (second review, case 1) |
+| Least Re{Zin} 1 MHz to 10 GHz, ohm (>= 0) | 16.3 | 17.2 | 7.5 | 11.6 | 14.6 | met |
+| Kick ring ratio (<= 0.01); late ratio (<= 0.01); decay (<= 1) | worst of the five corners: 1.3e-7; 6.1e-8; 0.52 | | | | | met |
+| Least Vds - Vdsat, codes 0000/1000/1111, mV (>= 50) | 90.6 | 53.3 | 71.3 | 101.1 | 101.1 | met |
+| Pre-amp Re{Zin} at AIN, ohm (<= 60) | 34.1 | 41.8 | 36.7 | 30.2 | 31.6 | met |
+| Pre-amp mirror pole (node G), MHz (>= 1061) | 1211 | 1178 | 1224 | 1200 | 1232 | met |
+
+### The pre-amplifier's regulation (built and proven first)
+
+From the pre-amp bench (`benches/preamp.sp`: tia_preamp alone, AIN loaded by 0.35 pF, ideal 50 uA bias
+sinks), run P1: `signoff sim signoff/tia.toml preamp --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0`,
+2026-12-23 06:22 UTC, on commit 2a60a2c (the pre-amp is unchanged since).
+
+| Figure at 149.3 MHz | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc |
+|---|---|---|---|---|---|
+| zin_ohm: Re{Zin} at AIN, regulated | 34.1 | 41.8 | 36.7 | 30.2 | 31.6 |
+| zin_unregulated_ohm: 1/gm3 at the same operating point | 459 | 466 | 437 | 460 | 460 |
+| fg_mhz: node G's pole, i(M4)/i_in 3 dB down | 1211 | 1178 | 1224 | 1200 | 1232 |
+| zeta, fitted to the simulated AIN-G response | 0.71 | 0.66 | 0.76 | 0.79 | 0.76 |
+| zeta_op, the plan's formula 0.5*sqrt(gm2*C_G/(gm3*C_a)) with operating-point gm and C | 0.40 | 0.37 | 0.41 | 0.44 | 0.44 |
+| peak_db: peaking of V1/I_in above its 149.3 MHz value | 0.016 | 0.005 | 0.029 | 0.031 | 0.013 |
+| zt_pre_db: V1/I_in, dBOhm | 75.17 | 74.51 | 75.96 | 75.46 | 73.98 |
+
+The booster lowers the input resistance by a factor of 11 to 15 from 1/gm3. The plan's damping
+formula gives 0.37 to 0.44, under its 0.5; the fitted damping is 0.66 to 0.79 and the measured peaking
+is under 0.03 dB, because the formula leaves out the booster's output conductance at G, which damps
+the pair (design notes, pre-amplifier). Both are printed, named.
 
 ## Tools the project needs
 

@@ -240,6 +240,15 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
 - **TG_out nearly off at the ss corners for AOUT between 0.45 and 0.60 V** (236-535 ohm at
   ss_cold_highrc). Cause: at 1.08 V and -40 C the NMOS threshold with body effect plus the PMOS
   threshold is about the supply. Fix: AOUT's DC moved into the PMOS's range (see the buffer's second pass).
+- **Open: the open gates isolate poorly.** With 200 fF on the pad at 149.3 MHz the open TG_in passes
+  -12.7 dB, TG_out -18.8 dB, TG_tap -20.0 dB, TG_t -15.9 dB (a scratch bench of the test path at tt). A
+  resonator left on the electrodes in test mode could close a loop through it and move the test
+  conversion at 149.3 MHz by up to about 1 dB (a hand estimate of a loop gain near 0.14); not
+  simulated, since the testmode bench, as planned, has no motional arm. A fix to try: a test-mode
+  shunt on the open electrodes.
+- **Open: TN's and the gates' floating n-wells** have an estimated 20-30 fF to substrate that no kit
+  device in the schematic models (the kit's ddnwpsub model was used only in sizing runs); the
+  schematic is optimistic by that much on AIN until the core is extracted.
 
 ## Benches
 
