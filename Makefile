@@ -53,8 +53,8 @@ build/logic/tia_ctrl.spice: rtl/tia_ctrl.sv flow/tia_ctrl.tcl flow/vlog2spice.py
 # signoff sim exits 1 when a row is missed as well as when a run fails, so its status is kept
 # aside; the table script fails when any bench printed no figures (a run that failed).
 table: netlists
-	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 > build/table.log; echo "signoff sim exit status $$?" >> build/table.log
-	$(PYTHON) benches/table.py build/table.log build/signoff/tia.sim.*/spec/table.md
+	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 --out build/table > build/table.log || echo "signoff sim exit status $$?" >> build/table.log
+	$(PYTHON) benches/table.py build/table.log build/table/spec/table.md
 
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.

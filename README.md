@@ -5,8 +5,10 @@ disc-resonator timing reference on an industrial controller chip. It closes a se
 with a two-port radial-contour disc (Lx 1.136 H, Cx 1 aF, C0 200 fF on each electrode, Rx 140 kOhm
 for design): the loop needs Z_T = V(ELOUT)/I(ELIN) real, positive and at least 106 dBOhm at 149.3 MHz
 at every corner. Supply 1.08 to 1.32 V on two domains (VDDA for the quiet front, VDDO for the buffer
-and the logic), -40 to 85 C, sg13_lv MOS, rppd and cap_cmim only. Every quiescent current is a mirror
-copy of one trimmed master current.
+and the logic), -40 to 85 C, sg13_lv MOS, rppd and cap_cmim only. Every stage's bias current is a
+mirror copy of one trimmed master current; two departures in the buffer's biasing (a resistor
+pull-up in its gate servo, and a 0.3 share of VDDO in its output level) are recorded in the design
+notes.
 
 ## Block diagram
 

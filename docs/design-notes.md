@@ -174,6 +174,8 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   supply. Fix: a 1/3-scale replica of M1 whose drain is held at a reference by a small loop (a pair
   compares the drain with an unloaded copy of VR2, and pulls the gate node down against a 6 kOhm
   pull-up).
+  The pull-up's current, (VDDO - VG)/RX, is not a mirror copy of I_M: a second departure from the
+  plan's rule (review R5), kept because no PMOS source fits above VG at 1.08 V.
 - **DC latch: AOUT stuck near VDDO.** Cause: the loop's reference was VR2 itself, which RL loads, so
   AOUT -> RL -> VR2 -> the pair formed a positive DC loop. Fix: a separate, unloaded reference copy.
 - **Stuck state with the pair's input device in triode.** Fix: a PMOS mirror load for the pair, a
