@@ -17,13 +17,15 @@ set num_threads=1
 tran 20p 400n 0 20p
 meas tran vdc find v(ELOUT) at=99n
 let dv = abs(v(ELOUT) - vdc)
-meas tran pk max dv from=100n to=400n
-* the time of the peak, found by walking the run (a 'when' at a maximum touches and need not cross)
+* the peak and its time, found by walking the run from the pulse on (a 'when' at a maximum
+* touches and need not cross, and an equality test against a measured maximum can miss)
 let tt = time
 let i = 0
 let tpk = 0
+let pk = 0
 while i < length(tt)
-  if (tt[i] ge 100n) and (dv[i] eq pk)
+  if (tt[i] ge 100n) and (dv[i] gt pk)
+    let pk = dv[i]
     let tpk = tt[i]
   end
   let i = i + 1
@@ -31,7 +33,12 @@ end
 let tring = tpk + 100n
 meas tran ring find dv at=$&tring
 let ring_ratio = ring/pk
-print ring_ratio
+* no figure if the walk found no peak: the row then fails as unmeasured, never passes on a wrong instant
+if tpk eq 0
+  echo kick: the peak of the response was not found
+else
+  print ring_ratio
+end
 alter @iin[pulse] = [ 0 10u 100n 10p 10p 100p 1 ]
 tran 50p 2.5u 0 50p
 meas tran vdc2 find v(ELOUT) at=99n

@@ -258,3 +258,8 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   around 149.3 MHz, the middle one exactly 149.3 MHz.
 - **Vectors made by let belong to their analysis's plot** and are gone once another analysis runs.
   Fix: carry values across analyses in control variables (set NAME = $&VECTOR).
+- **The kick bench read ring_ratio at the wrong instant.** It found the time of the peak by testing
+  each sample for equality with the measured maximum; no sample matched, the time stayed 0, and the
+  figure was taken 100 ns after t = 0, at the pulse's start (1e-7 and less, where the true figure is
+  3.5e-5 at tt). Fix: the peak and its time found together by walking the run, and no ring_ratio
+  printed (so the row fails as unmeasured) if no peak is found. The figures before this fix are void.
