@@ -13,7 +13,7 @@ The plan's own row (feedthrough_loop: the largest |Z_T · jω · 2 fF| where arg
 gain-phase relation of a minimum-phase chain, |Z_T| · f keeps rising above 149.3 MHz until the slope
 reaches −20 dB per decade, which is where the phase nears −90°; so the figure there is at least its
 value at 149.3 MHz, |Z_T| · ω0 · 2 fF = 0.375 at 106 dBΩ and 1.05 at 115 dBΩ, and in practice
-several times that. The zt bench confirms it: 1.63 to 3.20 over the five corners in run S1 (limber-disc,
+several times that. The zt bench confirms it: 1.63 to 3.20 over the five corners in run S2 (limber-disc,
 Results), against 0.5.
 
 Status: still open, and listed. The row stays as written (no gate is eased) and stands in the pending
@@ -32,10 +32,11 @@ Status: fixed in the bench. The kick bench keeps the plan's ring_ratio and adds 
 10 µA, 0.1 ns pulse (flat to several GHz) followed to 2.5 µs, with the peak-to-peak of v(ELOUT) in the
 windows 0.5–0.9 µs and 2.1–2.5 µs. Two project rows judge it: kick_late (the last window over the
 response's peak, at most 0.01) and kick_decays (the last window over the first, at most 1; each
-window is floored at 1e-6 of the peak, so two windows at the numerical floor read 1). The case
-showed at once on the first whole chain: at tt ring_ratio read 3e-6, a pass, while v(ELOUT) still
-swung 0.37 V peak-to-peak 2 µs after the short kick (kick_late_ratio 0.62, kick_trend 1.0): a
-sustained oscillation with no resonator, which the plan's figure alone had passed. Its cause was the
-Cherry-Hooper stage's underdamped feedback sub-stage (design notes, Cherry-Hooper stage); after the
-fix all three kick rows hold at the five corners in run S1 (worst kick_trend 0.52, worst
-kick_late_ratio 6.1e-8).
+window is floored at 1e-6 of the peak, so two windows at the numerical floor read 1). On the first
+whole chain the late windows showed a sustained oscillation with no resonator: v(ELOUT) still swung
+0.37 V peak-to-peak 2 us after the short kick (kick_late_ratio 0.62, kick_trend 1.0). That run's
+ring_ratio (3e-6) is void: the bench then read it at the pulse's start, a fault found and fixed later
+(design notes, Benches), so it cannot be said whether the plan's figure alone would have passed that
+circuit. The oscillation's cause was the Cherry-Hooper stage's underdamped feedback sub-stage (design
+notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five corners in run S2
+(worst ring_ratio 8.1e-5, worst kick_trend 0.52, worst kick_late_ratio 6.1e-8).

@@ -28,9 +28,9 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
-All figures below come from one run, **run S1**: `signoff run signoff/tia.toml` (the whole sign-off:
+All figures below come from one run, **run S2**: `signoff run signoff/tia.toml`, as `.ci/run` calls it on a fresh clone (the whole sign-off:
 every bench at the five locked corners, 50 mismatch samples at tt for the locked row and 50 each at
-ss_hot_lowrc and ss_cold_highrc), 2026-12-23 06:28 UTC, on commit b9a32e9, schematic netlists (the core
+ss_hot_lowrc and ss_cold_highrc), 2026-12-23 07:00 UTC, on commit bf8bf75, schematic netlists (the core
 is not drawn yet). Its verdict is SIGNOFF OPEN: every miss stands in `signoff/pending`. Mid code
 1000/1000, normal mode, C0 = 200 fF on both electrodes, package model on every supply pin.
 
@@ -49,7 +49,7 @@ is not drawn yet). Its verdict is SIGNOFF OPEN: every miss stands in `signoff/pe
 | Peaking above the 149.3 MHz value, dB (<= 3) | 1.35 | 1.82 | 1.78 | 0.01 | 0.63 | met |
 | Feedthrough loop with 2 fF (<= 0.5) | 2.71 | 1.63 | 3.20 | 3.02 | 2.14 | open (second review, case 1) |
 | Least Re{Zin} 1 MHz to 10 GHz, ohm (>= 0) | 16.3 | 17.2 | 7.5 | 11.6 | 14.6 | met |
-| Kick ring ratio (<= 0.01); late ratio (<= 0.01); decay (<= 1) | worst of the five corners: 1.3e-7; 6.1e-8; 0.52 | | | | | met |
+| Kick ring ratio (<= 0.01); late ratio (<= 0.01); decay (<= 1) | worst of the five corners: 8.1e-5; 6.1e-8; 0.52 | | | | | met |
 | Least Vds - Vdsat, codes 0000/1000/1111, mV (>= 50) | 90.6 | 53.3 | 71.3 | 101.1 | 101.1 | met |
 | Pre-amp Re{Zin} at AIN, ohm (<= 60) | 34.1 | 41.8 | 36.7 | 30.2 | 31.6 | met |
 | Pre-amp mirror pole (node G), MHz (>= 1061) | 1211 | 1178 | 1224 | 1200 | 1232 | met |

@@ -263,3 +263,16 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   figure was taken 100 ns after t = 0, at the pulse's start (1e-7 and less, where the true figure is
   3.5e-5 at tt). Fix: the peak and its time found together by walking the run, and no ring_ratio
   printed (so the row fails as unmeasured) if no peak is found. The figures before this fix are void.
+
+## Attempts at missed limits
+
+### Feedthrough loop with 2 fF (project row feedthrough, at most 0.5)
+
+No attempt has aimed at this row yet; the second review of the plan (case 1) shows it out of reach
+for any chain of 106 dBOhm or more without shielding, and its remedy belongs to the drawn core. The
+figure as the design moved (zt bench, five corners):
+- first whole chain: 0.12-43, with 21.5 dB of peaking (the 0.12 at tt sat near 2.1 GHz, past an
+  undersampled resonance);
+- Cherry-Hooper second pass: 1.96-43;
+- Cherry-Hooper third pass (input high-pass at 1.6 MHz): 1.3-3.1;
+- run S2 (buffer high-pass lead, Cherry-Hooper servo): 1.63-3.20.
