@@ -271,8 +271,8 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
 No attempt has aimed at this row yet; the second review of the plan (case 1) shows it out of reach
 for any chain of 106 dBOhm or more without shielding, and its remedy belongs to the drawn core. The
 figure as the design moved (zt bench, five corners):
-- first whole chain: 0.12-43, with 21.5 dB of peaking (the 0.12 at tt sat near 2.1 GHz, past an
-  undersampled resonance);
+- first whole chain: 0.12-18.5, with up to 22 dB of peaking (at tt the figure's frequency was
+  2.1 GHz; why the peaking resonance did not set it there was not looked into);
 - Cherry-Hooper second pass: 1.96-43;
 - Cherry-Hooper third pass (input high-pass at 1.6 MHz): 1.3-3.1;
 - run S2 (buffer high-pass lead, Cherry-Hooper servo): 1.63-3.20.
