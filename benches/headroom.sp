@@ -1,7 +1,9 @@
 * headroom: least Vds - Vdsat of the signal-path devices of tia_top, in normal mode (review R5)
 * At trim codes 0000/0000, 1000/1000 and 1111/1111 (the master current at 0.64, 1.00 and 1.315 of
-* nominal), each an operating point; margin_CODE_mv is the least |Vds| - |Vdsat| (PSP's vdss) over the
-* listed devices at that code, vds_margin_mv the least of the three.
+* nominal), each an operating point; the log lists each device's |Vds| - |Vdsat| (PSP's vdss) and the
+* least at each code; the figure vds_margin_mv is the least over all three codes.
+* The devices are written out one by one: ngspice cannot build an @device[param] name from a loop
+* variable (both $d[vds] and ${d}[vds] fail), so no foreach over a list serves here.
 * Signal-path devices: the pre-amp's M1, M2, M3, M4 and its cascode MC, M5, M6; the Cherry-Hooper's
 * MG1, MP1, MG2, MP2; the buffer's M1 and its load MP1.
 .param code_c=8 code_f=8 test=0 ramp=0
