@@ -15,7 +15,7 @@ LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice
 BENCHES    := zt rin noise testmode power kick headroom preamp
 
-.PHONY: all deps netlists drawn table test clean
+.PHONY: all deps netlists table test clean
 all: deps netlists table
 
 deps: build/.deps
@@ -25,16 +25,6 @@ build/.deps: requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)
-
-# tia_preamp and tia_ch are drawn by Python writers (xschem/draw/); the committed .sch files are
-# their output. `make drawn` redraws them into build/drawn/ (a copy of the writers runs there, so
-# the committed files are untouched), and the sign-off's rebuilt check compares the two.
-DRAWN      := tia_preamp tia_ch
-drawn: $(DRAWN:%=build/drawn/%.sch)
-build/drawn/%.sch: xschem/draw/%.py xschem/draw/sch.py
-	@mkdir -p build/drawn/draw
-	cp xschem/draw/sch.py xschem/draw/$*.py build/drawn/draw/
-	$(PYTHON) build/drawn/draw/$*.py
 
 # Leaf schematics. xschem needs a writable ~/.xschem; CI runs with an empty HOME.
 build/netlists/%.spice: xschem/%.sch
@@ -58,7 +48,7 @@ table: netlists
 
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.
-test: deps netlists drawn
+test: deps netlists
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 

@@ -6,6 +6,6 @@
 * AIN -> V1: -N*R1 transimpedance (current in raises M3, M4 pulls V1 down)
 xpa AIN V1 IPA1 IPA2 VDDA VSSA tia_preamp
 * V1 -> V2: two inverting sub-stages, +A2; the C1-R2 input high-pass gives the lead that
-* cancels the chain's lags (the tee's zero is kept minimal, see xschem/draw/tia_ch.py)
+* cancels the chain's lags (the tee's zero is kept minimal; design notes, Cherry-Hooper stage)
 xch V1 V2 ICH1 ICH2 VDDA VSSA tia_ch
 .ends tia_core
