@@ -1,25 +1,47 @@
 * power: supply power of tia_top at the mid code in normal mode, on transistors
-* The supplies ramp from 0 over 1 us (no operating point is trusted: a failed one turns silently
-* into a transient one); the mean currents of VDDA and VDDO over the last 1 us of 5 us are taken.
-* The reference current is drawn from the VDDA supply and so is counted.
+* The operating point (supplies at their DC values, as the AC benches use) gives the supply
+* currents idda_op_ma and iddo_op_ma. Then both supplies ramp from 0 over 1 us and the circuit
+* is followed to 70 us; the startup bench holds every node settled by 50 us (locked row startup),
+* so the mean supply currents and power are read over 60-70 us, after every servo has settled
+* (the first cut read at 4-5 us, before the Cherry-Hooper's servo had released V2).
+* power_change_pct is the change of the mean power from the window 50-60 us to 60-70 us (a circuit
+* still settling moves it). The reference current is drawn from the VDDA supply and so is counted.
 .param code_c=8 code_f=8 test=0 ramp=1
 .include fixtures/tia_fixture.inc
 .include fixtures/pads_idle.inc
 
 .control
 set num_threads=1
-tran 2n 5u 0 2n
+alterparam ramp = 0
+reset
+op
+let idda_op_ma = -i(vsa)*1e3
+let iddo_op_ma = -i(vso)*1e3
+set ia_op = $&idda_op_ma
+set io_op = $&iddo_op_ma
+alterparam ramp = 1
+reset
+tran 20n 70u 0 20n
 let pa = -v(vdda_b)*i(vsa)
 let po = -v(vddo_b)*i(vso)
-meas tran ia_avg avg i(vsa) from=4u to=5u
-meas tran io_avg avg i(vso) from=4u to=5u
-meas tran pa_avg avg pa from=4u to=5u
-meas tran po_avg avg po from=4u to=5u
+let ptot = pa + po
+meas tran ia_avg avg i(vsa) from=60u to=70u
+meas tran io_avg avg i(vso) from=60u to=70u
+meas tran p_last avg ptot from=60u to=70u
+meas tran p_prev avg ptot from=50u to=60u
+meas tran vdda_v find v(vdda_b) at=70u
+meas tran vddo_v find v(vddo_b) at=70u
 let idda_ma = -ia_avg*1e3
 let iddo_ma = -io_avg*1e3
-let power_mw = (pa_avg + po_avg)*1e3
+let power_mw = p_last*1e3
+let power_change_pct = abs(p_last - p_prev)/p_last*100
+let idda_op_ma = $ia_op
+let iddo_op_ma = $io_op
+print idda_op_ma
+print iddo_op_ma
 print idda_ma
 print iddo_ma
 print power_mw
+print power_change_pct
 .endc
 .end

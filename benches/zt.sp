@@ -3,7 +3,9 @@
 * peak_db, how far |Z_T| rises above its 149.3 MHz value anywhere from 1 MHz to 10 GHz;
 * f_3db_mhz, the first frequency above 149.3 MHz where |Z_T| is 3 dB below that value;
 * feedthrough_loop, the largest |Z_T * j*w * 2 fF| where arg Z_T is within 30 deg of -90 deg
-* (review R9: a 2 fF ELOUT-to-ELIN coupling closes a loop there), and the frequency of it.
+* (review R9: a 2 fF ELOUT-to-ELIN coupling closes a loop there), and the frequency of it;
+* coupling_allowed_af, the ELOUT-to-ELIN coupling that would give that loop a gain of 0.5:
+* 2 fF * 0.5 / feedthrough_loop, in aF, for the datasheet's integration rules.
 .param code_c=8 code_f=8 test=0 ramp=0
 .include fixtures/tia_fixture.inc
 .include fixtures/pads_idle.inc
@@ -49,5 +51,7 @@ end
 let feedthrough_f_mhz = ff/1e6
 print feedthrough_loop
 print feedthrough_f_mhz
+let coupling_allowed_af = 2000*0.5/feedthrough_loop
+print coupling_allowed_af
 .endc
 .end

@@ -42,6 +42,24 @@ xesd_sns_n VDDO TSNS  VSSO diodevss_2kv
 xesd_tap_p VDDO TAP   VSSO diodevdd_2kv
 xesd_tap_n VDDO TAP   VSSO diodevss_2kv
 
+* Estimated wire loads of the routes between the blocks and to the pads (kit cparasitic, which
+* follows the capacitor corner), by the project's one rule: 0.1 fF per um of planned route
+* (design notes, Wire loads). Planned floor plan: the pads at a 100 um pitch, ELIN's on the west
+* side and ELOUT's on the east with grounded pads between (review R9); the test path's gates
+* beside their pads, the core between them, the buffer east of the core.
+*   ELIN  pad to TG_in and TG_t ............ 120 um   AIN   TG_in to the core's input ........ 40 um
+*   V2    core to the buffer's C2 .......... 80 um    AOUT  buffer to TG_out and TG_tap ...... 60 um
+*   ELOUT TG_out to its pad ................ 120 um   TAP   TG_tap to its pad, like ELOUT .... 120 um
+*   TIN   pad to Rt ........................ 120 um   TSNS  pad to Rs ...................... 120 um
+xw_elin  ELIN  VSSA cparasitic c=12f
+xw_ain   AIN   VSSA cparasitic c=4f
+xw_v2    V2    VSSA cparasitic c=8f
+xw_aout  AOUT  VSSO cparasitic c=6f
+xw_elout ELOUT VSSO cparasitic c=12f
+xw_tap   TAP   VSSO cparasitic c=12f
+xw_tin   TIN   VSSO cparasitic c=12f
+xw_tsns  TSNS  VSSO cparasitic c=12f
+
 * Damped on-chip decoupling, 20.7 pF a domain (review R4): 22 cmim units of 25 x 25 um
 * (0.94 pF each at tt) in series with 7.4 ohm of rppd (two 10 x 0.3 um bars, 14.8 ohm each),
 * near sqrt(L/C) = 10 ohm for the package's 2 nH loop, so the pin resonance near 0.8 GHz is damped.

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""loops: the stability of every local feedback loop of tia_top (second review of the stage, S3).
+
+A command bench of the sign-off: it reads the cells' netlist ($SIGNOFF_NETLIST) and the corner's
+header ($SIGNOFF_HEADER), breaks one loop at a time in a copy of that netlist, and simulates the
+whole IP (the shared fixture: package model, IREF, mid code, C0 on both electrodes, normal mode).
+
+Each loop is broken once, at one terminal of the device that closes it, by Middlebrook's double
+injection as Tian et al. implement it: that terminal is moved to a new node b, and a 0 V source
+joins b to the node a it sat on, so the circuit's operating point and every load stay as they are
+(nothing is forced). The fast loops are broken at the drain, the servos at a gate (LOOPS below). Run 1 drives that source with 1 V of AC
+(voltage injection); run 2 drives 1 A of AC into b from a current source (current injection).
+At a gate the loop runs from b (the device) round to a; with Tv = -v(a)/v(b) from run 1, and
+Ti = i1/i2 from run 2 (i1 the share of the injected current that flows through the source into the
+a side, i2 the rest, into the device), the loop's return ratio is T = (Tv*Ti - 1)/(Tv + Ti + 2),
+exact for any loading on either side of the break. At a drain the device drives b and the loop runs
+from a round to b, so both ratios are taken the other way round (1/Tv and 1/Ti).
+
+For each loop it prints t_dc_<loop> (T at the sweep's lowest frequency: positive for a negative
+feedback loop), ugf_<loop>_mhz (the highest frequency at which |T| falls through 1) and
+pm_<loop>_deg, the least of 180 - |arg T| at every crossing of |T| = 1; then pm_min_deg, the least
+phase margin of all loops (locked row stability: at least 45 deg at every corner). A loop whose |T|
+never reaches 1 has no crossing and prints no margin: that is reported as a failure, never as a pass.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+# The loops: (name, subcircuit, its instance path in the bench, the closing device's model, the
+# nets its drain and gate sit on, the terminal broken, what the loop is). The two fast loops are
+# broken in series with the wire at the closing device's drain, so that the gate stays on its node
+# and its Cgd, which carries part of the feedback, stays inside the loop that is measured (review of
+# the second stage, S3); the DC servos are broken at a gate that is a small share of a filter node.
+LOOPS = [
+    ("booster", "tia_preamp", "xdut.xcore.xpa", "sg13_lv_nmos", "AIN", "G", "d",
+     "pre-amp: the booster's regulation, AIN -> M2 (common gate) -> G -> M3 -> AIN, broken at M3's drain"),
+    ("ch_shunt", "tia_ch", "xdut.xcore.xch", "sg13_lv_nmos", "V2", "X", "d",
+     "Cherry-Hooper: the shunt-feedback sub-stage, X -> MG2 -> V2 -> RF1-CF-RF2 tee and MG2's Cgd -> X, broken at MG2's drains"),
+    ("v1_servo", "tia_preamp", "xdut.xcore.xpa", "sg13_lv_nmos", "PDA", "V1", "g",
+     "pre-amp: the DC servo of V1, V1 -> MSA/MSB -> M6's gate filter -> M6 -> D4 -> V1, broken at MSA's gate"),
+    ("v2_servo", "tia_ch", "xdut.xcore.xch", "sg13_lv_nmos", "VREP", "VS", "g",
+     "Cherry-Hooper: the DC servo of V2, V2 -> RS1+RS, CS -> MS1/MS2 -> VREP -> R2 -> A -> MG1 -> MG2 -> V2, broken at MS1's gate"),
+    ("buf_servo", "tia_buf", "xdut.xbuf", "sg13_lv_nmos", "Y", "N1", "g",
+     "buffer: the replica and gate servo, N1 -> MA1/MA2 -> Y -> MD -> VG -> MR1 -> N1, broken at MA1's gate"),
+]
+
+# In an extracted core the leaves are flattened into tia_core, their nets named x1_n for x1/n.
+FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
+
+
+def subckts(text):
+    """Map each subcircuit's name to its body lines (continuations joined)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(line)
+    return lines, found
+
+
+def same_net(net, want, prefix):
+    return net.lower() in (want.lower(), (prefix + want).lower())
+
+
+def broken_netlist(text, subckt, model, drain, gate, terminal, prefix, v_ac, i_ac):
+    """The netlist with the broken terminal of every matching device moved to node lp_b, and the
+    probe inserted between lp_b and the node that terminal sat on."""
+    lines, found = subckts(text)
+    if subckt not in found:
+        raise SystemExit(f"loops: subcircuit {subckt} is not in the netlist")
+    index = {"d": 1, "g": 2}[terminal]
+    node = None
+    out, inside, moved = [], None, 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            if inside == subckt:
+                if not moved:
+                    raise SystemExit(f"loops: no {model} in {subckt} has its drain on {drain} and its gate on {gate}")
+                out.append(f"vlp_tian lp_b {node} dc 0 ac {v_ac}")
+                out.append(f"ilp_tian 0 lp_b dc 0 ac {i_ac}")
+            inside = None
+        elif inside == subckt and len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == model \
+                and same_net(words[1], drain, prefix) and same_net(words[2], gate, prefix):
+            node = words[index]
+            words[index] = "lp_b"
+            line = " ".join(words)
+            moved += 1
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def deck(root, header, cells_file, has_core, out_file, probes):
+    fixture = open(os.path.join(root, "benches/fixtures/tia_fixture.inc")).read()
+    top = open(os.path.join(root, "netlist/tia_top.spice")).read()
+    core = "" if has_core else open(os.path.join(root, "netlist/tia_core.spice")).read()
+    idle = open(os.path.join(root, "benches/fixtures/pads_idle.inc")).read()
+    # the fixture's own includes are inlined here, and its default supplies dropped: the corner's
+    # .param vdd and vddo come from the header
+    strip = lambda s: "\n".join(l for l in s.splitlines() if not re.match(r"(?i)\.include|\.param\s+vdd\s*=", l))
+    return f"""* loops: one break of one loop of tia_top
+.include {header}
+.include {cells_file}
+.param code_c=8 code_f=8 test=0 ramp=0
+{strip(fixture)}
+{strip(idle)}
+{strip(core)}
+{strip(top)}
+.control
+set num_threads=1
+ac dec 40 10 20e9
+wrdata {out_file} {probes}
+.endc
+.end
+"""
+
+
+def complex_columns(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 * count:
+        raise SystemExit(f"loops: {path} has an unexpected shape {data.shape}")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    open(path, "w").write(text)
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    open(os.path.join(folder, f"{name}.log"), "w").write(done.stdout + done.stderr)
+    # a warning of a singular matrix that gmin stepping then clears is no failure; an error, an
+    # abort, or an operating point that fell back to a transient one is
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|aborted|transient op", done.stdout + done.stderr):
+        raise SystemExit(f"loops: ngspice failed on {name}; see {path[:-3]}.log")
+
+
+def margins(f, t):
+    """Unity-gain crossings of |T|: the least 180 - |arg T| over them, and the highest crossing."""
+    mag = np.abs(t)
+    above = mag >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        return None, None
+    pms, fcs = [], []
+    for k in crossings:
+        # interpolate on log |T| against log f between the two points
+        x0, x1 = np.log(f[k]), np.log(f[k + 1])
+        y0, y1 = np.log(mag[k]), np.log(mag[k + 1])
+        w = y0 / (y0 - y1)
+        fc = np.exp(x0 + w * (x1 - x0))
+        ph = np.angle(t[k] * (1 - w) + t[k + 1] * w, deg=True)
+        pms.append(180 - abs(ph))
+        fcs.append(fc)
+    return min(pms), max(fcs)
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    _, found = subckts(text)
+    has_core = "tia_core" in found
+    worst = None
+    for name, subckt, path, model, drain, gate, terminal, _about in LOOPS:
+        prefix = ""
+        if subckt not in found and subckt in FLATTENED:
+            subckt, path, prefix = FLATTENED[subckt]
+        probes = f"v({path}.lp_b) i(v.{path}.vlp_tian)"
+        results = []
+        for run_name, v_ac, i_ac in (("v", 1, 0), ("i", 0, 1)):
+            cells_file = os.path.join(folder, f"cells_{name}_{run_name}.spice")
+            open(cells_file, "w").write(broken_netlist(text, subckt, model, drain, gate, terminal, prefix, v_ac, i_ac))
+            out_file = os.path.join(folder, f"{name}_{run_name}.txt")
+            # the a side is the probe's other terminal: v(a) = v(b) - v(source) = v(b) - v_ac
+            run(folder, f"{name}_{run_name}", deck(root, header, cells_file, has_core, out_file, probes))
+            results.append(complex_columns(out_file, 2))
+        f, (vb1, _) = results[0]
+        _, (_, il2) = results[1]
+        va1 = vb1 - 1.0
+        tv = -va1 / vb1
+        # i(vlp_tian) runs from lp_b through the source into the a side: i1; the rest enters the device
+        ti = il2 / (1 - il2)
+        if terminal == "d":
+            # at a drain the device drives the b side: the loop runs from a to b, so the two
+            # ratios are taken the other way round (return over forward)
+            tv, ti = 1 / tv, 1 / ti
+        t = (tv * ti - 1) / (tv + ti + 2)
+        pm, ugf = margins(f, t)
+        print(f"t_dc_{name} = {t[0].real:.6g}")
+        if pm is None:
+            print(f"loops: |T| of {name} never crosses 1 from {f[0]:.3g} Hz to {f[-1]:.3g} Hz; no margin", file=sys.stderr)
+            sys.exit(1)
+        print(f"ugf_{name}_mhz = {ugf / 1e6:.6g}")
+        print(f"pm_{name}_deg = {pm:.4g}")
+        worst = pm if worst is None else min(worst, pm)
+    print(f"pm_min_deg = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    main()

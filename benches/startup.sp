@@ -1,0 +1,96 @@
+* startup: start-up of tia_top from a 1 us supply ramp, at trim codes 0000, 1000 and 1111
+* (architecture, Benches and figures: startup; second review of the stage, S1).
+* For each code the deck first solves the operating point that the AC benches use (supplies at
+* their DC values), keeps V1, V2 and AOUT from it, then ramps both supplies from 0 over 1 us and
+* follows the circuit to tstop. A node has settled at the last time it was more than 10 mV away
+* from its operating-point value, provided it also moves less than 1 mV over the last 20 us; a
+* node that is outside the band at the end, or still moving, is given the run's length. The end
+* is judged against the operating point, never against the run's own last value, since a latched
+* or slowly drifting node also stops moving.
+* Figures: settle_us, the latest settle time over the three nodes and the three codes; settle_c0_us,
+* settle_c8_us, settle_c15_us, the same for each code; vdda_v, vddo_v, the supplies at the end.
+.param code_c=8 code_f=8 test=0 ramp=1
+.include fixtures/tia_fixture.inc
+.include fixtures/pads_idle.inc
+
+.control
+set num_threads=1
+let tstop = 80u
+let twin = 60u
+let settle_us = 0
+let settle_c0_us = 0
+let settle_c8_us = 0
+let settle_c15_us = 0
+let codes = vector(3)
+let codes[0] = 0
+let codes[1] = 8
+let codes[2] = 15
+let k = 0
+while k < 3
+  let code = codes[k]
+  alterparam code_c = $&code
+  alterparam code_f = $&code
+* the operating point of the AC benches: supplies at their DC values (no ramp)
+  alterparam ramp = 0
+  reset
+  op
+  let x = v(xdut.xcore.v1)
+  set op1 = $&x
+  let x = v(xdut.v2)
+  set op2 = $&x
+  let x = v(xdut.aout)
+  set op3 = $&x
+* the start-up: both supplies from 0 over 1 us
+  alterparam ramp = 1
+  reset
+  tran 40n 80u 0 40n
+* each node's last time out of its 10 mV band, or the run's length if it still moves 1 mV or more
+* over the last 20 us (meas max and min over a window always succeed)
+  let t1 = vecmax((abs(v(xdut.xcore.v1) - $op1) gt 0.01)*time)
+  let t2 = vecmax((abs(v(xdut.v2) - $op2) gt 0.01)*time)
+  let t3 = vecmax((abs(v(xdut.aout) - $op3) gt 0.01)*time)
+  meas tran v1max max v(xdut.xcore.v1) from=60u to=80u
+  meas tran v1min min v(xdut.xcore.v1) from=60u to=80u
+  meas tran v2max max v(xdut.v2) from=60u to=80u
+  meas tran v2min min v(xdut.v2) from=60u to=80u
+  meas tran v3max max v(xdut.aout) from=60u to=80u
+  meas tran v3min min v(xdut.aout) from=60u to=80u
+  if (v1max - v1min) ge 1m
+    let t1 = tstop
+  end
+  if (v2max - v2min) ge 1m
+    let t2 = tstop
+  end
+  if (v3max - v3min) ge 1m
+    let t3 = tstop
+  end
+  let worst = t1
+  if t2 gt worst
+    let worst = t2
+  end
+  if t3 gt worst
+    let worst = t3
+  end
+  if worst gt settle_us
+    let settle_us = worst
+  end
+  if code eq 0
+    let settle_c0_us = worst*1e6
+  end
+  if code eq 8
+    let settle_c8_us = worst*1e6
+  end
+  if code eq 15
+    let settle_c15_us = worst*1e6
+  end
+  let k = k + 1
+end
+let settle_us = settle_us*1e6
+meas tran vdda_v find v(vdda_b) at=80u
+meas tran vddo_v find v(vddo_b) at=80u
+print settle_c0_us
+print settle_c8_us
+print settle_c15_us
+print settle_us
+.endc
+.end
