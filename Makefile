@@ -2,6 +2,7 @@
 #   make            deps, netlists, logic, then every bench at tt: the results table
 #   make netlists   leaf schematics and the synthesised logic into build/ (nothing else)
 #   make test       the whole sign-off (signoff run signoff/tia.toml), then the pending list
+#   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
 # Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff. PDK_ROOT holds ihp-sg13g2.
 
 SHELL      := /bin/bash
@@ -15,7 +16,7 @@ LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice
 BENCHES    := zt rin noise testmode power kick headroom preamp
 
-.PHONY: all deps netlists table test clean
+.PHONY: all deps netlists table test crossings clean
 all: deps netlists table
 
 deps: build/.deps
@@ -45,6 +46,28 @@ build/logic/tia_ctrl.spice: rtl/tia_ctrl.sv flow/tia_ctrl.tcl flow/vlog2spice.py
 table: netlists
 	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 --out build/table > build/table.log || echo "signoff sim exit status $$?" >> build/table.log
 	$(PYTHON) benches/table.py build/table.log build/table/spec/table.md
+
+# The crossings that the specification's ranges allow and the five locked corners leave out, each
+# a locked corner with its temperature and both supplies set (--at vdd alone would leave VDDO at the
+# corner's value): fast and hot at low supply, slow and cold at high supply, typical at both
+# temperature ends, passives against transistors (ff with res and cap wcs, hot; ss with bcs, cold),
+# and the two split supplies. Every bench prints both supplies. Run by hand, once, outside CI; the
+# results, failures too, go in the design notes with the run. One log a case in build/crossings/.
+CROSS_BENCHES := preamp zt rin headroom testmode loops startup
+CROSSINGS := ff_hot_low:ff_cold_lowrc:85:1.08:1.08 ss_cold_high:ss_cold_highrc:-40:1.32:1.32 \
+             tt_cold:tt:-40:1.2:1.2 tt_hot:tt:85:1.2:1.2 \
+             ff_wcs_hot:ff_cold_highrc:85:1.32:1.32 ss_bcs_cold:ss_hot_lowrc:-40:1.08:1.08 \
+             tt_vdda_low:tt:27:1.08:1.32 tt_vddo_low:tt:27:1.32:1.08
+crossings: netlists
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  IFS=: read name corner temp vdda vddo <<< "$$c"; \
+	  echo "crossing $$name: $$corner at $$temp C, VDDA $$vdda V, VDDO $$vddo V"; \
+	  signoff sim signoff/tia.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
+	    --at temp=$$temp --at vdd=$$vdda --at vddo=$$vddo --out build/crossings/$$name \
+	    > build/crossings/$$name.log 2>&1 || true; \
+	  grep -E "^[a-z_]+ $$corner|^row" build/crossings/$$name.log; \
+	done
 
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.

@@ -12,6 +12,12 @@
 
 .control
 set num_threads=1
+* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
+op
+let vdda_v = v(vdda_b)
+let vddo_v = v(vddo_b)
+print vdda_v
+print vddo_v
 set least = 10
 foreach code 0 8 15
   alterparam code_c = $code

@@ -210,6 +210,9 @@ def main():
         print(f"pm_{name}_deg = {pm:.4g}")
         worst = pm if worst is None else min(worst, pm)
     print(f"pm_min_deg = {worst:.4g}")
+    # both supplies as the corner sets them (a crossing may set VDDA and VDDO apart)
+    print(f"vdda_v = {float(os.environ['SIGNOFF_VDD']):.4g}")
+    print(f"vddo_v = {float(os.environ['SIGNOFF_VDDO']):.4g}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,12 @@ rprobe TAP 0 1e9
 
 .control
 set num_threads=1
+* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
+op
+let vdda_v = v(vdda_b)
+let vddo_v = v(vddo_b)
+print vdda_v
+print vddo_v
 * 1. DC sense of Rt: the 50 ohm source lifted, a current forced.
 alter rts resistance=1e12
 alter ift dc=5e-6

@@ -14,6 +14,12 @@ iin 0 ELIN dc 0 ac 1
 
 .control
 set num_threads=1
+* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
+op
+let vdda_v = v(vdda_b)
+let vddo_v = v(vddo_b)
+print vdda_v
+print vddo_v
 ac lin 1 149.3e6 149.3e6
 let zt_db = vdb(ELOUT)
 let zt_phase_deg = vp(ELOUT)*180/pi

@@ -1,42 +1,130 @@
-Cases from the second review of the plan
-========================================
+Review table
+============
 
-The second review of the plan read the plan and the specification and simulated nothing. Each case
-below held for the plan; it is entered here in the project's own words, with what was run on it and
-where it stands. The figures name the bench, corner and run that made them.
+Every finding of the reviews of limber-disc, one row each: R1-R9 of the design review of the plan,
+cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, and S1-S5
+of the review of the second stage (Design review of the plan, "Review of the second stage"). Each
+row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
+that covers it. Figures come from run S3 (`signoff run signoff/tia.toml` as `.ci/run` calls it on a
+fresh clone; limber-disc, Results) unless another run is named. Severity: high, a binding row or the
+loop's function fails; medium, a figure is wrong or a margin is unseen; low, a document or a method.
 
-Case 1: the wideband chain cannot meet the 2 fF feedthrough figure
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-The plan's own row (feedthrough_loop: the largest |Z_T · jω · 2 fF| where arg Z_T lies within 30° of
-−90°, at most 0.5) cannot hold for a transimpedance of 106 dBΩ or more at 149.3 MHz. By the
-gain-phase relation of a minimum-phase chain, |Z_T| · f keeps rising above 149.3 MHz until the slope
-reaches −20 dB per decade, which is where the phase nears −90°; so the figure there is at least its
-value at 149.3 MHz, |Z_T| · ω0 · 2 fF = 0.375 at 106 dBΩ and 1.05 at 115 dBΩ, and in practice
-several times that. The zt bench confirms it: 1.63 to 3.20 over the five corners in run S2 (limber-disc,
-Results), against 0.5.
-
-Status: still open, and listed. The row stays as written (no gate is eased) and stands in the pending
-list with its worst figure. The remedy is the case's: derive the allowed ELOUT–ELIN and AOUT–AIN
-coupling from the measured loop gain (about 0.1 fF at 115 dBΩ), reach it by shielding or
-neutralisation in the drawn core and pad ring, and prove it by extracting the pads and the test path.
-That belongs to the drawn core, which is not built yet.
-
-Case 2: the kick bench can pass an unstable amplifier
------------------------------------------------------
-
-The plan's ring_ratio compares one instant, 100 ns after the peak, with the peak. A mode that grows
-slowly from a weak start passes it, and a 1 ns pulse has a spectral null at 1 GHz.
-
-Status: fixed in the bench. The kick bench keeps the plan's ring_ratio and adds a second run: a
-10 µA, 0.1 ns pulse (flat to several GHz) followed to 2.5 µs, with the peak-to-peak of v(ELOUT) in the
-windows 0.5–0.9 µs and 2.1–2.5 µs. Two project rows judge it: kick_late (the last window over the
-response's peak, at most 0.01) and kick_decays (the last window over the first, at most 1; each
-window is floored at 1e-6 of the peak, so two windows at the numerical floor read 1). On the first
-whole chain the late windows showed a sustained oscillation with no resonator: v(ELOUT) still swung
-0.37 V peak-to-peak 2 us after the short kick (kick_late_ratio 0.62, kick_trend 1.0). That run's
-ring_ratio (3e-6) is void: the bench then read it at the pulse's start, a fault found and fixed later
-(design notes, Benches), so it cannot be said whether the plan's figure alone would have passed that
-circuit. The oscillation's cause was the Cherry-Hooper stage's underdamped feedback sub-stage (design
-notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five corners in run S2
-(worst ring_ratio 8.1e-5, worst kick_trend 0.52, worst kick_late_ratio 6.1e-8).
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by; status
+   * - R1
+     - Mirror pole at node G: M4's Cgd through the gain G to V1 put C_G near 0.8-1.7 pF, 12-33 deg of lag
+     - high
+     - M4 cascoded; C_G at most 375 fF, tau_G at most 150 ps; N about 5
+     - row mirror_pole (pre-amp bench fg_mhz) and zt at every corner; met, @R1@
+   * - R2
+     - Phase budget did not close: the tee's zero spent twice, -20 to -30 deg at tt
+     - high
+     - one signed sheet; the chain's lead is a 100 MHz high-pass at the buffer's gate, paired with lags from the same rppd and cmim
+     - rows zt_phase and peaking at every corner; met, @R2@
+   * - R3
+     - Input resistance and damping at 149.3 MHz: Re{Zin} 3-4 times the DC formula, zeta near 0.2
+     - high
+     - C_a budget, gm2 sized from Re{Zin} and damping together, M1 one long device
+     - rows rin, rin_positive, preamp_zin, noise at every corner; met, @R3@
+   * - R4
+     - Loop through supply and bias lines (loop gain up to 20 through a bias line)
+     - high
+     - two supply domains with damped decoupling, bias as currents, local filtered gate bias, package model in every deck
+     - rows kick, kick_late, kick_decays at every corner; met, @R4@
+   * - R5
+     - DC offsets amplified into saturation (the tee passes DC; mismatch run only at tt)
+     - high
+     - gm sub-stage biased by mirror copies, V2 AC-coupled into a replica-biased buffer, DC servos of V1 and V2
+     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, @R5@
+   * - R6
+     - Corner set hid the phase extremes (R*C leads against C/gm lags)
+     - medium
+     - the five corners of the locked limits
+     - every row at the five corners; the crossings (design notes, Crossings)
+   * - R7
+     - Test conversion rested on loads a tester changes
+     - high
+     - TN loaded like ELIN, Rs of 50 kOhm or more, TAP loaded like ELOUT, the tester modelled
+     - row test_conversion at every corner; met, @R7@
+   * - R8
+     - The model's form could not fit the circuit
+     - high
+     - N(s)/D(s) with a zero at DC and complex pairs, 130-170 MHz left out of the fit
+     - rows startup_margin, model_agreement: the model is not built (pending)
+   * - R9
+     - Spurious oscillation through a 2 fF ELOUT-ELIN feedthrough near the booster's peak
+     - high
+     - none that meets the row (case 1); zt.coupling_allowed_af printed for the integration rules
+     - row feedthrough: unmet, @R9@ (pending)
+   * - C1
+     - The wideband chain cannot meet the 2 fF feedthrough figure (gain-phase relation)
+     - high
+     - three recorded attempts (design notes, Attempts at missed limits); the row stays as written and unmet
+     - row feedthrough; zt.coupling_allowed_af; unmet, listed
+   * - C2
+     - The kick bench can pass an unstable amplifier (one instant, a 1 ns pulse's null at 1 GHz)
+     - high
+     - a 0.1 ns kick followed to 2.5 us with two late windows
+     - rows kick_late, kick_decays; met, @C2@
+   * - L1
+     - Schematics were device grids joined by labels, two of them written by Python writers
+     - medium
+     - every leaf redrawn by hand with wires, bus instances for the trim legs; the writers, `make drawn` and the rebuilt entries removed
+     - a diff of the sorted device lines before and after (design notes, Schematics redrawn): @L1@
+   * - L2
+     - No wire loads: every figure optimistic
+     - high
+     - the kit's cparasitic on every net of the undrawn leaves and on the routes in tia_top, by one rule (design notes, Wire loads)
+     - every row re-met with them, @L2@
+   * - L3
+     - Power read at 4-5 us, before the Cherry-Hooper's servo released V2 (6.77 against about 8.0 mW settled)
+     - medium
+     - startup bench judged against the operating point; power read at 60-70 us, after the settle row's 50 us
+     - rows startup (locked) and power_settled; met, @L3@
+   * - L4
+     - No loop's stability shown; the kick bench's 2.5 us cannot see a 16 us servo
+     - high
+     - loops bench: each local loop broken once by double injection, fast loops at a drain, servos at a gate
+     - row stability (pm_min_deg at least 45 deg); @L4@
+   * - L5
+     - Feedthrough: allowed coupling not printed, no attempt at the row
+     - medium
+     - zt.coupling_allowed_af printed; attempts 2 and 3 recorded (a lower output pole with the lead re-centred; a second-order skirt)
+     - row feedthrough; design notes, Attempts at missed limits; @L5@
+   * - L6
+     - Two document folders, docs/ and doc/
+     - low
+     - doc/ only; this table; the design notes in doc/
+     - the tree
+   * - S1
+     - A settle rule against the run's own end passes a latched circuit
+     - high
+     - end judged against the AC benches' operating point: within 10 mV, and under 1 mV of movement over the last 20 us
+     - row startup at every corner, codes 0000, 1000, 1111; @S1@
+   * - S2
+     - No budget for V2-to-AIN coupling; a cut shield strap is invisible to LVS
+     - high
+     - the coupling figure on the extracted core, project row at most 100 aF, and the layout fault aimed at it
+     - @S2@
+   * - S3
+     - A forced MOS gate is no exact break of the Cherry-Hooper loop
+     - medium
+     - double injection in series with the wire at MG2's and M3's drains; gate breaks only at the servos' filter nodes
+     - row stability; @S3@
+   * - S4
+     - The pre-amp rows would run on a bare schematic once the core is drawn
+     - medium
+     - the pre-amp bench on the core
+     - rows preamp_zin, mirror_pole; @S4@
+   * - S5
+     - Supply crossings through `at` move VDDA alone
+     - medium
+     - every crossing sets vdd and vddo; the benches print both; the split cases run on purpose
+     - `make crossings` (design notes, Crossings); @S5@

@@ -263,16 +263,83 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   figure was taken 100 ns after t = 0, at the pulse's start (1e-7 and less, where the true figure is
   3.5e-5 at tt). Fix: the peak and its time found together by walking the run, and no ring_ratio
   printed (so the row fails as unmeasured) if no peak is found. The figures before this fix are void.
+- **The loops bench first broke the fast loops at a gate.** At MG2's gates the Cherry-Hooper loop's
+  return through MG2's own Cgd lands on the gate side of the break, outside the loop measured (review
+  of the second stage, S3). Fix: the booster and the shunt-feedback loops are broken in series with the
+  wire at the closing device's drain (M3's, MG2's), so the gate stays on its node and its Cgd inside
+  the loop; the DC servos are broken at a gate that is a small share of a filter node.
+- **A drain break read the booster's loop as T = -0.49 at DC** (loops bench, tt). Cause: at a drain
+  the device drives the probe's b side, so the signal runs from a to b and Middlebrook's two ratios
+  must be taken the other way round; with both inverted the booster reads T = 40 at DC, and the two
+  breaks of the Cherry-Hooper loop (gate and drain) agree within 2 % from 1 to 100 MHz. The formula was
+  first checked on a toy loop (an amplifier with output and load impedances on either side of the
+  break) against its return ratio worked by hand: equal within 1e-6 from 1 kHz to 10 GHz.
+- **An operating point of a source given as dc and pwl takes the pwl's value at t = 0.** The startup
+  and power benches solve the operating point with the ramp off (supplies at their DC values, as the
+  AC benches) and then ramp from 0.
+- **The loops bench's own decks must not restate the supplies:** the fixture's `.param vdd=1.2
+  vddo=1.2` would follow the header's corner values; the bench drops it and inlines the fixture.
 
 ## Attempts at missed limits
 
 ### Feedthrough loop with 2 fF (project row feedthrough, at most 0.5)
 
-No attempt has aimed at this row yet; the second review of the plan (case 1) shows it out of reach
-for any chain of 106 dBOhm or more without shielding, and its remedy belongs to the drawn core. The
-figure as the design moved (zt bench, five corners):
-- first whole chain: 0.12-18.5, with up to 22 dB of peaking (at tt the figure's frequency was
-  2.1 GHz; why the peaking resonance did not set it there was not looked into);
-- Cherry-Hooper second pass: 1.96-43;
-- Cherry-Hooper third pass (input high-pass at 1.6 MHz): 1.3-3.1;
-- run S2 (buffer high-pass lead, Cherry-Hooper servo): 1.63-3.20.
+The second review of the plan (case 1, below) shows the row out of reach for any minimum-phase chain
+of 106 dBOhm or more: |Z_T| * f keeps rising above 149.3 MHz until the phase nears -90 deg. The
+figure as the design moved (zt bench, five corners): first whole chain 0.12-18.5 with up to 22 dB of
+peaking; Cherry-Hooper second pass 1.96-43; third pass 1.3-3.1; run S2 1.63-3.20.
+
+- **Attempt 1: the chain as designed** (run S2, the buffer's high-pass lead and the Cherry-Hooper's
+  servo): 1.63-3.20 over the five corners, worst at ss_cold_highrc. With the wire loads of the routes
+  in tia_top: 1.56-3.01 (zt bench, five corners, commit 5ff1407).
+- **Attempt 2: the output pole lowered, the lead re-centred.** A cmim of 17 x 17 um (about 0.43 pF) on
+  AOUT puts the buffer's output pole below 500 MHz, and RH at 5 um instead of 7 um moves the
+  high-pass lead up to hold the phase (a scratch copy at commit 5ff1407, zt bench, five corners):
+  0.91-1.75 (tt 1.43), but Z_T 104.84 dBOhm at ss_hot_lowrc (below the 106 floor) and -22.8 deg at
+  ss_cold_highrc (outside +-20). At tt alone, 0.15-0.43 pF on AOUT gave 2.15-1.59, and RH 4 um with
+  0.73 pF gave 1.06 at 108.2 dBOhm. The figure falls about as fast as Z_T: not taken.
+- **Attempt 3: a second-order upper skirt.** A second pole at X (a 7 x 7 um cmim, about 75 fF) with
+  0.15 pF on AOUT and RH at 5 um (same scratch copy, five corners): 1.13-2.18 (tt 1.83), Z_T 105.54
+  dBOhm at ss_hot_lowrc (below the floor); the pole pair's phase lag has to be bought back by the same
+  lead, which costs the same gain. Not taken.
+
+After the third attempt the row stays printed as unmet with its best figure in the design (attempt 1,
+worst 3.01 at ss_cold_highrc with the wire loads) and stands in the pending list. What the
+integration needs instead is printed: zt.coupling_allowed_af, the ELOUT-ELIN coupling that gives
+that loop a gain of 0.5 at each corner (about 330-640 aF over the corners).
+
+## Cases from the second review of the plan
+
+### Case 1: the wideband chain cannot meet the 2 fF feedthrough figure
+
+The plan's own row (feedthrough_loop: the largest |Z_T · jω · 2 fF| where arg Z_T lies within 30° of
+−90°, at most 0.5) cannot hold for a transimpedance of 106 dBΩ or more at 149.3 MHz. By the
+gain-phase relation of a minimum-phase chain, |Z_T| · f keeps rising above 149.3 MHz until the slope
+reaches −20 dB per decade, which is where the phase nears −90°; so the figure there is at least its
+value at 149.3 MHz, |Z_T| · ω0 · 2 fF = 0.375 at 106 dBΩ and 1.05 at 115 dBΩ, and in practice
+several times that. The zt bench confirms it: 1.63 to 3.20 over the five corners in run S2 (limber-disc,
+Results), against 0.5.
+
+Status: still open, and listed. The row stays as written (no gate is eased) and stands in the pending
+list with its worst figure. The remedy is the case's: derive the allowed ELOUT–ELIN and AOUT–AIN
+coupling from the measured loop gain (about 0.1 fF at 115 dBΩ), reach it by shielding or
+neutralisation in the drawn core and pad ring, and prove it by extracting the pads and the test path.
+That belongs to the drawn core, which is not built yet.
+
+### Case 2: the kick bench can pass an unstable amplifier
+
+The plan's ring_ratio compares one instant, 100 ns after the peak, with the peak. A mode that grows
+slowly from a weak start passes it, and a 1 ns pulse has a spectral null at 1 GHz.
+
+Status: fixed in the bench. The kick bench keeps the plan's ring_ratio and adds a second run: a
+10 µA, 0.1 ns pulse (flat to several GHz) followed to 2.5 µs, with the peak-to-peak of v(ELOUT) in the
+windows 0.5–0.9 µs and 2.1–2.5 µs. Two project rows judge it: kick_late (the last window over the
+response's peak, at most 0.01) and kick_decays (the last window over the first, at most 1; each
+window is floored at 1e-6 of the peak, so two windows at the numerical floor read 1). On the first
+whole chain the late windows showed a sustained oscillation with no resonator: v(ELOUT) still swung
+0.37 V peak-to-peak 2 us after the short kick (kick_late_ratio 0.62, kick_trend 1.0). That run's
+ring_ratio (3e-6) is void: the bench then read it at the pulse's start, a fault found and fixed later
+(design notes, Benches), so it cannot be said whether the plan's figure alone would have passed that
+circuit. The oscillation's cause was the Cherry-Hooper stage's underdamped feedback sub-stage (design
+notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five corners in run S2
+(worst ring_ratio 8.1e-5, worst kick_trend 0.52, worst kick_late_ratio 6.1e-8).
