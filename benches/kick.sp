@@ -40,7 +40,7 @@ else
   print ring_ratio
 end
 alter @iin[pulse] = [ 0 10u 100n 10p 10p 100p 1 ]
-tran 50p 2.5u 0 50p
+tran 100p 2.5u 0 100p
 meas tran vdc2 find v(ELOUT) at=99n
 let dv2 = abs(v(ELOUT) - vdc2)
 meas tran pk2 max dv2 from=100n to=500n

@@ -29,106 +29,51 @@ import sys
 
 import numpy as np
 
-# The loops: (name, subcircuit, its instance path in the bench, the closing device's model, the
-# nets its drain and gate sit on, the terminal broken, what the loop is). The two fast loops are
+import netlist
+
+# The loops: (name, the leaf that closes it, the closing device's model, the nets its drain and
+# gate sit on, the terminal broken, what the loop is). The two fast loops are
 # broken in series with the wire at the closing device's drain, so that the gate stays on its node
 # and its Cgd, which carries part of the feedback, stays inside the loop that is measured (review of
 # the second stage, S3); the DC servos are broken at a gate that is a small share of a filter node.
 LOOPS = [
-    ("booster", "tia_preamp", "xdut.xcore.xpa", "sg13_lv_nmos", "AIN", "G", "d",
+    ("booster", "tia_preamp", "sg13_lv_nmos", "AIN", "G", "d",
      "pre-amp: the booster's regulation, AIN -> M2 (common gate) -> G -> M3 -> AIN, broken at M3's drain"),
-    ("ch_shunt", "tia_ch", "xdut.xcore.xch", "sg13_lv_nmos", "V2", "X", "d",
+    ("ch_shunt", "tia_ch", "sg13_lv_nmos", "V2", "X", "d",
      "Cherry-Hooper: the shunt-feedback sub-stage, X -> MG2 -> V2 -> RF1-CF-RF2 tee and MG2's Cgd -> X, broken at MG2's drains"),
-    ("v1_servo", "tia_preamp", "xdut.xcore.xpa", "sg13_lv_nmos", "PDA", "V1", "g",
+    ("v1_servo", "tia_preamp", "sg13_lv_nmos", "PDA", "V1", "g",
      "pre-amp: the DC servo of V1, V1 -> MSA/MSB -> M6's gate filter -> M6 -> D4 -> V1, broken at MSA's gate"),
-    ("v2_servo", "tia_ch", "xdut.xcore.xch", "sg13_lv_nmos", "VREP", "VS", "g",
+    ("v2_servo", "tia_ch", "sg13_lv_nmos", "VREP", "VS", "g",
      "Cherry-Hooper: the DC servo of V2, V2 -> RS1+RS, CS -> MS1/MS2 -> VREP -> R2 -> A -> MG1 -> MG2 -> V2, broken at MS1's gate"),
-    ("buf_servo", "tia_buf", "xdut.xbuf", "sg13_lv_nmos", "Y", "N1", "g",
+    ("buf_servo", "tia_buf", "sg13_lv_nmos", "Y", "N1", "g",
      "buffer: the replica and gate servo, N1 -> MA1/MA2 -> Y -> MD -> VG -> MR1 -> N1, broken at MA1's gate"),
 ]
 
-# In an extracted core the leaves are flattened into tia_core, their nets named x1_n for x1/n.
-FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
 
-
-def subckts(text):
-    """Map each subcircuit's name to its body lines (continuations joined)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, name = {}, None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name = words[1].lower()
-            found[name] = []
-        elif words and words[0].lower() == ".ends":
-            name = None
-        elif name is not None:
-            found[name].append(line)
-    return lines, found
-
-
-def same_net(net, want, prefix):
-    return net.lower() in (want.lower(), (prefix + want).lower())
-
-
-def broken_netlist(text, subckt, model, drain, gate, terminal, prefix, v_ac, i_ac):
+def broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac):
     """The netlist with the broken terminal of every matching device moved to node lp_b, and the
     probe inserted between lp_b and the node that terminal sat on."""
-    lines, found = subckts(text)
-    if subckt not in found:
-        raise SystemExit(f"loops: subcircuit {subckt} is not in the netlist")
+    cell, _path, prefix = netlist.place(found, leaf)
     index = {"d": 1, "g": 2}[terminal]
-    node = None
-    out, inside, moved = [], None, 0
-    for line in lines:
+    node, out, inside, moved = None, [], None, 0
+    for line in netlist.lines_of(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1].lower()
         elif words and words[0].lower() == ".ends":
-            if inside == subckt:
+            if inside == cell:
                 if not moved:
-                    raise SystemExit(f"loops: no {model} in {subckt} has its drain on {drain} and its gate on {gate}")
+                    raise SystemExit(f"loops: no {model} of {leaf} has its drain on {drain} and its gate on {gate}")
                 out.append(f"vlp_tian lp_b {node} dc 0 ac {v_ac}")
                 out.append(f"ilp_tian 0 lp_b dc 0 ac {i_ac}")
             inside = None
-        elif inside == subckt and len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == model \
-                and same_net(words[1], drain, prefix) and same_net(words[2], gate, prefix):
+        elif inside == cell and netlist.mos(line, model, drain, gate, prefix):
             node = words[index]
             words[index] = "lp_b"
             line = " ".join(words)
             moved += 1
         out.append(line)
     return "\n".join(out) + "\n"
-
-
-def deck(root, header, cells_file, has_core, out_file, probes):
-    fixture = open(os.path.join(root, "benches/fixtures/tia_fixture.inc")).read()
-    top = open(os.path.join(root, "netlist/tia_top.spice")).read()
-    core = "" if has_core else open(os.path.join(root, "netlist/tia_core.spice")).read()
-    idle = open(os.path.join(root, "benches/fixtures/pads_idle.inc")).read()
-    # the fixture's own includes are inlined here, and its default supplies dropped: the corner's
-    # .param vdd and vddo come from the header
-    strip = lambda s: "\n".join(l for l in s.splitlines() if not re.match(r"(?i)\.include|\.param\s+vdd\s*=", l))
-    return f"""* loops: one break of one loop of tia_top
-.include {header}
-.include {cells_file}
-.param code_c=8 code_f=8 test=0 ramp=0
-{strip(fixture)}
-{strip(idle)}
-{strip(core)}
-{strip(top)}
-.control
-set num_threads=1
-ac dec 40 10 20e9
-wrdata {out_file} {probes}
-.endc
-.end
-"""
 
 
 def complex_columns(path, count):
@@ -174,21 +119,19 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    _, found = subckts(text)
-    has_core = "tia_core" in found
+    found = netlist.subckts(text)
     worst = None
-    for name, subckt, path, model, drain, gate, terminal, _about in LOOPS:
-        prefix = ""
-        if subckt not in found and subckt in FLATTENED:
-            subckt, path, prefix = FLATTENED[subckt]
+    for name, leaf, model, drain, gate, terminal, _about in LOOPS:
+        _cell, path, _prefix = netlist.place(found, leaf)
         probes = f"v({path}.lp_b) i(v.{path}.vlp_tian)"
         results = []
         for run_name, v_ac, i_ac in (("v", 1, 0), ("i", 0, 1)):
             cells_file = os.path.join(folder, f"cells_{name}_{run_name}.spice")
-            open(cells_file, "w").write(broken_netlist(text, subckt, model, drain, gate, terminal, prefix, v_ac, i_ac))
+            open(cells_file, "w").write(broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac))
             out_file = os.path.join(folder, f"{name}_{run_name}.txt")
             # the a side is the probe's other terminal: v(a) = v(b) - v(source) = v(b) - v_ac
-            run(folder, f"{name}_{run_name}", deck(root, header, cells_file, has_core, out_file, probes))
+            control = f"ac dec 40 10 20e9\nwrdata {out_file} {probes}"
+            run(folder, f"{name}_{run_name}", netlist.top_deck(root, header, cells_file, found, control))
             results.append(complex_columns(out_file, 2))
         f, (vb1, _) = results[0]
         _, (_, il2) = results[1]

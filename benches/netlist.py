@@ -1,0 +1,95 @@
+"""Reading the cells' netlist that the sign-off hands a command bench ($SIGNOFF_NETLIST), and the
+whole-IP deck that such a bench simulates. Shared by the loops and headroom benches.
+
+A leaf's devices are found by what they connect, never by their names, so that the same search
+serves the schematic netlists and an extracted core: there the leaves tia_preamp and tia_ch are
+flattened into tia_core (instances xpa and xch), with their nets named xpa_n and xch_n, and the
+devices renumbered.
+"""
+import os
+import re
+
+# Where each leaf sits in the bench (the fixture's XDUT is tia_top), and, for an extracted core,
+# the flat cell it is found in and the prefix of its nets there.
+PATHS = {"tia_preamp": "xdut.xcore.xpa", "tia_ch": "xdut.xcore.xch", "tia_buf": "xdut.xbuf",
+         "tia_bias": "xdut.xbias", "tia_testpath": "xdut.xtp"}
+FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
+
+
+def lines_of(text):
+    """The netlist's lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckts(text):
+    """Map each subcircuit's name (lower case) to its body lines."""
+    found, name = {}, None
+    for line in lines_of(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def place(found, leaf):
+    """(the subcircuit that holds the leaf's devices, its instance path, the prefix of its nets)."""
+    if leaf in found:
+        return leaf, PATHS[leaf], ""
+    if leaf in FLATTENED and FLATTENED[leaf][0] in found:
+        return FLATTENED[leaf]
+    raise SystemExit(f"the netlist defines neither {leaf} nor a flat cell that holds it")
+
+
+def same_net(net, want, prefix):
+    return net.lower() in (want.lower(), (prefix + want).lower())
+
+
+def mos(line, model, drain, gate, prefix):
+    """Whether a line is a MOS instance of this model with its drain and gate on these nets."""
+    words = line.split()
+    return (len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == model
+            and same_net(words[1], drain, prefix) and same_net(words[2], gate, prefix))
+
+
+def devices(found, leaf, model, drain, gate):
+    """The instance names (lower case) and the path of every matching MOS of a leaf."""
+    cell, path, prefix = place(found, leaf)
+    names = [line.split()[0].lower() for line in found[cell] if mos(line, model, drain, gate, prefix)]
+    if not names:
+        raise SystemExit(f"no {model} of {leaf} has its drain on {drain} and its gate on {gate}")
+    return names, path
+
+
+def top_deck(root, header, cells_file, found, control):
+    """A whole-IP deck: the corner's header, the cells, the shared fixture inlined (its own includes
+    and default supplies dropped: the corner's .param vdd and vddo come from the header), the
+    hand-written levels (tia_core only where the cells do not define it, as an extracted core does),
+    and a control block."""
+    read = lambda name: open(os.path.join(root, name)).read()
+    strip = lambda s: "\n".join(l for l in s.splitlines() if not re.match(r"(?i)\.include|\.param\s+vdd\s*=", l))
+    core = "" if "tia_core" in found else read("netlist/tia_core.spice")
+    return f"""* a whole-IP deck of a command bench
+.include {header}
+.include {cells_file}
+.param code_c=8 code_f=8 test=0 ramp=0
+{strip(read("benches/fixtures/tia_fixture.inc"))}
+{strip(read("benches/fixtures/pads_idle.inc"))}
+{strip(core)}
+{strip(read("netlist/tia_top.spice"))}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
