@@ -1,7 +1,8 @@
 # limber-disc: sustaining TIA for a 149.3 MHz MEMS disc resonator, IHP SG13G2.
 #   make            deps, netlists, logic, then every bench at tt: the results table
 #   make netlists   leaf schematics and the synthesised logic into build/ (nothing else)
-#   make test       the whole sign-off (signoff run signoff/tia.toml), then the pending list
+#   make test       the known-answer tests (pytest), the whole sign-off (signoff run signoff/tia.toml),
+#                   then the pending list
 #   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
 # Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff. PDK_ROOT holds ihp-sg13g2.
 
@@ -72,6 +73,7 @@ crossings: netlists
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.
 test: deps netlists
+	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 

@@ -94,6 +94,18 @@ def run(folder, name, text):
         raise SystemExit(f"loops: ngspice failed on {name}; see {path[:-3]}.log")
 
 
+def return_ratio(vb1, il2, device_drives_b):
+    """Middlebrook's return ratio from the two injections: vb1, v(b) with 1 V of AC in the source
+    (v(a) = v(b) - 1); il2, the current through the source from b into the a side with 1 A of AC
+    injected into b. device_drives_b: the break is at the device's output (a drain), so the loop
+    runs from a round to b and both ratios are taken the other way round."""
+    tv = -(vb1 - 1.0) / vb1
+    ti = il2 / (1 - il2)
+    if device_drives_b:
+        tv, ti = 1 / tv, 1 / ti
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def margins(f, t):
     """Unity-gain crossings of |T|: the least 180 - |arg T| over them, and the highest crossing."""
     mag = np.abs(t)
@@ -135,15 +147,7 @@ def main():
             results.append(complex_columns(out_file, 2))
         f, (vb1, _) = results[0]
         _, (_, il2) = results[1]
-        va1 = vb1 - 1.0
-        tv = -va1 / vb1
-        # i(vlp_tian) runs from lp_b through the source into the a side: i1; the rest enters the device
-        ti = il2 / (1 - il2)
-        if terminal == "d":
-            # at a drain the device drives the b side: the loop runs from a to b, so the two
-            # ratios are taken the other way round (return over forward)
-            tv, ti = 1 / tv, 1 / ti
-        t = (tv * ti - 1) / (tv + ti + 2)
+        t = return_ratio(vb1, il2, terminal == "d")
         pm, ugf = margins(f, t)
         print(f"t_dc_{name} = {t[0].real:.6g}")
         if pm is None:
