@@ -4,217 +4,331 @@ K {}
 V {}
 S {}
 E {}
-T {tia_buf: CS output buffer, 2.29 mA from VDDO at tt (IB1, IB2 included)} -200 -320 0 0 0.4 0.4 {}
-T {Common-source output buffer, inverting: V2 -> C2 -> M1 -> AOUT. VDDO/VSSO domain. All currents are copies of IB1, IB2 (I_M).} -200 -280 0 0 0.2 0.2 {}
-T {MP1 = 24 x (IB1 copy). AOUT DC = VR2 + RL x (I_MP1 - I_M1). M1 is set by a 1/3 replica (MPR1, MR1, RSR) whose drain N1} -200 -260 0 0 0.2 0.2 {}
-T {a loop (MA1/MA2 pair, MDD/MD, RX) holds at VREF, a copy of VR2: MP1 and M1 then carry the same current and RL no DC.} -200 -240 0 0 0.2 0.2 {}
-T {VR2 = 0.7 x (MR2 diode + I x RD) + 0.3 x VDDO: 0.73-0.79 V over the five corners (AOUT 0.72-0.76 V), so TG_out PMOS conducts at ss.} -200 -220 0 0 0.2 0.2 {}
-T {VG needs up to 1.07 V at ss_cold, code 1111: only a resistor (RX) fits above it. VREF is separate from VR2: RL loading VR2 closed a latch.} -200 -200 0 0 0.2 0.2 {}
-T {Lead: RS||CS degeneration cancels most of the lag of the AOUT pole (RL||ro with 350 fF + 100 ohm load).} -200 -180 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 60 0 0 {name=p1 lab=V2}
-C {devices/iopin.sym} -200 80 0 0 {name=p2 lab=AOUT}
-C {devices/iopin.sym} -200 100 0 0 {name=p3 lab=IB1}
-C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=IB2}
-C {devices/iopin.sym} -200 140 0 0 {name=p5 lab=VDDO}
-C {devices/iopin.sym} -200 160 0 0 {name=p6 lab=VSSO}
-C {sg13g2_pr/cap_cmim.sym} 200 340 0 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 200 310 0 1 {name=l1 lab=G}
-C {devices/lab_pin.sym} 200 370 0 1 {name=l2 lab=V2}
-T {C2 about 0.3 pF: coupling; with RH to GF (an AC ground) the high-pass near 100 MHz is the chain's phase lead} 140 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 310 0 1 {name=l3 lab=AOUT}
-C {devices/lab_pin.sym} 500 340 0 0 {name=l4 lab=G}
-C {devices/lab_pin.sym} 540 370 0 1 {name=l5 lab=S}
-C {devices/lab_pin.sym} 540 340 0 1 {name=l6 lab=VSSO}
-T {M1 12 x 2 um at 1.2 mA: gm ~8.5 mS; W held down by Cgd Miller, Cin < 100 fF} 460 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 340 0 0 {name=RS w=4e-6 l=2.1e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 310 0 1 {name=l7 lab=S}
-C {devices/lab_pin.sym} 840 370 0 1 {name=l8 lab=VSSO}
-T {RS 154 ohm: degeneration for the lead (1 + gm RS ~2.3)} 780 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 340 0 0 {name=CS w=96e-6 l=96e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1160 310 0 1 {name=l9 lab=S}
-C {devices/lab_pin.sym} 1160 370 0 1 {name=l10 lab=VSSO}
-T {CS 13.8 pF: zero ~75 MHz, pole ~170 MHz, lead at 149.3 MHz} 1100 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1480 340 0 0 {name=RL w=1e-6 l=12e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1480 310 0 1 {name=l11 lab=AOUT}
-C {devices/lab_pin.sym} 1480 370 0 1 {name=l12 lab=VR2}
-T {RL 3.15k to VR2: carries no DC at balance; with ro sets gain (10.9 dB ss_hot)} 1420 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 340 0 0 {name=MP1 l=0.3u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l13 lab=AOUT}
-C {devices/lab_pin.sym} 1780 340 0 0 {name=l14 lab=VP}
-C {devices/lab_pin.sym} 1820 310 0 1 {name=l15 lab=VDDO}
-C {devices/lab_pin.sym} 1820 340 0 1 {name=l16 lab=VDDO}
-T {MP1 96 x 2 um = 24 x MPB, 1.2 mA; wide for Vdsat: 0.33 V left at 1.08 V} 1740 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=MPB l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 590 0 1 {name=l17 lab=VP}
-C {devices/lab_pin.sym} 180 560 0 0 {name=l18 lab=VP}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l19 lab=VDDO}
-C {devices/lab_pin.sym} 220 560 0 1 {name=l20 lab=VDDO}
-T {MPB diode at MP1 density, 50 uA from MN1} 140 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 560 0 0 {name=CVP w=45e-6 l=45e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 520 530 0 1 {name=l21 lab=VDDO}
-C {devices/lab_pin.sym} 520 590 0 1 {name=l22 lab=VP}
-T {CVP 3 pF: holds VP against MP1 Cgd} 460 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 560 0 0 {name=MP0A l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 590 0 1 {name=l23 lab=IB1}
-C {devices/lab_pin.sym} 820 560 0 0 {name=l24 lab=IB1}
-C {devices/lab_pin.sym} 860 530 0 1 {name=l25 lab=VDDO}
-C {devices/lab_pin.sym} 860 560 0 1 {name=l26 lab=VDDO}
-T {MP0A 2.5 uA/um: IB1 >= 0.468 V at ss_cold, code 1111} 780 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 560 0 0 {name=MPA1 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 590 0 1 {name=l27 lab=NB}
-C {devices/lab_pin.sym} 1140 560 0 0 {name=l28 lab=IB1}
-C {devices/lab_pin.sym} 1180 530 0 1 {name=l29 lab=VDDO}
-C {devices/lab_pin.sym} 1180 560 0 1 {name=l30 lab=VDDO}
-T {MPA1 1:1, 50 uA into MN0} 1100 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 0 {name=MN0 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 530 0 1 {name=l31 lab=NB}
-C {devices/lab_pin.sym} 1460 560 0 0 {name=l32 lab=NB}
-C {devices/lab_pin.sym} 1500 590 0 1 {name=l33 lab=VSSO}
-C {devices/lab_pin.sym} 1500 560 0 1 {name=l34 lab=VSSO}
-T {MN0 NMOS diode, low density: small Vdsat for MN1, MT} 1420 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=MN1 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l35 lab=VP}
-C {devices/lab_pin.sym} 1780 560 0 0 {name=l36 lab=NB}
-C {devices/lab_pin.sym} 1820 590 0 1 {name=l37 lab=VSSO}
-C {devices/lab_pin.sym} 1820 560 0 1 {name=l38 lab=VSSO}
-T {MN1 50 uA into MPB (VP down to 0.41 V at ss_cold)} 1740 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=MPR1 l=0.3u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 810 0 1 {name=l39 lab=N1}
-C {devices/lab_pin.sym} 180 780 0 0 {name=l40 lab=VP}
-C {devices/lab_pin.sym} 220 750 0 1 {name=l41 lab=VDDO}
-C {devices/lab_pin.sym} 220 780 0 1 {name=l42 lab=VDDO}
-T {MPR1 MP1/3 = 400 uA; drain at N1 ~ AOUT so the ratio holds; large for matching} 140 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MR1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 750 0 1 {name=l43 lab=N1}
-C {devices/lab_pin.sym} 500 780 0 0 {name=l44 lab=VG}
-C {devices/lab_pin.sym} 540 810 0 1 {name=l45 lab=SR}
-C {devices/lab_pin.sym} 540 780 0 1 {name=l46 lab=VSSO}
-T {MR1 4 M1 fingers (M1/3), same gate VG: 1 finger gave sigma(AOUT) 44 mV} 460 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=RSR w=2e-6 l=3.42e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 750 0 1 {name=l47 lab=SR}
-C {devices/lab_pin.sym} 840 810 0 1 {name=l48 lab=VSSO}
-T {RSR ~3 x RS (SR within 4 mV of S at tt)} 780 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 780 0 0 {name=CN1 w=73e-6 l=73e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1160 750 0 1 {name=l49 lab=N1}
-C {devices/lab_pin.sym} 1160 810 0 1 {name=l50 lab=VSSO}
-T {CN1 8 pF: dominant pole of the replica loop (a Miller cap to VG oscillated)} 1100 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1480 780 0 0 {name=RB w=0.5e-6 l=150e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1480 750 0 1 {name=l51 lab=VG}
-C {devices/lab_pin.sym} 1480 810 0 1 {name=l52 lab=GF}
-T {RB 76k: M1's gate bias from VG, through GF (DC path only)} 1420 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MT l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 750 0 1 {name=l53 lab=T}
-C {devices/lab_pin.sym} 1780 780 0 0 {name=l54 lab=NB}
-C {devices/lab_pin.sym} 1820 810 0 1 {name=l55 lab=VSSO}
-C {devices/lab_pin.sym} 1820 780 0 1 {name=l56 lab=VSSO}
-T {MT tail 40 uA, 0.17 V Vds or more} 1740 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MA1 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 970 0 1 {name=l57 lab=Y}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l58 lab=N1}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l59 lab=T}
-C {devices/lab_pin.sym} 220 1000 0 1 {name=l60 lab=VSSO}
-T {MA1 senses N1; near weak inversion} 140 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MA2 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l61 lab=Z}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l62 lab=VREF}
-C {devices/lab_pin.sym} 540 1030 0 1 {name=l63 lab=T}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l64 lab=VSSO}
-T {MA2 senses VREF (unloaded copy of VR2)} 460 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=MPL1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1030 0 1 {name=l65 lab=Z}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l66 lab=Z}
-C {devices/lab_pin.sym} 860 970 0 1 {name=l67 lab=VDDO}
-C {devices/lab_pin.sym} 860 1000 0 1 {name=l68 lab=VDDO}
-T {MPL1 pair load diode} 780 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1000 0 0 {name=MPL2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1030 0 1 {name=l69 lab=Y}
-C {devices/lab_pin.sym} 1140 1000 0 0 {name=l70 lab=Z}
-C {devices/lab_pin.sym} 1180 970 0 1 {name=l71 lab=VDDO}
-C {devices/lab_pin.sym} 1180 1000 0 1 {name=l72 lab=VDDO}
-T {MPL2 mirror: Y gets I(MA2) - I(MA1)} 1100 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1000 0 0 {name=MPY l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1030 0 1 {name=l73 lab=Y}
-C {devices/lab_pin.sym} 1460 1000 0 0 {name=l74 lab=IB2}
-C {devices/lab_pin.sym} 1500 970 0 1 {name=l75 lab=VDDO}
-C {devices/lab_pin.sym} 1500 1000 0 1 {name=l76 lab=VDDO}
-T {MPY 12.5 uA standing current into MDD} 1420 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MDD l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l77 lab=Y}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l78 lab=Y}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l79 lab=VSSO}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l80 lab=VSSO}
-T {MDD narrow diode: Y high enough for MA1; small gate C (Y pole > 100 MHz)} 1740 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1220 0 0 {name=MD l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1190 0 1 {name=l81 lab=VG}
-C {devices/lab_pin.sym} 180 1220 0 0 {name=l82 lab=Y}
-C {devices/lab_pin.sym} 220 1250 0 1 {name=l83 lab=VSSO}
-C {devices/lab_pin.sym} 220 1220 0 1 {name=l84 lab=VSSO}
-T {MD 4 x MDD: pulls VG down against RX} 140 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 1220 0 0 {name=RX w=0.5e-6 l=11.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 520 1190 0 1 {name=l85 lab=VDDO}
-C {devices/lab_pin.sym} 520 1250 0 1 {name=l86 lab=VG}
-T {RX 6k pull-up: VG sits 0.01-0.5 V below VDDO, no room for a PMOS source} 460 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1220 0 0 {name=MP0B l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1250 0 1 {name=l87 lab=IB2}
-C {devices/lab_pin.sym} 820 1220 0 0 {name=l88 lab=IB2}
-C {devices/lab_pin.sym} 860 1190 0 1 {name=l89 lab=VDDO}
-C {devices/lab_pin.sym} 860 1220 0 1 {name=l90 lab=VDDO}
-T {MP0B 2.5 uA/um: IB2 >= 0.468 V at ss_cold, code 1111} 780 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1220 0 0 {name=MPR2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1250 0 1 {name=l91 lab=D}
-C {devices/lab_pin.sym} 1140 1220 0 0 {name=l92 lab=IB2}
-C {devices/lab_pin.sym} 1180 1190 0 1 {name=l93 lab=VDDO}
-C {devices/lab_pin.sym} 1180 1220 0 1 {name=l94 lab=VDDO}
-T {MPR2 20 uA into MR2} 1100 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1220 0 0 {name=MR2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1190 0 1 {name=l95 lab=D}
-C {devices/lab_pin.sym} 1460 1220 0 0 {name=l96 lab=D}
-C {devices/lab_pin.sym} 1500 1250 0 1 {name=l97 lab=VSSO}
-C {devices/lab_pin.sym} 1500 1220 0 1 {name=l98 lab=VSSO}
-T {MR2 diode near its zero-TC density} 1420 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1220 0 0 {name=RD w=2e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 1190 0 1 {name=l99 lab=VR2}
-C {devices/lab_pin.sym} 1800 1250 0 1 {name=l100 lab=D}
-T {RD 1.12k: lifts VR2 above the diode; 8.5 um (not 9.5) keeps MP1 50 mV in saturation at ss_hot_lowrc, code 1111} 1740 1270 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 1440 0 0 {name=RV w=2e-6 l=23e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 1410 0 1 {name=l101 lab=VDDO}
-C {devices/lab_pin.sym} 200 1470 0 1 {name=l102 lab=VR2}
-T {RV 3.0k: adds ~0.3 x VDDO, cancels the ss/ff shift of MR2} 140 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1440 0 0 {name=CVR2 w=58e-6 l=58e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 520 1410 0 1 {name=l103 lab=VR2}
-C {devices/lab_pin.sym} 520 1470 0 1 {name=l104 lab=VSSO}
-T {CVR2 5 pF: VR2 quiet at 149 MHz} 460 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1440 0 0 {name=MPR3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1470 0 1 {name=l105 lab=DR}
-C {devices/lab_pin.sym} 820 1440 0 0 {name=l106 lab=IB2}
-C {devices/lab_pin.sym} 860 1410 0 1 {name=l107 lab=VDDO}
-C {devices/lab_pin.sym} 860 1440 0 1 {name=l108 lab=VDDO}
-T {MPR3 5 uA = MPR2/4} 780 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1440 0 0 {name=MR3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1410 0 1 {name=l109 lab=DR}
-C {devices/lab_pin.sym} 1140 1440 0 0 {name=l110 lab=DR}
-C {devices/lab_pin.sym} 1180 1470 0 1 {name=l111 lab=VSSO}
-C {devices/lab_pin.sym} 1180 1440 0 1 {name=l112 lab=VSSO}
-T {MR3 = MR2/4} 1100 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1480 1440 0 0 {name=RD3 w=0.5e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1480 1410 0 1 {name=l113 lab=VREF}
-C {devices/lab_pin.sym} 1480 1470 0 1 {name=l114 lab=DR}
-T {RD3 = 4 x RD} 1420 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1440 0 0 {name=RV3 w=0.5e-6 l=23e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 1410 0 1 {name=l115 lab=VDDO}
-C {devices/lab_pin.sym} 1800 1470 0 1 {name=l116 lab=VREF}
-T {RV3 = 4 x RV} 1740 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1660 0 0 {name=CVREF w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 200 1630 0 1 {name=l117 lab=VREF}
-C {devices/lab_pin.sym} 200 1690 0 1 {name=l118 lab=VSSO}
-T {CVREF 1 pF: filters VREF} 140 1710 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1900 0 0 {name=CGF w=57e-6 l=57e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 200 1870 0 1 {name=l119 lab=GF}
-C {devices/lab_pin.sym} 200 1930 0 1 {name=l120 lab=VSSO}
-T {CGF about 5 pF: holds GF at AC ground from about 0.4 MHz up; GF = VG at DC (no gate current)} 140 1950 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RH w=0.5e-6 l=7e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 1870 0 1 {name=l121 lab=GF}
-C {devices/lab_pin.sym} 600 1930 0 1 {name=l122 lab=G}
-T {RH about 3.7k: with C2 and M1 input (about 0.38 pF) the high-pass corner near 110 MHz: its lead, about +35 deg at 149.3 MHz,} 540 1950 0 0 0.15 0.15 {}
-T {cancels the pre-amp's and the stages' lags (review R2); rppd x cmim, so it rises at lowrc where ss_hot lags most (review R6)} 540 1964 0 0 0.15 0.15 {}
+T {tia_buf: CS output buffer, 2.29 mA from VDDO at tt (IB1, IB2 included)} 40 -320 0 0 0.4 0.4 {}
+T {Common-source output buffer, inverting: V2 -> C2 -> M1 -> AOUT. VDDO/VSSO domain. All currents are copies of IB1, IB2 (I_M).
+MP1 = 24 x (IB1 copy). AOUT DC = VR2 + RL x (I_MP1 - I_M1). M1 is set by a 1/3 replica (MPR1, MR1, RSR) whose drain N1
+a loop (MA1/MA2 pair, MDD/MD, RX) holds at VREF, a copy of VR2: MP1 and M1 then carry the same current and RL no DC.
+VR2 = 0.7 x (MR2 diode + I x RD) + 0.3 x VDDO: 0.73-0.79 V over the five corners (AOUT 0.72-0.76 V), so TG_out PMOS conducts at ss.
+VG needs up to 1.07 V at ss_cold, code 1111: only a resistor (RX) fits above it. VREF is separate from VR2: RL loading VR2 closed a latch.
+Lead: RS||CS degeneration cancels most of the lag of the AOUT pole (RL||ro with 350 fF + 100 ohm load).} 40 -270 0 0 0.2 0.2 {}
+T {IB1 mirror: VP, NB} 40 -60 0 0 0.3 0.3 {}
+T {IB2 references: VR2, VREF} 640 -60 0 0 0.3 0.3 {}
+T {replica and its loop: VG, GF} 1700 -60 0 0 0.3 0.3 {}
+T {common-source stage} 2940 -60 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 2940 300 0 0 {name=p1 lab=V2}
+C {devices/opin.sym} 3500 250 0 0 {name=p2 lab=AOUT}
+C {devices/ipin.sym} 80 200 0 0 {name=p3 lab=IB1}
+C {devices/ipin.sym} 680 200 0 0 {name=p4 lab=IB2}
+C {devices/iopin.sym} 60 0 0 1 {name=p5 lab=VDDO}
+C {devices/iopin.sym} 60 800 0 1 {name=p6 lab=VSSO}
+N 60 0 3700 0 {}
+N 60 800 3700 800 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 30 0 1 {name=MP0A l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 30 160 30 {}
+N 160 30 160 0 {}
+N 80 200 180 200 {}
+N 180 60 180 100 {}
+N 180 100 180 200 {}
+N 180 100 250 100 {}
+N 250 100 250 30 {}
+N 220 30 250 30 {}
+N 250 30 280 30 {}
+T {MP0A 2.5 uA/um:
+IB1 >= 0.468 V at
+ss_cold, code 1111} 40 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 30 0 0 {name=MPA1 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 30 340 30 {}
+N 340 30 340 0 {}
+N 320 60 320 700 {}
+N 320 700 320 740 {}
+C {devices/lab_wire.sym} 320 400 0 0 {name=l1 lab=NB}
+T {MPA1 1:1,
+50 uA into MN0} 330 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 770 0 1 {name=MN0 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 770 300 770 {}
+N 300 770 300 800 {}
+N 320 700 390 700 {}
+N 390 700 390 770 {}
+N 360 770 390 770 {}
+N 390 770 420 770 {}
+T {MN0 NMOS diode, low
+density: small Vdsat
+for MN1, MT} 330 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 770 0 0 {name=MN1 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 460 770 480 770 {}
+N 480 770 480 800 {}
+T {MN1 50 uA into MPB
+(VP down to 0.41 V
+at ss_cold)} 470 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 30 0 0 {name=MPB l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 460 30 480 30 {}
+N 480 30 480 0 {}
+N 460 100 400 100 {}
+N 400 100 400 30 {}
+N 400 30 420 30 {}
+N 460 60 460 100 {}
+N 460 100 460 120 {}
+N 460 120 460 740 {}
+C {devices/lab_wire.sym} 460 400 0 0 {name=l2 lab=VP}
+T {MPB diode at MP1
+density, 50 uA from MN1} 470 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 60 0 0 {name=CVP w=45e-6 l=45e-6 m=1 model=cap_cmim spiceprefix=X}
+N 560 0 560 30 {}
+N 560 90 560 120 {}
+N 460 120 560 120 {}
+T {CVP 3 pF: holds VP
+against MP1 Cgd} 580 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 30 0 1 {name=MP0B l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 780 30 760 30 {}
+N 760 30 760 0 {}
+N 680 200 780 200 {}
+N 780 60 780 100 {}
+N 780 100 780 200 {}
+N 780 100 850 100 {}
+N 850 100 850 30 {}
+N 820 30 850 30 {}
+N 850 30 880 30 {}
+T {MP0B 2.5 uA/um:
+IB2 >= 0.468 V at
+ss_cold, code 1111} 640 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 30 0 0 {name=MPR2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 30 940 30 {}
+N 940 30 940 0 {}
+N 920 60 920 360 {}
+N 920 360 920 700 {}
+N 920 700 920 740 {}
+C {devices/lab_wire.sym} 920 560 0 0 {name=l3 lab=D}
+T {MPR2 20 uA
+into MR2} 930 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 770 0 1 {name=MR2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 770 900 770 {}
+N 900 770 900 800 {}
+N 920 700 980 700 {}
+N 980 700 980 770 {}
+N 980 770 960 770 {}
+T {MR2 diode near its
+zero-TC density} 990 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RV w=2e-6 l=23e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 1040 0 1040 170 {}
+T {RV 3.0k: adds ~0.3 x VDDO,
+cancels the ss/ff shift of MR2} 1050 90 0 0 0.15 0.15 {}
+N 1040 230 1040 250 {}
+N 1040 250 1040 270 {}
+N 1040 250 1160 250 {}
+C {devices/lab_wire.sym} 1110 250 0 0 {name=l4 lab=VR2}
+C {sg13g2_pr/rppd.sym} 1040 300 0 0 {name=RD w=2e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 1040 330 1040 360 {}
+N 920 360 1040 360 {}
+T {RD 1.12k: lifts VR2 above
+the diode; 8.5 um (not 9.5)
+keeps MP1 50 mV in saturation
+at ss_hot_lowrc, code 1111} 930 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 280 0 0 {name=CVR2 w=58e-6 l=58e-6 m=1 model=cap_cmim spiceprefix=X}
+N 1160 310 1160 800 {}
+T {CVR2 5 pF: VR2
+quiet at 149 MHz} 1170 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 30 0 0 {name=MPR3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l5 lab=IB2}
+N 1320 30 1340 30 {}
+N 1340 30 1340 0 {}
+N 1320 60 1320 360 {}
+N 1320 360 1320 700 {}
+N 1320 700 1320 740 {}
+C {devices/lab_wire.sym} 1320 560 0 0 {name=l6 lab=DR}
+T {MPR3 5 uA
+= MPR2/4} 1330 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 770 0 1 {name=MR3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 770 1300 770 {}
+N 1300 770 1300 800 {}
+N 1320 700 1380 700 {}
+N 1380 700 1380 770 {}
+N 1380 770 1360 770 {}
+T {MR3 = MR2/4} 1390 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1440 200 0 0 {name=RV3 w=0.5e-6 l=23e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 1440 0 1440 170 {}
+T {RV3 = 4 x RV} 1450 90 0 0 0.15 0.15 {}
+N 1440 230 1440 250 {}
+N 1440 250 1440 270 {}
+N 1440 250 1560 250 {}
+C {devices/lab_wire.sym} 1510 250 0 0 {name=l7 lab=VREF}
+C {sg13g2_pr/rppd.sym} 1440 300 0 0 {name=RD3 w=0.5e-6 l=8.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 1440 330 1440 360 {}
+N 1320 360 1440 360 {}
+T {RD3 = 4 x RD} 1330 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 280 0 0 {name=CVREF w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+N 1560 310 1560 800 {}
+T {CVREF 1 pF:
+filters VREF} 1570 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 30 0 0 {name=MPR1 l=0.3u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 30 0 0 {name=l8 lab=VP}
+N 1820 30 1840 30 {}
+N 1840 30 1840 0 {}
+N 1820 60 1820 270 {}
+N 1820 270 1820 400 {}
+N 1820 400 1820 470 {}
+C {devices/lab_wire.sym} 1820 350 0 0 {name=l9 lab=N1}
+T {MPR1 MP1/3 = 400 uA;
+drain at N1 ~ AOUT so the
+ratio holds; large for matching} 1850 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1740 300 0 0 {name=CN1 w=73e-6 l=73e-6 m=1 model=cap_cmim spiceprefix=X}
+N 1740 270 1820 270 {}
+N 1740 330 1740 800 {}
+T {CN1 8 pF: dominant pole of
+the replica loop (a Miller
+cap to VG oscillated)} 1590 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 500 0 1 {name=MR1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 500 0 1 {name=l10 lab=VG}
+N 1820 500 1800 500 {}
+N 1800 500 1800 800 {}
+T {MR1 4 M1 fingers (M1/3),
+same gate VG: 1 finger
+gave sigma(AOUT) 44 mV} 1900 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1820 600 0 0 {name=RSR w=2e-6 l=3.42e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 1820 530 1820 570 {}
+N 1820 630 1820 800 {}
+C {devices/lab_wire.sym} 1820 550 0 0 {name=l11 lab=SR}
+T {RSR ~3 x RS (SR within
+4 mV of S at tt)} 1840 680 0 0 0.15 0.15 {}
+N 1820 400 2080 400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MA1 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 400 2140 400 {}
+N 2140 400 2140 800 {}
+T {MA1 senses N1;
+near weak inversion} 1940 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 400 0 1 {name=MA2 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 400 0 1 {name=l12 lab=VREF}
+N 2240 400 2220 400 {}
+N 2220 400 2220 560 {}
+N 2220 560 2220 800 {}
+T {MA2 senses VREF
+(unloaded copy of VR2)} 2290 430 0 0 0.15 0.15 {}
+N 2120 430 2120 480 {}
+N 2120 480 2200 480 {}
+N 2200 480 2240 480 {}
+N 2240 480 2240 430 {}
+N 2200 480 2200 530 {}
+C {devices/lab_wire.sym} 2170 480 0 0 {name=l13 lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 560 0 0 {name=MT l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2160 560 0 0 {name=l14 lab=NB}
+N 2200 560 2220 560 {}
+N 2200 590 2200 800 {}
+T {MT tail 40 uA,
+0.17 V Vds or more} 2240 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 30 0 1 {name=MPL2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2120 30 2100 30 {}
+N 2100 30 2100 0 {}
+N 2120 60 2120 150 {}
+N 2120 150 2120 370 {}
+C {devices/lab_wire.sym} 2120 300 0 0 {name=l15 lab=Y}
+T {MPL2 mirror: Y gets
+I(MA2) - I(MA1)} 2125 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 30 0 0 {name=MPL1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2240 30 2260 30 {}
+N 2260 30 2260 0 {}
+N 2160 30 2180 30 {}
+N 2180 30 2200 30 {}
+N 2240 100 2180 100 {}
+N 2180 100 2180 30 {}
+N 2240 60 2240 100 {}
+N 2240 100 2240 370 {}
+C {devices/lab_wire.sym} 2240 300 0 0 {name=l16 lab=Z}
+T {MPL1 pair
+load diode} 2250 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 30 0 0 {name=MPY l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 30 0 0 {name=l17 lab=IB2}
+N 2020 30 2040 30 {}
+N 2040 30 2040 0 {}
+N 2020 60 2020 150 {}
+N 2020 150 2120 150 {}
+T {MPY 12.5 uA standing
+current into MDD} 1940 180 0 0 0.15 0.15 {}
+N 2120 150 2420 150 {}
+N 2420 150 2420 640 {}
+N 2420 640 2420 670 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 700 0 1 {name=MDD l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2420 700 2400 700 {}
+N 2400 700 2400 800 {}
+N 2420 730 2420 800 {}
+N 2420 640 2480 640 {}
+N 2480 640 2480 700 {}
+N 2460 700 2480 700 {}
+N 2480 700 2520 700 {}
+T {MDD narrow diode: Y high
+enough for MA1; small gate C
+(Y pole > 100 MHz)} 2590 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 700 0 0 {name=MD l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2560 700 2580 700 {}
+N 2580 700 2580 800 {}
+N 2560 730 2560 800 {}
+T {MD 4 x MDD: pulls VG
+down against RX} 2600 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2560 200 0 0 {name=RX w=0.5e-6 l=11.5e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 2560 0 2560 170 {}
+N 2560 230 2560 500 {}
+N 2560 500 2560 670 {}
+C {devices/lab_wire.sym} 2560 400 0 0 {name=l18 lab=VG}
+T {RX 6k pull-up: VG sits 0.01-0.5 V
+below VDDO, no room for a PMOS source} 2580 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2660 500 3 0 {name=RB w=0.5e-6 l=150e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 2560 500 2630 500 {}
+T {RB 76k: M1's gate bias
+from VG, through GF
+(DC path only)} 2600 400 0 0 0.15 0.15 {}
+N 2690 500 2760 500 {}
+N 2760 500 2830 500 {}
+C {devices/lab_wire.sym} 2730 500 0 0 {name=l19 lab=GF}
+C {sg13g2_pr/cap_cmim.sym} 2760 530 0 0 {name=CGF w=57e-6 l=57e-6 m=1 model=cap_cmim spiceprefix=X}
+N 2760 560 2760 800 {}
+T {CGF about 5 pF: holds GF at AC
+ground from about 0.4 MHz up;
+GF = VG at DC (no gate current)} 2780 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2860 500 3 0 {name=RH w=0.5e-6 l=7e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 2890 500 3120 500 {}
+T {RH about 3.7k: with C2 and M1 input (about 0.38 pF)
+the high-pass corner near 110 MHz: its lead, about
++35 deg at 149.3 MHz, cancels the pre-amp's and the
+stages' lags (review R2); rppd x cmim, so it rises
+at lowrc where ss_hot lags most (review R6)} 2780 680 0 0 0.15 0.15 {}
+N 2940 300 3020 300 {}
+C {sg13g2_pr/cap_cmim.sym} 3050 300 1 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
+N 3080 300 3120 300 {}
+N 3120 300 3120 500 {}
+N 3120 500 3140 500 {}
+C {devices/lab_wire.sym} 3120 420 0 0 {name=l20 lab=G}
+T {C2 about 0.3 pF: coupling; with RH to GF
+(an AC ground) the high-pass near 100 MHz
+is the chain's phase lead} 2940 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 500 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3180 500 3300 500 {}
+N 3300 500 3300 800 {}
+T {M1 12 x 2 um at 1.2 mA: gm ~8.5 mS;
+W held down by Cgd Miller, Cin < 100 fF} 3310 440 0 0 0.15 0.15 {}
+N 3180 530 3180 560 {}
+N 3180 560 3180 590 {}
+N 3180 560 3260 560 {}
+N 3260 560 3260 590 {}
+C {devices/lab_wire.sym} 3220 560 0 0 {name=l21 lab=S}
+C {sg13g2_pr/rppd.sym} 3180 620 0 0 {name=RS w=4e-6 l=2.1e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 3180 650 3180 800 {}
+T {RS 154 ohm: degeneration for the
+lead (1 + gm RS ~2.3)} 3310 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3260 620 0 0 {name=CS w=96e-6 l=96e-6 m=1 model=cap_cmim spiceprefix=X}
+N 3260 650 3260 800 {}
+T {CS 13.8 pF: zero ~75 MHz, pole
+~170 MHz, lead at 149.3 MHz} 3310 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 30 0 0 {name=MP1 l=0.3u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3140 30 0 0 {name=l22 lab=VP}
+N 3180 30 3200 30 {}
+N 3200 30 3200 0 {}
+N 3180 60 3180 250 {}
+N 3180 250 3180 470 {}
+T {MP1 96 x 2 um = 24 x MPB, 1.2 mA; wide for
+Vdsat: 0.33 V left at 1.08 V} 3220 100 0 0 0.15 0.15 {}
+N 3180 250 3400 250 {}
+N 3400 250 3500 250 {}
+C {sg13g2_pr/rppd.sym} 3400 330 0 0 {name=RL w=1e-6 l=12e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+N 3400 250 3400 300 {}
+N 3400 360 3400 380 {}
+C {devices/lab_pin.sym} 3400 380 0 1 {name=l23 lab=VR2}
+T {RL 3.15k to VR2: carries no DC at balance;
+with ro sets gain (10.9 dB ss_hot)} 3420 150 0 0 0.15 0.15 {}
