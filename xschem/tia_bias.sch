@@ -312,3 +312,117 @@ N 3340 670 3340 700 {}
 T {MOC_IBF2 cascode: sink
 holds from 0.35 V to VDDA} 3390 575 0 0 0.15 0.15 {}
 T {MO_IBF2 1:1 copy of I_M} 3380 640 0 0 0.15 0.15 {}
+T {wire loads (estimated until the block is drawn)} -460 830 0 0 0.3 0.3 {}
+T {cap_cpara to VSSA on every net: C = 0.1 fF per um of planned route, the route being the half-perimeter of the box around the devices
+the net joins, 2 fF at least; a port gets its in-block part here (tia_top adds the routes between blocks). VSSA itself gets none.
+Planned floor plan (um, x right, y up, about 175 x 60): output columns MO0/MOC and the six MO/MOC copies, 25 wide each, y 0-15;
+NMOS unit array (MR0, MFX interleaved low; MLB at the right edge; MC legs as 4 x 2 groups and MF units in the top rows under
+their switches; unit 0.5/2 um = 2.5 x 1.5) x 0-60, y 15-47; switch row y 47-51; MRC, MCS, MB y 51-54; MPM, MPC, MPB, MPB2 y 54-60.} -460 870 0 0 0.2 0.2 {}
+N -480 700 -480 1000 {}
+N -480 1000 2300 1000 {}
+N -480 1000 -480 1250 {}
+N -480 1250 2300 1250 {}
+C {sg13g2_pr/cap_cpara.sym} -400 970 0 0 {name=CW_IREF model=cparasitic C=2.6f spiceprefix=X}
+N -400 940 -400 920 {}
+C {devices/lab_pin.sym} -400 920 0 0 {name=lw1 lab=IREF}
+T {25.5 um} -430 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -180 970 0 0 {name=CW_VGN model=cparasitic C=9.9f spiceprefix=X}
+N -180 940 -180 920 {}
+C {devices/lab_pin.sym} -180 920 0 0 {name=lw2 lab=VGN}
+T {99 um} -210 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 40 970 0 0 {name=CW_PB model=cparasitic C=7.2f spiceprefix=X}
+N 40 940 40 920 {}
+C {devices/lab_pin.sym} 40 920 0 0 {name=lw3 lab=PB}
+T {72 um} 10 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 970 0 0 {name=CW_VCN model=cparasitic C=22.6f spiceprefix=X}
+N 260 940 260 920 {}
+C {devices/lab_pin.sym} 260 920 0 0 {name=lw4 lab=VCN}
+T {226 um} 230 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 480 970 0 0 {name=CW_CTH[14:0] model=cparasitic C=2f spiceprefix=X}
+N 480 940 480 920 {}
+C {devices/lab_pin.sym} 480 920 0 0 {name=lw5 lab=CTH[14:0]}
+T {5 um each (one gate): 2 fF floor} 450 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 700 970 0 0 {name=CW_FTH[14:0] model=cparasitic C=2f spiceprefix=X}
+N 700 940 700 920 {}
+C {devices/lab_pin.sym} 700 920 0 0 {name=lw6 lab=FTH[14:0]}
+T {3 um each (one gate): 2 fF floor} 670 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 920 970 0 0 {name=CW_DFX model=cparasitic C=9.6f spiceprefix=X}
+N 920 940 920 920 {}
+C {devices/lab_pin.sym} 920 920 0 0 {name=lw7 lab=DFX}
+T {96 um} 890 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 970 0 0 {name=CW_DC[14:0] model=cparasitic C=2f spiceprefix=X}
+N 1140 940 1140 920 {}
+C {devices/lab_pin.sym} 1140 920 0 0 {name=lw8 lab=DC[14:0]}
+T {17 um each: 2 fF floor} 1110 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 970 0 0 {name=CW_DF[14:0] model=cparasitic C=2f spiceprefix=X}
+N 1360 940 1360 920 {}
+C {devices/lab_pin.sym} 1360 920 0 0 {name=lw9 lab=DF[14:0]}
+T {7 um each: 2 fF floor} 1330 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1580 970 0 0 {name=CW_X model=cparasitic C=7.1f spiceprefix=X}
+N 1580 940 1580 920 {}
+C {devices/lab_pin.sym} 1580 920 0 0 {name=lw10 lab=X}
+T {71 um} 1550 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 970 0 0 {name=CW_SUM model=cparasitic C=8.5f spiceprefix=X}
+N 1800 940 1800 920 {}
+C {devices/lab_pin.sym} 1800 920 0 0 {name=lw11 lab=SUM}
+T {85 um} 1770 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2020 970 0 0 {name=CW_VGO model=cparasitic C=23.5f spiceprefix=X}
+N 2020 940 2020 920 {}
+C {devices/lab_pin.sym} 2020 920 0 0 {name=lw12 lab=VGO}
+T {235 um} 1990 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 970 0 0 {name=CW_YO model=cparasitic C=4f spiceprefix=X}
+N 2240 940 2240 920 {}
+C {devices/lab_pin.sym} 2240 920 0 0 {name=lw13 lab=YO}
+T {40 um} 2210 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -400 1220 0 0 {name=CW_Y_IPA1 model=cparasitic C=4f spiceprefix=X}
+N -400 1190 -400 1170 {}
+C {devices/lab_pin.sym} -400 1170 0 0 {name=lw14 lab=Y_IPA1}
+T {40 um} -430 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -180 1220 0 0 {name=CW_Y_IPA2 model=cparasitic C=4f spiceprefix=X}
+N -180 1190 -180 1170 {}
+C {devices/lab_pin.sym} -180 1170 0 0 {name=lw15 lab=Y_IPA2}
+T {40 um} -210 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 40 1220 0 0 {name=CW_Y_ICH1 model=cparasitic C=4f spiceprefix=X}
+N 40 1190 40 1170 {}
+C {devices/lab_pin.sym} 40 1170 0 0 {name=lw16 lab=Y_ICH1}
+T {40 um} 10 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1220 0 0 {name=CW_Y_ICH2 model=cparasitic C=4f spiceprefix=X}
+N 260 1190 260 1170 {}
+C {devices/lab_pin.sym} 260 1170 0 0 {name=lw17 lab=Y_ICH2}
+T {40 um} 230 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 480 1220 0 0 {name=CW_Y_IBF1 model=cparasitic C=4f spiceprefix=X}
+N 480 1190 480 1170 {}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=lw18 lab=Y_IBF1}
+T {40 um} 450 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1220 0 0 {name=CW_Y_IBF2 model=cparasitic C=4f spiceprefix=X}
+N 700 1190 700 1170 {}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=lw19 lab=Y_IBF2}
+T {40 um} 670 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 920 1220 0 0 {name=CW_IPA1 model=cparasitic C=2.2f spiceprefix=X}
+N 920 1190 920 1170 {}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=lw20 lab=IPA1}
+T {22 um in block} 890 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1220 0 0 {name=CW_IPA2 model=cparasitic C=2.2f spiceprefix=X}
+N 1140 1190 1140 1170 {}
+C {devices/lab_pin.sym} 1140 1170 0 0 {name=lw21 lab=IPA2}
+T {22 um in block} 1110 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1220 0 0 {name=CW_ICH1 model=cparasitic C=2.2f spiceprefix=X}
+N 1360 1190 1360 1170 {}
+C {devices/lab_pin.sym} 1360 1170 0 0 {name=lw22 lab=ICH1}
+T {22 um in block} 1330 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1580 1220 0 0 {name=CW_ICH2 model=cparasitic C=2.2f spiceprefix=X}
+N 1580 1190 1580 1170 {}
+C {devices/lab_pin.sym} 1580 1170 0 0 {name=lw23 lab=ICH2}
+T {22 um in block} 1550 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1220 0 0 {name=CW_IBF1 model=cparasitic C=2.2f spiceprefix=X}
+N 1800 1190 1800 1170 {}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=lw24 lab=IBF1}
+T {22 um in block} 1770 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2020 1220 0 0 {name=CW_IBF2 model=cparasitic C=2.2f spiceprefix=X}
+N 2020 1190 2020 1170 {}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=lw25 lab=IBF2}
+T {22 um in block} 1990 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 1220 0 0 {name=CW_VDDA model=cparasitic C=23.5f spiceprefix=X}
+N 2240 1190 2240 1170 {}
+C {devices/lab_pin.sym} 2240 1170 0 0 {name=lw26 lab=VDDA}
+T {235 um} 2210 1270 0 0 0.15 0.15 {}

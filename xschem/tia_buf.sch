@@ -332,3 +332,91 @@ N 3400 360 3400 380 {}
 C {devices/lab_pin.sym} 3400 380 0 1 {name=l23 lab=VR2}
 T {RL 3.15k to VR2: carries no DC at balance;
 with ro sets gain (10.9 dB ss_hot)} 3420 150 0 0 0.15 0.15 {}
+N 60 800 60 1000 {}
+N 60 1000 4000 1000 {}
+T {wire loads (estimated until the block is drawn)} 40 1080 0 0 0.3 0.3 {}
+T {cap_cpara to VSSO on every net: C = 0.1 fF per um of planned route, the half-perimeter of the box around the devices the net joins, 2 fF at least;
+ports get their in-block part; a MIM cap is joined at its near edge. Planned floor plan (um, x right, y up, about 303 x 120): caps on the bottom row
+CS x 0-97 (top edge 97), CVR2 x 97-156 (59), CN1 x 156-230 (74), CGF x 230-288 (58), with CVP x 230-276 and CVREF x 276-303 above CGF from y 58;
+CS stage x 0-45, y 97-120 (M1, RS on CS's edge, C2, RH beside C2, MP1, MPB, RL); IB1 mirror x 45-97, y 97-103; IB2 references over CVR2 x 97-131,
+y 59-83; replica and loop over CN1 x 156-222, y 74-90 (MPR1, MR1, RSR, MA1, MA2, MT, MPL1, MPL2, MPY, MDD, MD, RX, RB).} 40 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 160 970 0 0 {name=CW_V2 model=cparasitic C=3f spiceprefix=X}
+N 160 940 160 920 {}
+C {devices/lab_pin.sym} 160 920 0 0 {name=lw1 lab=V2}
+T {30 um in block} 130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 970 0 0 {name=CW_G model=cparasitic C=3.9f spiceprefix=X}
+N 360 940 360 920 {}
+C {devices/lab_pin.sym} 360 920 0 0 {name=lw2 lab=G}
+T {39 um} 330 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 970 0 0 {name=CW_S model=cparasitic C=2f spiceprefix=X}
+N 560 940 560 920 {}
+C {devices/lab_pin.sym} 560 920 0 0 {name=lw3 lab=S}
+T {18 um: 2 fF floor} 530 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 760 970 0 0 {name=CW_AOUT model=cparasitic C=5.4f spiceprefix=X}
+N 760 940 760 920 {}
+C {devices/lab_pin.sym} 760 920 0 0 {name=lw4 lab=AOUT}
+T {54 um in block} 730 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 960 970 0 0 {name=CW_VP model=cparasitic C=25.6f spiceprefix=X}
+N 960 940 960 920 {}
+C {devices/lab_pin.sym} 960 920 0 0 {name=lw5 lab=VP}
+T {256 um} 930 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 970 0 0 {name=CW_IB1 model=cparasitic C=2.4f spiceprefix=X}
+N 1160 940 1160 920 {}
+C {devices/lab_pin.sym} 1160 920 0 0 {name=lw6 lab=IB1}
+T {24 um in block} 1130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 970 0 0 {name=CW_NB model=cparasitic C=18.2f spiceprefix=X}
+N 1360 940 1360 920 {}
+C {devices/lab_pin.sym} 1360 920 0 0 {name=lw7 lab=NB}
+T {182 um} 1330 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 970 0 0 {name=CW_N1 model=cparasitic C=3.6f spiceprefix=X}
+N 1560 940 1560 920 {}
+C {devices/lab_pin.sym} 1560 920 0 0 {name=lw8 lab=N1}
+T {35.5 um} 1530 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 970 0 0 {name=CW_SR model=cparasitic C=2f spiceprefix=X}
+N 1760 940 1760 920 {}
+C {devices/lab_pin.sym} 1760 920 0 0 {name=lw9 lab=SR}
+T {11 um: 2 fF floor} 1730 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1960 970 0 0 {name=CW_VG model=cparasitic C=6.9f spiceprefix=X}
+N 1960 940 1960 920 {}
+C {devices/lab_pin.sym} 1960 920 0 0 {name=lw10 lab=VG}
+T {68.5 um} 1930 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2160 970 0 0 {name=CW_GF model=cparasitic C=26.8f spiceprefix=X}
+N 2160 940 2160 920 {}
+C {devices/lab_pin.sym} 2160 920 0 0 {name=lw11 lab=GF}
+T {268 um} 2130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2360 970 0 0 {name=CW_T model=cparasitic C=3.7f spiceprefix=X}
+N 2360 940 2360 920 {}
+C {devices/lab_pin.sym} 2360 920 0 0 {name=lw12 lab=T}
+T {36.5 um} 2330 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 970 0 0 {name=CW_Y model=cparasitic C=3.9f spiceprefix=X}
+N 2560 940 2560 920 {}
+C {devices/lab_pin.sym} 2560 920 0 0 {name=lw13 lab=Y}
+T {39 um} 2530 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2760 970 0 0 {name=CW_Z model=cparasitic C=2.7f spiceprefix=X}
+N 2760 940 2760 920 {}
+C {devices/lab_pin.sym} 2760 920 0 0 {name=lw14 lab=Z}
+T {27 um} 2730 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2960 970 0 0 {name=CW_IB2 model=cparasitic C=11.9f spiceprefix=X}
+N 2960 940 2960 920 {}
+C {devices/lab_pin.sym} 2960 920 0 0 {name=lw15 lab=IB2}
+T {119 um} 2930 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3160 970 0 0 {name=CW_D model=cparasitic C=2.4f spiceprefix=X}
+N 3160 940 3160 920 {}
+C {devices/lab_pin.sym} 3160 920 0 0 {name=lw16 lab=D}
+T {23.5 um} 3130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 970 0 0 {name=CW_VR2 model=cparasitic C=14f spiceprefix=X}
+N 3360 940 3360 920 {}
+C {devices/lab_pin.sym} 3360 920 0 0 {name=lw17 lab=VR2}
+T {139.5 um} 3330 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3560 970 0 0 {name=CW_DR model=cparasitic C=2f spiceprefix=X}
+N 3560 940 3560 920 {}
+C {devices/lab_pin.sym} 3560 920 0 0 {name=lw18 lab=DR}
+T {14.5 um: 2 fF floor} 3530 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3760 970 0 0 {name=CW_VREF model=cparasitic C=17.5f spiceprefix=X}
+N 3760 940 3760 920 {}
+C {devices/lab_pin.sym} 3760 920 0 0 {name=lw19 lab=VREF}
+T {175 um} 3730 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3960 970 0 0 {name=CW_VDDO model=cparasitic C=42.3f spiceprefix=X}
+N 3960 940 3960 920 {}
+C {devices/lab_pin.sym} 3960 920 0 0 {name=lw20 lab=VDDO}
+T {423 um} 3930 1020 0 0 0.15 0.15 {}

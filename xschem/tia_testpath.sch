@@ -278,7 +278,7 @@ N 200 1350 600 1350 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1380 0 0 {name=CTN w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
 N 200 1410 200 1450 {}
 T {CTN 200 fF on TN: stands in for the
-electrode's C0 (TN loaded like ELIN, R7)} 20 1480 0 0 0.15 0.15 {}
+electrode's C0 (TN loaded like ELIN, R7)} -230 1370 0 0 0.15 0.15 {}
 C {sg13g2_pr/diodevdd_2kv.sym} 300 1320 0 0 {name=DTNP model=diodevdd_2kv m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1290 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 270 1320 0 0 {name=l35 lab=VSSA}
@@ -495,3 +495,121 @@ C {devices/lab_pin.sym} 3490 1240 0 1 {name=l62 lab=VDDO}
 C {devices/lab_wire.sym} 3540 1040 1 0 {name=l63 lab=WTAP}
 T {MWTAPP TG_tap well bias from AOUT} 3600 1120 0 0 0.15 0.15 {}
 T {MWTAPN pairs with MWTAPP} 3600 1190 0 0 0.15 0.15 {}
+T {wire loads (estimated until the block is drawn)} 750 1470 0 0 0.3 0.3 {}
+T {cap_cpara on every net, to VSSA on the input side and to VSSO on the output side: C = 0.1 fF per um of planned route, the half-perimeter of
+the box around the devices the net joins, 2 fF at least; ports get their in-block part. Planned floor plan (um, x right, y up), input side x 0-88:
+TG_in with its well bias x 0-20, y 0-18 (MINP folded 19 x 12); ELIN holder x 20-26; TG_t x 26-46; TG_s x 46-48; RS x 48-60, y 0-10; RT x 46-57, y 10-24;
+CTN x 26-39, y 18-31; DTNP, DTNN x 60-88, y 0-24; MTNH y 24-25; drivers MDA1..4 y 31-34, x 0-44. Output side x 100-154: TG_out with well bias
+x 100-124, y 0-14; ELOUT holder x 124-130; TG_tap x 130-154; drivers MDO1..4 y 14-17, x 100-144. NRM, NRMB, TST, TSTB run to both sides.} 750 1510 0 0 0.2 0.2 {}
+N 100 1450 100 1700 {}
+N 100 1700 3500 1700 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1670 0 0 {name=CW_ELIN model=cparasitic C=4.4f spiceprefix=X}
+N 200 1640 200 1620 {}
+C {devices/lab_pin.sym} 200 1620 0 0 {name=lw1 lab=ELIN}
+T {44 um} 170 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1670 0 0 {name=CW_AIN model=cparasitic C=6.4f spiceprefix=X}
+N 400 1640 400 1620 {}
+C {devices/lab_pin.sym} 400 1620 0 0 {name=lw2 lab=AIN}
+T {64 um} 370 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1670 0 0 {name=CW_WIN model=cparasitic C=3.3f spiceprefix=X}
+N 600 1640 600 1620 {}
+C {devices/lab_pin.sym} 600 1620 0 0 {name=lw3 lab=WIN}
+T {33 um} 570 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1670 0 0 {name=CW_WT model=cparasitic C=3.3f spiceprefix=X}
+N 800 1640 800 1620 {}
+C {devices/lab_pin.sym} 800 1620 0 0 {name=lw4 lab=WT}
+T {33 um} 770 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1670 0 0 {name=CW_GIN_P model=cparasitic C=5.6f spiceprefix=X}
+N 1000 1640 1000 1620 {}
+C {devices/lab_pin.sym} 1000 1620 0 0 {name=lw5 lab=GIN_P}
+T {56 um} 970 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1670 0 0 {name=CW_GIN_N model=cparasitic C=3.3f spiceprefix=X}
+N 1200 1640 1200 1620 {}
+C {devices/lab_pin.sym} 1200 1620 0 0 {name=lw6 lab=GIN_N}
+T {33 um} 1170 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1670 0 0 {name=CW_GT_P model=cparasitic C=6.2f spiceprefix=X}
+N 1400 1640 1400 1620 {}
+C {devices/lab_pin.sym} 1400 1620 0 0 {name=lw7 lab=GT_P}
+T {62 um} 1370 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1670 0 0 {name=CW_GT_N model=cparasitic C=6.2f spiceprefix=X}
+N 1600 1640 1600 1620 {}
+C {devices/lab_pin.sym} 1600 1620 0 0 {name=lw8 lab=GT_N}
+T {62 um} 1570 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1670 0 0 {name=CW_NRM model=cparasitic C=13.1f spiceprefix=X}
+N 1800 1640 1800 1620 {}
+C {devices/lab_pin.sym} 1800 1620 0 0 {name=lw9 lab=NRM}
+T {131 um, both sides} 1770 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1670 0 0 {name=CW_NRMB model=cparasitic C=13.1f spiceprefix=X}
+N 2000 1640 2000 1620 {}
+C {devices/lab_pin.sym} 2000 1620 0 0 {name=lw10 lab=NRMB}
+T {131 um, both sides} 1970 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 1670 0 0 {name=CW_TST model=cparasitic C=13.1f spiceprefix=X}
+N 2200 1640 2200 1620 {}
+C {devices/lab_pin.sym} 2200 1620 0 0 {name=lw11 lab=TST}
+T {131 um, both sides} 2170 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1670 0 0 {name=CW_TSTB model=cparasitic C=13.1f spiceprefix=X}
+N 2400 1640 2400 1620 {}
+C {devices/lab_pin.sym} 2400 1620 0 0 {name=lw12 lab=TSTB}
+T {131 um, both sides} 2370 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 1670 0 0 {name=CW_TIN model=cparasitic C=2.5f spiceprefix=X}
+N 2600 1640 2600 1620 {}
+C {devices/lab_pin.sym} 2600 1620 0 0 {name=lw13 lab=TIN}
+T {25 um in block} 2570 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1670 0 0 {name=CW_TN model=cparasitic C=9.3f spiceprefix=X}
+N 2800 1640 2800 1620 {}
+C {devices/lab_pin.sym} 2800 1620 0 0 {name=lw14 lab=TN}
+T {92.5 um} 2770 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1670 0 0 {name=CW_SN model=cparasitic C=2.4f spiceprefix=X}
+N 3000 1640 3000 1620 {}
+C {devices/lab_pin.sym} 3000 1620 0 0 {name=lw15 lab=SN}
+T {24 um} 2970 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 1670 0 0 {name=CW_TSNS model=cparasitic C=2.2f spiceprefix=X}
+N 3200 1640 3200 1620 {}
+C {devices/lab_pin.sym} 3200 1620 0 0 {name=lw16 lab=TSNS}
+T {22 um in block} 3170 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 1670 0 0 {name=CW_VDDA model=cparasitic C=12.2f spiceprefix=X}
+N 3400 1640 3400 1620 {}
+C {devices/lab_pin.sym} 3400 1620 0 0 {name=lw17 lab=VDDA}
+T {122 um} 3370 1720 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 100 1950 0 0 {name=lw18 lab=VSSO}
+N 100 1950 2100 1950 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1920 0 0 {name=CW_AOUT model=cparasitic C=6.8f spiceprefix=X}
+N 200 1890 200 1870 {}
+C {devices/lab_pin.sym} 200 1870 0 0 {name=lw19 lab=AOUT}
+T {68 um} 170 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1920 0 0 {name=CW_ELOUT model=cparasitic C=4.2f spiceprefix=X}
+N 400 1890 400 1870 {}
+C {devices/lab_pin.sym} 400 1870 0 0 {name=lw20 lab=ELOUT}
+T {42 um} 370 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1920 0 0 {name=CW_TAP model=cparasitic C=2.5f spiceprefix=X}
+N 600 1890 600 1870 {}
+C {devices/lab_pin.sym} 600 1870 0 0 {name=lw21 lab=TAP}
+T {25 um in block} 570 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1920 0 0 {name=CW_WOUT model=cparasitic C=2.2f spiceprefix=X}
+N 800 1890 800 1870 {}
+C {devices/lab_pin.sym} 800 1870 0 0 {name=lw22 lab=WOUT}
+T {22 um} 770 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1920 0 0 {name=CW_WTAP model=cparasitic C=2.2f spiceprefix=X}
+N 1000 1890 1000 1870 {}
+C {devices/lab_pin.sym} 1000 1870 0 0 {name=lw23 lab=WTAP}
+T {22 um} 970 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1920 0 0 {name=CW_GOUT_P model=cparasitic C=3.9f spiceprefix=X}
+N 1200 1890 1200 1870 {}
+C {devices/lab_pin.sym} 1200 1870 0 0 {name=lw24 lab=GOUT_P}
+T {39 um} 1170 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1920 0 0 {name=CW_GOUT_N model=cparasitic C=2.2f spiceprefix=X}
+N 1400 1890 1400 1870 {}
+C {devices/lab_pin.sym} 1400 1870 0 0 {name=lw25 lab=GOUT_N}
+T {22 um} 1370 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1920 0 0 {name=CW_GTAP_P model=cparasitic C=3.7f spiceprefix=X}
+N 1600 1890 1600 1870 {}
+C {devices/lab_pin.sym} 1600 1870 0 0 {name=lw26 lab=GTAP_P}
+T {37 um} 1570 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1920 0 0 {name=CW_GTAP_N model=cparasitic C=3.5f spiceprefix=X}
+N 1800 1890 1800 1870 {}
+C {devices/lab_pin.sym} 1800 1870 0 0 {name=lw27 lab=GTAP_N}
+T {35 um} 1770 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1920 0 0 {name=CW_VDDO model=cparasitic C=7.1f spiceprefix=X}
+N 2000 1890 2000 1870 {}
+C {devices/lab_pin.sym} 2000 1870 0 0 {name=lw28 lab=VDDO}
+T {71 um} 1970 1970 0 0 0.15 0.15 {}
