@@ -210,6 +210,21 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   10 mV lower: 53.3 mV, with Z_T, phase and the test conversion unchanged within 0.3 deg and 0.1 dB
   (zt, headroom and testmode benches, all corners).
 
+### Buffer, redrawn schematic and wire loads
+
+- **Gate lines through a row of bulk pins.** In xschem a pin that lies on the middle of a wire joins
+  it (a label placed on a wire's middle named that net, a T-junction joined), and the kit's MOS symbol
+  has its bulk pin on the channel side at gate height, so one straight gate line past several devices
+  would join their bulks. Fix: mirrors drawn as facing pairs (one device flipped), further gates fed by
+  a stub from a line off the gate height or by a label between stages; bulks tied by a short wire to
+  the rail. Device lines equal before and after (make netlists, sorted lines diffed; commit fd9fc67).
+- **The estimated wire loads cost about 1 deg of Z_T phase at every corner** (tt -8.18 to -9.15 deg,
+  ss_cold_highrc -16.13 to -17.22 deg against the +-20 deg limit) and 0.04 dB of |Z_T|; run: `signoff
+  sim signoff/tia.toml zt rin noise testmode headroom -j 2 --corner` the five corners, commit 31649d0,
+  against the same at 8aea819. Not isolated by a run; the likely cause is AOUT's 12 fF (5.4 fF in
+  tia_buf, 6.8 fF in tia_testpath) on the AOUT pole (RL||ro with about 350 fF). Margin left on the
+  phase row: 2.8 deg at ss_cold_highrc.
+
 ## Bias (tia_bias)
 
 - **Reference cascode in triode.** Cause: the unit legs run in weak inversion (Vgs 0.29 V), so a
@@ -219,6 +234,16 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   times the unit density had a Vdsat of 0.23 V. Fix: longer, wider output mirror and cascode.
 - **I_M 3 % low at ss_cold_highrc.** Cause: a narrow master PMOS diode left the sum node at 0.36 V,
   putting the legs' cascode in triode. Fix: master and copy PMOS at 60/2 um.
+- **A bus port breaks the subcircuit line.** An ipin labelled CTH[14:0] is netlisted by xschem as one
+  port "CTH[14],CTH[13],...,CTH[0]" (a test schematic through the Makefile's xschem command). Fix: the
+  trim legs are bus instances (MC[14:0], MSC[14:0], MF[14:0], MSF[14:0]) on the nets CTH[14:0],
+  FTH[14:0], DC[14:0], DF[14:0], with one ipin a bit, CTH[14] .. CTH[0], FTH[14] .. FTH[0], so the
+  ports keep their order. The devices are named XMC[14] .. XMC[0]; read [i] as i and the sorted device
+  lines equal the 85 before (commit e515cdd); zt and testmode at tt gave the same figures. ngspice
+  takes the brackets in instance and node names (a scratch deck and the benches).
+- **First draft of the redrawn schematic: two bulk wires ended off their pins** (MCS's at the gate
+  side, MOC's inside MO0's symbol), found by reading the coordinates against the symbol's pins before
+  netlisting. Fix: MCS's bulk wire from its pin; MOC flipped so its bulk wire runs down the free side.
 
 ## Logic (tia_ctrl)
 
@@ -251,6 +276,14 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
 - **Open: TN's and the gates' floating n-wells** have an estimated 20-30 fF to substrate that no kit
   device in the schematic models (the kit's ddnwpsub model was used only in sizing runs); the
   schematic is optimistic by that much on AIN until the core is extracted.
+- **A transmission gate drawn across the signal path encloses both bulks** between its joined
+  sources and drains, so each bulk wire must cross a join to leave (crossings carry no dot and do not
+  join in xschem). Kept so: the gates drive from outside, the wells run to their bias pair, the NMOS
+  bulks end in a VSSA or VSSO label. Device lines equal (commit 55ea2ec).
+- **The wire loads on NRM, NRMB, TST and TSTB are 13.1 fF each** because each runs to gate drivers on
+  both supply sides of the planned floor plan (131 um); harmless on logic nets, but the floor plan
+  should keep the two sides close. The test conversion moved by at most 0.016 dB (testmode bench, the
+  five corners, commit 31649d0).
 
 ## Benches
 
