@@ -312,12 +312,12 @@ N 3340 670 3340 700 {}
 T {MOC_IBF2 cascode: sink
 holds from 0.35 V to VDDA} 3390 575 0 0 0.15 0.15 {}
 T {MO_IBF2 1:1 copy of I_M} 3380 640 0 0 0.15 0.15 {}
-T {wire loads (estimated until the block is drawn)} -460 830 0 0 0.3 0.3 {}
+T {wire loads (estimated until the block is drawn)} -460 770 0 0 0.3 0.3 {}
 T {cap_cpara to VSSA on every net: C = 0.1 fF per um of planned route, the route being the half-perimeter of the box around the devices
 the net joins, 2 fF at least; a port gets its in-block part here (tia_top adds the routes between blocks). VSSA itself gets none.
 Planned floor plan (um, x right, y up, about 175 x 60): output columns MO0/MOC and the six MO/MOC copies, 25 wide each, y 0-15;
 NMOS unit array (MR0, MFX interleaved low; MLB at the right edge; MC legs as 4 x 2 groups and MF units in the top rows under
-their switches; unit 0.5/2 um = 2.5 x 1.5) x 0-60, y 15-47; switch row y 47-51; MRC, MCS, MB y 51-54; MPM, MPC, MPB, MPB2 y 54-60.} -460 870 0 0 0.2 0.2 {}
+their switches; unit 0.5/2 um = 2.5 x 1.5) x 0-60, y 15-47; switch row y 47-51; MRC, MCS, MB y 51-54; MPM, MPC, MPB, MPB2 y 54-60.} -460 805 0 0 0.2 0.2 {}
 N -480 700 -480 1000 {}
 N -480 1000 2300 1000 {}
 N -480 1000 -480 1250 {}
