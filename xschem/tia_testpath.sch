@@ -196,7 +196,7 @@ N 150 950 270 950 {}
 N 330 950 600 950 {}
 N 600 950 770 950 {}
 C {devices/lab_wire.sym} 500 950 0 0 {name=l21 lab=TN}
-T {RT: 19.9 kOhm tt (18.1 bcs, 21.6 wcs); the test current
+T {RT Rt: 19.9 kOhm tt (18.1 bcs, 21.6 wcs); the test current
 is V(TIN)/Rt,DC, Rt,DC read as (TIN - TSNS)/I} 120 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 3 1 {name=MTP l=0.13u w=240u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 1 1 {name=MTN l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -272,7 +272,7 @@ its R is lost in Rs} 620 1080 0 0 0.15 0.15 {}
 T {MSN TG_s NMOS} 880 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 1200 1 0 {name=RS w=0.5e-6 l=116.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 990 1200 1100 1200 {}
-T {RS about 60 kOhm (>= 50 kOhm, R7; 260 Ohm/sq + heads):
+T {RS Rs about 60 kOhm (>= 50 kOhm, R7; 260 Ohm/sq + heads):
 a 50 pF meter on TSNS does not load TN} 940 1260 0 0 0.15 0.15 {}
 N 200 1350 600 1350 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1380 0 0 {name=CTN w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
