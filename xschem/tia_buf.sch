@@ -170,12 +170,17 @@ C {devices/lab_wire.sym} 1820 350 0 0 {name=l9 lab=N1}
 T {MPR1 MP1/3 = 400 uA;
 drain at N1 ~ AOUT so the
 ratio holds; large for matching} 1850 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 300 0 0 {name=CN1 w=73e-6 l=73e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 300 0 1 {name=CN1 l=10u w=40u ng=4 m=6 model=sg13_lv_nmos spiceprefix=X}
 N 1740 270 1820 270 {}
-N 1740 330 1740 800 {}
-T {CN1 8 pF: dominant pole of
-the replica loop (a Miller
-cap to VG oscillated)} 1590 420 0 0 0.15 0.15 {}
+N 1740 270 1740 300 {}
+N 1700 270 1700 330 {}
+N 1700 330 1700 800 {}
+T {CN1 about 24 pF, a gate
+capacitor (2400 um2): dominant
+pole of the replica loop; 8 pF
+of cmim left 38 deg at
+ff_cold_lowrc (a Miller cap
+to VG oscillated)} 1540 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 500 0 1 {name=MR1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1860 500 0 1 {name=l10 lab=VG}
 N 1820 500 1800 500 {}

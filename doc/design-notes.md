@@ -225,6 +225,16 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   tia_buf, 6.8 fF in tia_testpath) on the AOUT pole (RL||ro with about 350 fF). Margin left on the
   phase row: 2.8 deg at ss_cold_highrc.
 
+### Buffer, fourth pass (the replica loop's stability)
+
+- **The replica and gate servo kept 38 deg of phase margin at ff_cold_lowrc** (loops bench, the break
+  at MA1's gate; 41 deg at ff_cold_highrc, 47 deg at tt), with its unity-gain frequency at 96-150 MHz:
+  the 8 pF cmim on N1 was not dominant enough against the poles at Y and VG. Fix: CN1 as an sg13_lv
+  NMOS gate capacitor of 2400 um2 (about 24 pF; N1 sits near 0.75 V, so the channel is inverted) in
+  less area than the cmim: unity gain at 21-44 MHz and 71-80 deg over the five corners (loops bench,
+  five corners, on the merged redrawn schematics). A gate leak there is harmless: N1 is fed by a
+  400 uA PMOS and held by the loop.
+
 ## Bias (tia_bias)
 
 - **Reference cascode in triode.** Cause: the unit legs run in weak inversion (Vgs 0.29 V), so a
