@@ -38,7 +38,8 @@ proc pad3 {x y} {
 array set track {}
 array set drops {}
 set segs4 {}
-proc drop {net x y} { lappend ::drops($net) [list $x $y [expr {$y > $::yT0 + 5 ? "P" : "N"}]] }
+# a drop starts with via3 on a Metal3 strap or pad, or (from a capacitor's tab) with via4 on Metal5
+proc drop {net x y {from 3}} { lappend ::drops($net) [list $x $y [expr {$y > $::yT0 + 5 ? "P" : "N"}] $from] }
 
 # --- generated devices, cached by their parameters ---
 array set gen {}
@@ -161,6 +162,35 @@ proc rarray {name x w l nx pads links} {
     set ::cur(n) [expr {$x + ($nx-1)*$pw + 3.0}]
 }
 
+# cap_cmim group: NAME X W L NX TOP BOTTOM TOPX BOTX. NX units of W x L side by side below the VSSA
+# strap (the kit's MIM may not exceed 5625 um2 a device), their bottom plates (Metal5) joined, their
+# top plates (TopMetal1) joined. A VSSA bottom plate ties to the strap through via4/via3 in a tab;
+# another net leaves by a Metal5 tab at BOTX and the top plate by a TopMetal1 strap at TOPX, each
+# into the NMOS row, where an M4 drop takes it to its track.
+proc mim {name x w l nx top bot topx botx} {
+    set cell [gcell sg13g2::cap_cmim w $w l $l]
+    set pitch [expr {$w + 1.2}]
+    set yc [expr {-0.4 - $l/2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        place $cell ${name}_$i [expr {$x + 0.6 + $w/2.0 + $i*$pitch}] $yc
+    }
+    set xa [expr {$x + 0.6}]; set xb [expr {$x + $nx*$pitch - 0.6}]
+    r metal5 $x [expr {$yc - $l/2.0 - 0.6}] [expr {$x + $nx*$pitch}] 0.2
+    r metal6 [expr {$xa + 0.2}] [expr {$yc - $l/2.0 + 0.2}] [expr {$xb - 0.2}] [expr {$yc + $l/2.0 - 0.2}]
+    if {$bot eq "VSSA"} {
+        r metal5 $x 0.2 [expr {$x + $nx*$pitch}] 1.8
+        r metal4 [expr {$x + 0.3}] 0.3 [expr {$x + $nx*$pitch - 0.3}] 1.7
+        foreach v {via3 via4} { r $v [expr {$x + 0.5}] 0.5 [expr {$x + $nx*$pitch - 0.5}] 1.5 }
+    } else {
+        r metal5 [expr {$botx-0.5}] 0.2 [expr {$botx+0.5}] 3.8
+        drop $bot $botx 3.4 4
+    }
+    r metal6 [expr {$topx-1.0}] [expr {$yc + $l/2.0 - 1.0}] [expr {$topx+1.0}] 6.8
+    r metal5 [expr {$topx-0.8}] 5.1 [expr {$topx+0.8}] 6.7
+    r via5 [expr {$topx-0.5}] 5.4 [expr {$topx+0.5}] 6.4
+    drop $top $topx 5.9 4
+}
+
 # ============================ placement ============================
 # NMOS row, left to right. The input mirror M3:M4 = 1:5 is one row of 24 fingers (4 um), its drains
 # in the order B B B B B A A B B B B B (A = M3 on AIN, B = M4 on D4): common-centroid, with a dummy
@@ -229,18 +259,24 @@ pmos MPS1 4 4 0.5 VDDA VREP SD
 pmos MP1 48 2 0.2 VDDA X PB1
 pmos MP2 48 2 0.2 VDDA V2 PB2
 
+# MIM capacitors below the VSSA strap: C1 (V1 to A, the Cherry-Hooper's input high-pass) under
+# the first stage, CF (the tee's shunt to VSSA) under the tee
+mim C1 84.0 20 20 1 V1 A 88.0 94.6
+mim CF 160.0 24 24 1 TZ VSSA 176.0 0
+
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
 # ============================ supplies and shield ============================
-# VSSA: ptap along the bottom, strap in Metal2..Metal5 (2 um); VDDA: ntap in the n-well, same strap.
+# VSSA: ptap along the bottom, strap in Metal1..Metal3 (2 um); VDDA: ntap in the n-well, same strap.
+# M4 drops and M5/TopMetal1 tabs of the capacitors cross the straps.
 foreach {net y} [list VSSA 0.0 VDDA [expr {$yP1 + 2.0}]] {
     set d [expr {$net eq "VSSA" ? "psd" : "nsd"}]
     set c [expr {$net eq "VSSA" ? "psc" : "nsc"}]
     r $d [expr {$xL+0.3}] [expr {$y+0.3}] [expr {$xR-0.3}] [expr {$y+1.7}]
     r $c [expr {$xL+0.5}] [expr {$y+0.5}] [expr {$xR-0.5}] [expr {$y+1.5}]
     r metal1 $xL [expr {$y+0.3}] $xR [expr {$y+1.7}]
-    foreach m {metal2 metal3 metal4 metal5} { r $m $xL $y $xR [expr {$y+2.0}] }
-    foreach v {via1 via2 via3 via4} { r $v [expr {$xL+0.3}] [expr {$y+0.5}] [expr {$xR-0.3}] [expr {$y+1.5}] }
+    foreach m {metal2 metal3} { r $m $xL $y $xR [expr {$y+2.0}] }
+    foreach v {via1 via2} { r $v [expr {$xL+0.3}] [expr {$y+0.5}] [expr {$xR-0.3}] [expr {$y+1.5}] }
 }
 r nwell $xL [expr {$yP1 - 8.0}] $xR [expr {$yP1 + 4.3}]
 # shield: a ptap column in the NMOS row and an M4 wall on VSSA from the strap to the PMOS row
@@ -265,6 +301,7 @@ set tracks {
 }
 foreach {n i} $tracks { set track($n) [expr {$yT0 + $i*$pitch}] }
 set track(VDDA) [expr {$yP1 + 3.0}]
+set track(VSSA) 1.0
 set segs4 [list [list VSSA $xsh 0.0 [expr {$yP1 - 7.5}] 0.5 W]]
 set segs5 {}
 set spare 0
@@ -273,15 +310,16 @@ foreach net [lsort [array names drops]] {
     set yt $track($net)
     set xs {}
     foreach d $drops($net) {
-        lassign $d x y side
+        lassign $d x y side from
+        if {[info exists env(LAYOUT_DEBUG)]} { puts [format "DROP %-5s %7.2f %6.2f %s" $net $x $y $side] }
         lappend xs $x
-        via via3 $x $y
-        via via4 $x $yt
+        if {$from == 3} { via via3 $x $y } else { via via4 $x $y }
+        if {$net in {VDDA VSSA}} { via via3 $x $yt } else { via via4 $x $yt }
         r metal4 [expr {$x-0.15}] [expr {min($y,$yt)-0.15}] [expr {$x+0.15}] [expr {max($y,$yt)+0.15}]
         lappend segs4 [list $net $x [expr {min($y,$yt)-0.15}] [expr {max($y,$yt)+0.15}] 0.15 $side]
     }
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {$net ne "VDDA"} {
+    if {$net ni {VDDA VSSA}} {
         if {[info exists port($net)]} {
             if {$port($net) eq "L"} { set xa $xL } else { set xb $xR }
         }
@@ -321,8 +359,8 @@ foreach n {AIN V2 IPA1 IPA2 ICH1 ICH2} {
     set xm [expr {$n eq "AIN" ? $xa + 0.3 : $xb - 0.3}]
     portlabel $n metal5 [expr {$xm-0.1}] [expr {$yt-0.1}] [expr {$xm+0.1}] [expr {$yt+0.1}]
 }
-portlabel VDDA metal5 [expr {$xL+0.5}] [expr {$yP1+2.5}] [expr {$xL+1.5}] [expr {$yP1+3.5}]
-portlabel VSSA metal5 [expr {$xL+0.5}] 0.5 [expr {$xL+1.5}] 1.5
+portlabel VDDA metal3 [expr {$xL+0.5}] [expr {$yP1+2.5}] [expr {$xL+1.5}] [expr {$yP1+3.5}]
+portlabel VSSA metal3 [expr {$xL+0.5}] 0.5 [expr {$xL+1.5}] 1.5
 
 # ============================ output ============================
 select top cell
