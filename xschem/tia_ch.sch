@@ -18,18 +18,24 @@ C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=IB1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=PB1}
 T {RB1: 200 squares (about 52 kOhm), no DC current;} 340 50 0 0 0.15 0.15 {}
 T {isolates the MP1/MP2 gate line PB1 from the diode} 340 64 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CB1 w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l7 lab=PB1}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l8 lab=VDDA}
-T {CB1: about 2 pF to VDDA: PB1 is an AC short at 149.3 MHz (RC 0.1 us)} 740 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MCB1 l=0.5u w=40u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l8 lab=PB1}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l8a lab=VDDA}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l8b lab=VDDA}
+T {MCB1: PMOS gate cap, 160 um2, about 1.85 pF to VDDA (Vsg 0.61-0.70 V): PB1 is an AC short} 740 50 0 0 0.15 0.15 {}
+T {at 149.3 MHz (RC 0.1 us); not larger: Cgd of MP1/MP2 to a softer line damps the stage} 740 64 0 0 0.15 0.15 {}
+T {(2.7 pF on PB2 raised the chain's peaking 0.4 dB)} 740 78 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RB2 w=0.5u l=100u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l9 lab=IB1}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l10 lab=PB2}
 T {RB2: as RB1, the gate line PB2 of MP2 alone} 1140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CB2 w=36u l=36u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -30 0 1 {name=l11 lab=PB2}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=l12 lab=VDDA}
-T {CB2: as CB1; with one shared line (even 7 pF) V2 and X still coupled through it} 1540 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCB2 l=0.5u w=40u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l12 lab=PB2}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l12a lab=VDDA}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l12b lab=VDDA}
+T {MCB2: as MCB1; with one shared line (even 7 pF) V2 and X still coupled through it} 1540 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MQB2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l13 lab=IB2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l14 lab=IB2}
@@ -62,10 +68,12 @@ C {devices/lab_pin.sym} 1220 330 0 1 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=VSSA}
 T {MXR: diode at MG2 density (two-finger units), VXR = DC level of X and V2;} 1140 350 0 0 0.15 0.15 {}
 T {the servo target and the reference of RX} 1140 364 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CX w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l33 lab=VXR}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=l34 lab=VSSA}
-T {CX: AC ground of VXR} 1540 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MCX l=0.5u w=40u ng=8 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l33 lab=VSSA}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=VXR}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l34a lab=VSSA}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l34b lab=VSSA}
+T {MCX: NMOS gate cap, 60 um2, about 0.7 pF: AC ground of VXR (0.61-0.70 V)} 1540 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l35 lab=V1}
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l36 lab=A}
@@ -129,18 +137,19 @@ C {devices/lab_pin.sym} 1600 930 0 1 {name=l66 lab=VS1}
 T {RS1: 400 squares (about 105 kOhm) at V2: isolates V2 from the lumped} 1540 950 0 0 0.15 0.15 {}
 T {substrate C of RS (r3_cmc puts half the C of a bar at each end;} 1540 964 0 0 0.15 0.15 {}
 T {a 1000 um bar right at V2 cost 2 deg at 149.3 MHz)} 1540 978 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RS w=0.5u l=3000u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RS w=0.5u l=600u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 870 0 1 {name=l67 lab=VS1}
 C {devices/lab_pin.sym} 2000 930 0 1 {name=l68 lab=VS}
-T {RS: 6000 squares (about 1.6 MOhm); with CS and RSH the servo pole near 13 kHz} 1940 950 0 0 0.15 0.15 {}
+T {RS: 1200 squares (about 320 kOhm); with CS and RSH the servo pole near 50 kHz,} 1940 950 0 0 0.15 0.15 {}
+T {unity gain at 0.56-0.89 MHz, phase margin 70-80 deg (the C1-R2 pole at 1.6 MHz is next)} 1940 964 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CS w=80u l=80u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l69 lab=VS}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l70 lab=VSSA}
 T {CS: about 9.6 pF (80 x 80 um cmim)} -60 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RSH w=0.5u l=10000u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RSH w=0.5u l=2500u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l71 lab=VS}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l72 lab=VXR}
-T {RSH: 20000 squares (about 5 MOhm) from VS to VXR: VS = VXR when V2 = VXR,} 340 1250 0 0 0.15 0.15 {}
+T {RSH: 5000 squares (about 1.3 MOhm) from VS to VXR: VS = VXR when V2 = VXR,} 340 1250 0 0 0.15 0.15 {}
 T {so the target stays; it gives VS a DC path of its own (without it one} 340 1264 0 0 0.15 0.15 {}
 T {ss_cold_highrc sample in 50 failed its operating point), at 0.76 of the servo gain} 340 1278 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MS1 l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

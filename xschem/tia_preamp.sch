@@ -12,14 +12,18 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {MPB1: PMOS diode for IB1 (50 uA), unit of M1} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RF1 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RF1 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=IB1}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=PBF}
-T {RF1/CF1: 0.5 us gate filter, to VDDA (R4)} 340 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF1 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l7 lab=PBF}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l8 lab=VDDA}
-T {CF1: holds PBF to VDDA} 740 50 0 0 0.15 0.15 {}
+T {RF1/MCF1: 0.2 us gate filter (105 kOhm, 2 pF), to VDDA (R4)} 340 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MCF1 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l8 lab=PBF}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l8a lab=VDDA}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l8b lab=VDDA}
+T {MCF1: PMOS gate cap, 180 um2, holds PBF to VDDA (Vsg 0.5-0.6 V: inverted, 11-12 fF/um2);} 740 50 0 0 0.15 0.15 {}
+T {2 pF as the cmim it replaces (2.7 pF here raised the chain's peaking 0.16 dB);} 740 64 0 0 0.15 0.15 {}
+T {L 0.5 um: at L 2 um the channel's thermal noise added 1.1 pA/rtHz at AIN through M1} 740 78 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=IB2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=IB2}
@@ -38,14 +42,16 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=VSSA}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=VSSA}
 T {MNB: NMOS diode, unit of M5} 1940 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l21 lab=NB}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l22 lab=NBF}
-T {RF2/CF2: 0.5 us filter to VSSA} -60 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CF2 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l23 lab=NBF}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l24 lab=VSSA}
-T {CF2} 340 350 0 0 0.15 0.15 {}
+T {RF2/MCF2: 0.2 us filter to VSSA} -60 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MCF2 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l23 lab=VSSA}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l24 lab=NBF}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l24a lab=VSSA}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l24b lab=VSSA}
+T {MCF2: NMOS gate cap, 180 um2, 2 pF (NBF 0.55-0.67 V)} 340 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MT1 l=0.25u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l25 lab=VR}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=VBR}
@@ -65,14 +71,16 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=NB}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l36 lab=VSSA}
 T {MNS: 50 uA sink of the stack} 1540 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RF3 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RF3 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l37 lab=VBR}
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l38 lab=VB2}
-T {RF3/CF3: 0.5 us filter} 1940 350 0 0 0.15 0.15 {}
+T {RF3/CF3: 0.2 us filter, to VSSA (on VDDA it closed a supply loop)} 1940 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=VB2}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=VSSA}
-T {CF3} -60 650 0 0 0.15 0.15 {}
+T {CF3: stays cmim, 2 pF. VB2 is 0.23-0.53 V, near threshold: an NMOS cap there swings} -60 650 0 0 0.15 0.15 {}
+T {4.5-11.5 fF/um2 over the corners; 480 um2 cost 4.3 Ohm of Zin at ss_cold_highrc,} -60 664 0 0 0.15 0.15 {}
+T {800 um2 cost 9 Ohm of least Re(Zin) at ff_cold_lowrc (rin bench)} -60 678 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPC l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=VCR}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l42 lab=IB2}
@@ -91,14 +99,16 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l50 lab=VCR}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l51 lab=VSSA}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l52 lab=VSSA}
 T {MT4: triode; D4 at 0.38-0.51 V (run): nearer M3's Vds (AIN), so M4/M3 is 3.8-4.0, not 3.3-3.7} 1140 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RF4 w=0.5u l=480u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RF4 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l53 lab=VCR}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l54 lab=VCAS}
-T {RF4/CF4: 0.5 us filter to VSSA} 1540 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CF4 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 2000 570 0 1 {name=l55 lab=VCAS}
-C {devices/lab_pin.sym} 2000 630 0 1 {name=l56 lab=VSSA}
-T {CF4} 1940 650 0 0 0.15 0.15 {}
+T {RF4/MCF4: 0.2 us filter to VSSA} 1540 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MCF4 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l55 lab=VSSA}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l56 lab=VCAS}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l56a lab=VSSA}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l56b lab=VSSA}
+T {MCF4: NMOS gate cap, 180 um2, 2 pF (VCAS 0.93-1.03 V)} 1940 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M4R l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l57 lab=D4R}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l58 lab=G}
@@ -121,11 +131,13 @@ T {MP6R: PMOS diode, unit of M6; carries I4R + I_B} 740 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RF5 w=0.5u l=96u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l69 lab=P6}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l70 lab=P6F}
-T {RF5/CF5: 0.1 us filter to VDDA: the servo's one slow pole; M6 holds DC only} 1140 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CF5 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1600 870 0 1 {name=l71 lab=P6F}
-C {devices/lab_pin.sym} 1600 930 0 1 {name=l72 lab=VDDA}
-T {CF5} 1540 950 0 0 0.15 0.15 {}
+T {RF5/MCF5: 0.1 us filter to VDDA: the servo's one slow pole; M6 holds DC only} 1140 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MCF5 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l71 lab=VDDA}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l72 lab=P6F}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l72a lab=VDDA}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l72b lab=VDDA}
+T {MCF5: PMOS gate cap, 180 um2, 2 pF (Vsg 0.49-0.56 V), as the cmim it replaces} 1540 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPT l=0.3u w=11.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l73 lab=NT}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l74 lab=IB2}

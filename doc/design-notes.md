@@ -71,6 +71,31 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
 - **One operating point in 50 mismatch samples failed to converge at ss_cold_highrc** ("timestep too
   small"); run by hand with node sets it converges to a normal state (V1 0.826 V), so it is the solver.
 
+### Pre-amplifier, fifth pass (passives shrunk)
+
+Runs: C0 (before, the tree at 8aea819) and C1 (after, the schematics of the commit "Core passives
+shrunk"), each `signoff sim signoff/tia.toml preamp zt rin noise headroom --corner
+tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0`. The gate-line capacitors
+CF1, CF2, CF4, CF5 (2.0 pF cmim each) are sg13_lv gate capacitors of 180 um2 (w 40u, l 0.5u, ng 8,
+m 9), PMOS with d/s/b on VDDA for PBF and P6F, NMOS with d/s/b on VSSA for NBF and VCAS; RF1, RF2,
+RF4 and RF3 are 200 um instead of 480 um, so those filters are 0.2 us (corner 0.8 MHz) instead of 0.5 us.
+RF5/MCF5 keep the V1 servo's 0.1 us pole. Tried and not taken:
+- **MOS capacitors at L = 2 um added 1.1 pA/rtHz of input noise** at every corner (C0 13.20, then
+  14.35 pA/rtHz at tt). Cause: the thermal noise of the inverted channel, the capacitor's series
+  resistance (about R_ch/12, some 90 Ohm for twelve 10 x 2 um fingers), sits on M1's gate (gm1
+  4.1 mS). Putting each capacitor back on cmim in turn located it: CF1 alone gave back 0.95 pA. Fix:
+  L = 0.5 um (the series resistance goes as L^2); C1 reads +0.08 to +0.10 pA/rtHz against C0.
+- **MOS capacitors larger than the cmims (2.6-2.9 pF) raised the chain's peaking** by 0.56-0.76 dB
+  (zt bench: 2.07 dB at tt, 2.54 dB at ss_cold_highrc), mostly through PB2 of the Cherry-Hooper and
+  PBF: a firmer gate line removes the damping that the drain-gate coupling into a softer line gave.
+  Fix: each MOS capacitor sized to the C of the cmim it replaces (11-12 fF/um2 at these gate levels).
+- **VB2 sits at 0.23-0.53 V, near threshold,** so an NMOS capacitor there swings from 4.5 to 11.5
+  fF/um2 over the corners and its channel is resistive at the low end. 480 um2 at L = 2 um cost 5.6
+  Ohm of pre-amp Zin at ss_cold_highrc; 800 um2 at L = 0.5 um held Zin but the least Re{Zin} at ELIN
+  fell from 14.6 to 5.3 Ohm at ff_cold_lowrc (rin bench), since a firmer gate of the booster at ff
+  gives it more negative resistance near 0.9 GHz; 240-600 um2 traded one for the other, none held
+  both. CF3 stays a 2 pF cmim (a PMOS to VDDA is out: that reference closed a supply loop, third pass).
+
 ## Cherry-Hooper stage (tia_ch)
 
 - **Gm sub-stage not built as an inverter starved at both ends.** Cause: at 1.08 V at ss, Vgs,n +
@@ -147,6 +172,42 @@ Figures name the bench and corner that gave them. Attempts at a missed limit are
   ss_cold_highrc)** with the larger MG1 (24 units) loading V1. Fix for the phase: the buffer's
   high-pass corner raised (RH 8 to 7 um), which centres the chain at -15.9 to +2.1 deg (zt bench,
   all corners) for 0.5 dB. The input resistance stays within its row.
+
+### Fifth pass (passives shrunk)
+
+Runs C0 and C1 as in the pre-amplifier's fifth pass. CB1 and CB2 (1.95 pF cmim) are PMOS gate
+capacitors of 160 um2 (about 1.85 pF; 2.7 pF on PB2 raised the chain's peaking 0.4 dB at tt, see the
+pre-amplifier's fifth pass), CX (0.6 pF) an NMOS of 60 um2. C1, CF and the servo's CS stay cmim.
+- **The V2 servo's pole was slower than its loop needs.** A scratch copy of the zt deck with a series
+  voltage injection at MS1's gate (AC 1, DC 0, so the operating point stays closed; not a project
+  bench, the loops bench is not built) gave a DC loop gain of 20.2-24.2 dB, unity gain at 0.14-0.23
+  MHz and 86-88 deg of phase margin at the five corners: the next pole, C1-R2 at 1.6 MHz, was far
+  off. RS 3000 -> 600 um and RSH 10000 -> 2500 um, CS unchanged: the pole near 50 kHz, loop gain
+  20.2-24.3 dB, unity gain at 0.56-0.89 MHz, phase margin 70-80 deg (worst ff_cold_highrc). RSH is
+  kept at 0.76 of RS1 + RS + RSH, the same share as before: RS 600 / RSH 2000 (0.71) cost 0.5 dB of
+  loop gain. The servo's DC accuracy is set by its loop gain, not its pole: zt with 50 mismatch
+  samples at ss_hot_lowrc (`signoff sim signoff/tia.toml zt --corner ss_hot_lowrc --samples 50`)
+  gave 106.84-107.99 dBOhm (sigma 0.324 dB) before and 106.63-108.21 (sigma 0.321 dB) after; the new
+  devices reorder the mismatch draws, so the samples are not the same draws, and the sigma is unchanged.
+
+The core's passives, summed from the netlists (cmim w*l, rppd length, gate area w*l*m of the MOS
+capacitors; the MOS capacitors' drawn area with 0.5 um fingers is about twice their gate area):
+
+| | cmim, um2 | rppd (0.5 um), um | MOS-cap gate, um2 |
+|---|---|---|---|
+| tia_preamp before / after | 6661 / 1332 | 2023.5 / 903.5 | 0 / 720 |
+| tia_ch before / after | 10368 / 7376 | 13729.5 / 3829.5 | 0 / 380 |
+| core before / after | 17029 / 8708 | 15753 / 4733 | 0 / 1100 |
+
+What moved, C0 to C1, at the worst corner of each row (all five corners run, none missed): zt
+107.49 -> 107.63 dBOhm (ss_hot_lowrc); phase -16.13 -> -15.80 deg (ss_cold_highrc); peaking 1.82 ->
+1.94 dB (ss_hot_lowrc, +0.12; 1.78 -> 1.63 at ss_cold_highrc); Re{Zin} 120.0 -> 120.8 Ohm
+(ss_cold_highrc); least Re{Zin} 7.50 -> 8.16 Ohm (ss_cold_highrc; 14.6 -> 13.9 at ff_cold_lowrc);
+noise 13.78 -> 13.88 pA/rtHz (ss_hot_lowrc, +0.1 at every corner); headroom 53.3 mV unchanged;
+pre-amp Zin 41.8 -> 41.7 Ohm, mirror pole 1178 -> 1176 MHz (ss_hot_lowrc). Kick at tt (`signoff sim
+signoff/tia.toml kick --corner tt --samples 0`, before and after): ring_ratio 3.46e-5 -> 3.12e-5,
+kick_late_ratio 4.4e-8 -> 7.0e-8, kick_trend 0.21 -> 0.055; the late ratio's rise is the faster V2
+servo's tail, five decades under its 0.01.
 
 ## Buffer (tia_buf)
 
