@@ -18,7 +18,7 @@ set yN0 3.0         ;# bottom of NMOS diffusions; VSSA strap at y 0..2
 set yBarN 2.45      ;# Metal2 bar joining the NMOS sources that are not on VSSA
 set yT0 10.2        ;# first M5 track
 set pitch 0.6       ;# track and drop pitch
-set yP1 26.0        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
+set yP1 30.5        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
 set yBarP [expr {$yP1 + 0.55}]
 set xL 0.0
 set xR 0.0          ;# right end, set after placement
@@ -162,6 +162,24 @@ proc rarray {name x w l nx pads links} {
     set ::cur(n) [expr {$x + ($nx-1)*$pw + 3.0}]
 }
 
+# chain N A B ?END?: the next N segments of a resistor block in series (snake) from net A, at pad END
+# (b bottom, t top) of the first segment, to net B; an empty net gets no drop. Returns the far end.
+set rp {}; set rl {}; set rseg 1
+proc chain {n a b {e b}} {
+    global rp rl rseg
+    if {$a ne ""} { lappend rp ${e}$rseg $a 0 }
+    for {set k 0} {$k < $n-1} {incr k} {
+        set s [expr {$rseg+$k}]
+        set o [expr {$e eq "b" ? "t" : "b"}]
+        lappend rl [list ${o}$s ${o}[expr {$s+1}]]
+        set e $o
+    }
+    set far [expr {$e eq "b" ? "t" : "b"}]
+    if {$b ne ""} { lappend rp ${far}[expr {$rseg+$n-1}] $b 0 }
+    incr rseg $n
+    return $far
+}
+
 # cap_cmim group: NAME X W L NX TOP BOTTOM TOPX BOTX. NX units of W x L side by side below the VSSA
 # strap (the kit's MIM may not exceed 5625 um2 a device), their bottom plates (Metal5) joined, their
 # top plates (TopMetal1) joined. A VSSA bottom plate ties to the strap through via4/via3 in a tab;
@@ -259,10 +277,48 @@ pmos MPS1 4 4 0.5 VDDA VREP SD
 pmos MP1 48 2 0.2 VDDA X PB1
 pmos MP2 48 2 0.2 VDDA V2 PB2
 
-# MIM capacitors below the VSSA strap: C1 (V1 to A, the Cherry-Hooper's input high-pass) under
-# the first stage, CF (the tee's shunt to VSSA) under the tee
+set xNW1 [expr {max($cur(n), $cur(p)) - 1.0}]
+
+# Passive region at the right end. Gate capacitors, 16 to 18 um fingers between the straps (no
+# diffusion farther than 20 um from its well or substrate tie, LU.a/LU.b): the PMOS ones (to VDDA)
+# in their own n-well, then the NMOS ones (to VSSA).
+set xC0 [expr {$xNW1 + 3.0}]
+at p [expr {$xC0 + 1.0}]
+pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
+pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
+pmos MCB1 20 16 0.5 VDDA VDDA PB1
+pmos MCB2 20 16 0.5 VDDA VDDA PB2
+set xC1 [expr {$cur(p) - 1.0}]
+at n [expr {$xC1 + 4.0}]
+nmos MCF2 20 18 0.5 VSSA VSSA NBF
+nmos MCF4 20 18 0.5 VSSA VSSA VCAS
+nmos MCX 7 17.14 0.5 VSSA VSSA VXR
+# RF5 (96 um) as 8 x 12 um; then one resistor block of 25 um segments: the pre-amp's bias filters,
+# the Cherry-Hooper's RB1, RB2 and R2, and the V2 servo V2-RS1-RS-VS-RSH-VXR (RS1 and RS in one run).
+skip n 1.0
+rarray RF5a $cur(n) 0.5 12 10 {b1 P6 0 b8 P6F 0} {{t1 t2} {b2 b3} {t3 t4} {b4 b5} {t5 t6} {b6 b7} {t7 t8}}
+chain 8 IPA1 PBF
+chain 8 NB NBF
+chain 8 VBR VB2
+chain 8 VCR VCAS
+chain 4 PB1 ICH1
+chain 4 ICH1 PB2
+chain 12 VREP A
+chain 32 V2 VS
+set vs [expr {$rseg - 1}]
+chain 100 "" VXR
+lappend rl [list b$vs b[expr {$vs+1}]]
+skip n 1.0
+rarray RB $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
+
+# MIM capacitors below the VSSA strap: CF3 (VB2's AC ground) under M2, C1 (V1 to A, the
+# Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) under the tee, CS
+# (the V2 servo's integrator, 6400 um2 as 10 devices: the kit's MIM stops at 5625 um2) under the
+# passive region.
+mim CF3 18.0 27.76 24 2 VB2 VSSA 22.0 0
 mim C1 84.0 20 20 1 V1 A 88.0 94.6
 mim CF 160.0 24 24 1 TZ VSSA 176.0 0
+mim CS [expr {$xC0 + 2.0}] 26.665 24 10 VS VSSA [expr {$xC0 + 10.0}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
@@ -270,15 +326,21 @@ set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 # VSSA: ptap along the bottom, strap in Metal1..Metal3 (2 um); VDDA: ntap in the n-well, same strap.
 # M4 drops and M5/TopMetal1 tabs of the capacitors cross the straps.
 foreach {net y} [list VSSA 0.0 VDDA [expr {$yP1 + 2.0}]] {
-    set d [expr {$net eq "VSSA" ? "psd" : "nsd"}]
-    set c [expr {$net eq "VSSA" ? "psc" : "nsc"}]
-    r $d [expr {$xL+0.3}] [expr {$y+0.3}] [expr {$xR-0.3}] [expr {$y+1.7}]
-    r $c [expr {$xL+0.5}] [expr {$y+0.5}] [expr {$xR-0.5}] [expr {$y+1.5}]
+    if {$net eq "VSSA"} {
+        r psd [expr {$xL+0.3}] [expr {$y+0.3}] [expr {$xR-0.3}] [expr {$y+1.7}]
+        r psc [expr {$xL+0.5}] [expr {$y+0.5}] [expr {$xR-0.5}] [expr {$y+1.5}]
+    } else {
+        foreach {a b} [list $xL $xNW1 $xC0 $xC1] {
+            r nsd [expr {$a+0.3}] [expr {$y+0.3}] [expr {$b-0.3}] [expr {$y+1.7}]
+            r nsc [expr {$a+0.5}] [expr {$y+0.5}] [expr {$b-0.5}] [expr {$y+1.5}]
+        }
+    }
     r metal1 $xL [expr {$y+0.3}] $xR [expr {$y+1.7}]
     foreach m {metal2 metal3} { r $m $xL $y $xR [expr {$y+2.0}] }
     foreach v {via1 via2} { r $v [expr {$xL+0.3}] [expr {$y+0.5}] [expr {$xR-0.3}] [expr {$y+1.5}] }
 }
-r nwell $xL [expr {$yP1 - 8.0}] $xR [expr {$yP1 + 4.3}]
+r nwell $xL [expr {$yP1 - 8.0}] $xNW1 [expr {$yP1 + 4.3}]
+r nwell $xC0 [expr {$yP1 - 22.0}] $xC1 [expr {$yP1 + 4.3}]
 # shield: a ptap column in the NMOS row and an M4 wall on VSSA from the strap to the PMOS row
 r psd [expr {$xsh-0.7}] 1.7 [expr {$xsh+0.7}] 11.0
 r psc [expr {$xsh-0.5}] 1.9 [expr {$xsh+0.5}] 10.8
@@ -295,9 +357,9 @@ r metal4 [expr {$xsh-0.5}] 0.0 [expr {$xsh+0.5}] [expr {$yP1 - 7.5}]
 # its strap. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
 array set port {AIN L V2 R}
 set tracks {
-    V1 0 TL1 0   NBF 1 TLa 1 TL2 1   VCAS 2 TLb 2   D4R 3 VCS 3 A 3 T 3   VS 4 TZ 4
-    AIN 5 VREP 5   G 6 VXR 6   D4 7 SD 7   NT 8 V2 8   P6 9 VCR 9   NB 10 X 10   PDA 11 VBR 11
-    VR 12   PBF 13 P6F 13 IPA1 13 ICH1 13 PB1 13   VB2 14 IPA2 14 ICH2 14 PB2 14
+    V1 0 TL1 0 T 0   TLa 1 TLb 1 TZ 1   D4R 2 VCS 2 TL2 2   A 3   VS 4   NBF 5   VCAS 6
+    G 7 VREP 7   D4 8 VXR 8   NT 9 V2 9   AIN 10 SD 10 X 10   P6 11   PDA 12 VBR 12   VR 13 VCR 13
+    NB 14   VB2 15   PBF 16   P6F 17   IPA1 18   IPA2 19 ICH1 19   ICH2 20 PB1 20   PB2 21
 }
 foreach {n i} $tracks { set track($n) [expr {$yT0 + $i*$pitch}] }
 set track(VDDA) [expr {$yP1 + 3.0}]
