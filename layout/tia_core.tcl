@@ -63,40 +63,46 @@ proc mos {name t x nf w l S D G args} {
     array set o $args
     set p [expr {$l + 0.38}]
     set x0 [expr {$x + $nf*$p/2.0}]
-    set cov [expr {$l < 0.5 ? {} : $w < 1 ? {viasrc 50 viadrn 50} : {viasrc 80 viadrn 80}}]
+    # sources (even strips) stay in Metal1 (the generator's viadrn 0): less source-drain coupling
+    set cov [expr {$l < 0.5 ? {viadrn 0} : $w < 1 ? {viasrc 50 viadrn 0} : {viasrc 80 viadrn 0}}]
     if {$t eq "n"} {
         set sup VSSA; set yc [expr {$::yN0 + $w/2.0}]; set y0 [expr {$yc + 0.095}]
         set cell [gcell sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 {*}$cov]
-        set yg [expr {$yc + $w/2.0 + 0.22}]; set ybar $::yBarN; set yrail 1.9
+        set yg [expr {$yc + $w/2.0 + 0.22}]; set ybar $::yBarN; set yrail 1.9; set yr1 1.6
     } else {
         set sup VDDA; set yc [expr {$::yP1 - $w/2.0}]; set y0 [expr {$yc - 0.095}]
         set cell [gcell sg13g2::sg13_lv_pmos w $w l $l nf $nf m 1 conn_gates 1 topc 0 botc 1 {*}$cov]
-        set yg [expr {$yc - $w/2.0 - 0.22}]; set ybar $::yBarP; set yrail [expr {$::yP1 + 2.1}]
+        set yg [expr {$yc - $w/2.0 - 0.22}]; set ybar $::yBarP; set yrail [expr {$::yP1 + 2.1}]; set yr1 [expr {$::yP1 + 2.4}]
     }
     place $cell $name $x0 $y0
     set xr [expr {$x + $nf*$p}]
-    # strips by net
+    # strips by net: sources (even) and drains (odd)
     array set st {}
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x + $k*$p}]
         if {$k % 2 == 0} { set n $S } elseif {[llength $o(dnets)]} { set n [lindex $o(dnets) [expr {$k/2}]] } else { set n $D }
         if {$o(dummy)} { set n $sup }
-        lappend st($n) $xk
+        lappend st([expr {$k % 2}],$n) $xk
     }
-    foreach n [array names st] {
-        set xs $st($n)
-        if {$n eq $sup} {
-            foreach xk $xs { r metal2 [expr {$xk-0.1}] $yc [expr {$xk+0.1}] $yrail }
-            continue
-        }
+    foreach key [array names st] {
+        lassign [split $key ,] odd n
+        set xs $st($key)
         set xa [lindex $xs 0]; set xb [lindex $xs end]
-        if {$n eq $S} {
-            # sources off the supply: Metal2 bar beside the diffusion, drop at the left
+        if {!$odd && $n eq $sup} {
+            # sources on the supply: Metal1 straight into the strap's Metal1
+            foreach xk $xs { r metal1 [expr {$xk-0.13}] $yc [expr {$xk+0.13}] $yr1 }
+        } elseif {!$odd} {
+            # sources off the supply: Metal1 bar beside the diffusion, drop at the left
             set xd [expr {[info exists o(dx,$n)] ? $o(dx,$n) : $x - 0.6}]
-            foreach xk $xs { r metal2 [expr {$xk-0.1}] $yc [expr {$xk+0.1}] $ybar }
-            r metal2 [expr {min($xa,$xd)-0.1}] [expr {$ybar-0.15}] [expr {max($xb,$xd)+0.1}] [expr {$ybar+0.15}]
+            foreach xk $xs { r metal1 [expr {$xk-0.13}] $yc [expr {$xk+0.13}] $ybar }
+            r metal1 [expr {min($xa,$xd)-0.13}] [expr {$ybar-0.15}] [expr {max($xb,$xd)+0.13}] [expr {$ybar+0.15}]
+            r metal1 [expr {$xd-0.3}] [expr {$ybar-0.15}] [expr {$xd+0.3}] [expr {$ybar+0.15}]
+            via via1 $xd $ybar
             pad3 $xd $ybar
             drop $n $xd $ybar
+        } elseif {$n eq $sup} {
+            # drains on the supply (dummies, gate capacitors): Metal2 into the strap
+            foreach xk $xs { r metal2 [expr {$xk-0.1}] $yc [expr {$xk+0.1}] $yrail }
         } else {
             # drains: Metal3 strap over the strips, drop at the right
             set xd [expr {[info exists o(dx,$n)] ? $o(dx,$n) : $xr + 0.6}]
@@ -114,9 +120,10 @@ proc mos {name t x nf w l S D G args} {
     }
     # gate: the generator's Metal2 gate bar (or pad) at the channel side
     if {$o(dummy)} {
+        set x1 [expr {$x + $p}]
         r metal2 [expr {$x0-0.3}] [expr {$yg-0.145}] [expr {$x0+0.3}] [expr {$yg+0.145}]
-        via via2 $x0 $yg; via via2 $x $yc
-        r metal3 [expr {$x-0.15}] [expr {min($yc,$yg)-0.15}] [expr {$x0+0.15}] [expr {max($yc,$yg)+0.15}]
+        via via2 $x0 $yg; via via2 $x1 $yc
+        r metal3 [expr {$x0-0.15}] [expr {min($yc,$yg)-0.15}] [expr {$x1+0.15}] [expr {max($yc,$yg)+0.15}]
     } else {
         set xg [expr {[info exists o(dx,$G)] ? $o(dx,$G) : $x0}]
         pad3 $xg $yg
@@ -245,12 +252,12 @@ skip n 1.0
 rarray RD $cur(n) 0.5 5 4 {t1 TL1 0 t2 TL2 0 b1 TLb -2.2} {{b1 b2}}
 skip n 1.0
 rarray RXa $cur(n) 0.5 6 3 {t1 X 0 b1 VXR -2.0} {}
+# X and V2 short: the feedback tee sits between the two gm devices
 nmos MG1 48 1 0.13 VSSA X A
-nmos MG2 48 1 0.13 VSSA V2 X
-skip n 1.0
-rarray RZa $cur(n) 0.5 0.5 3 {t1 T 0 b1 TZ -2.0} {}
 skip n 1.0
 rarray RF $cur(n) 0.5 6.5 4 {t1 X 0 t2 V2 0 b1 T -2.2} {{b1 b2}}
+rarray RZa $cur(n) 0.5 0.5 3 {t1 T 0 b1 TZ -2.0} {}
+nmos MG2 48 1 0.13 VSSA V2 X
 
 # PMOS row, left to right: M1 and M2 on AIN first, then the pre-amp's bias and mirrors, then the
 # Cherry-Hooper loads.
@@ -279,37 +286,40 @@ pmos MP2 48 2 0.2 VDDA V2 PB2
 
 set xNW1 [expr {max($cur(n), $cur(p)) - 1.0}]
 
-# Passive region at the right end. Gate capacitors, 16 to 18 um fingers between the straps (no
-# diffusion farther than 20 um from its well or substrate tie, LU.a/LU.b): the PMOS ones (to VDDA)
-# in their own n-well, then the NMOS ones (to VSSA).
-set xC0 [expr {$xNW1 + 3.0}]
-at p [expr {$xC0 + 1.0}]
-pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
-pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
-pmos MCB1 20 16 0.5 VDDA VDDA PB1
-pmos MCB2 20 16 0.5 VDDA VDDA PB2
-set xC1 [expr {$cur(p) - 1.0}]
-at n [expr {$xC1 + 4.0}]
-nmos MCF2 20 18 0.5 VSSA VSSA NBF
-nmos MCF4 20 18 0.5 VSSA VSSA VCAS
-nmos MCX 7 17.14 0.5 VSSA VSSA VXR
-# RF5 (96 um) as 8 x 12 um; then one resistor block of 25 um segments: the pre-amp's bias filters,
-# the Cherry-Hooper's RB1, RB2 and R2, and the V2 servo V2-RS1-RS-VS-RSH-VXR (RS1 and RS in one run).
-skip n 1.0
-rarray RF5a $cur(n) 0.5 12 10 {b1 P6 0 b8 P6F 0} {{t1 t2} {b2 b3} {t3 t4} {b4 b5} {t5 t6} {b6 b7} {t7 t8}}
-chain 8 IPA1 PBF
-chain 8 NB NBF
-chain 8 VBR VB2
-chain 8 VCR VCAS
-chain 4 PB1 ICH1
-chain 4 ICH1 PB2
+# Passive region at the right end: first the Cherry-Hooper's resistor block (25 um rppd segments
+# between the straps), R2 and the V2 servo V2-RS1-RS-VS-RSH-VXR (RS1 and RS in one run) nearest to
+# keep A and V2 short, then RB1 and RB2; the gate capacitors, 16 to 18 um fingers between the straps
+# (no diffusion farther than 20 um from its tie, LU.a/LU.b), NMOS (to VSSA) then PMOS (to VDDA, in
+# their own n-well); last the pre-amp's bias filters, RF5 (96 um) as 8 x 12 um.
 chain 12 VREP A
 chain 32 V2 VS
 set vs [expr {$rseg - 1}]
 chain 100 "" VXR
 lappend rl [list b$vs b[expr {$vs+1}]]
+chain 4 PB1 ICH1
+chain 4 ICH1 PB2
+at n [expr {$xNW1 + 3.0}]
+rarray RBc $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
 skip n 1.0
-rarray RB $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
+nmos MCX 7 17.14 0.5 VSSA VSSA VXR
+nmos MCF2 20 18 0.5 VSSA VSSA NBF
+nmos MCF4 20 18 0.5 VSSA VSSA VCAS
+set xC0 [expr {$cur(n) + 1.0}]
+at p [expr {$xC0 + 1.0}]
+pmos MCB1 20 16 0.5 VDDA VDDA PB1
+pmos MCB2 20 16 0.5 VDDA VDDA PB2
+pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
+pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
+set xC1 [expr {$cur(p) - 1.0}]
+at n [expr {$xC1 + 4.0}]
+set rp {}; set rl {}; set rseg 1
+chain 8 IPA1 PBF
+chain 8 NB NBF
+chain 8 VBR VB2
+chain 8 VCR VCAS
+rarray RBp $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
+skip n 1.0
+rarray RF5a $cur(n) 0.5 12 10 {b1 P6 0 b8 P6F 0} {{t1 t2} {b2 b3} {t3 t4} {b4 b5} {t5 t6} {b6 b7} {t7 t8}}
 
 # MIM capacitors below the VSSA strap: CF3 (VB2's AC ground) under M2, C1 (V1 to A, the
 # Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) under the tee, CS
@@ -317,8 +327,8 @@ rarray RB $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
 # passive region.
 mim CF3 18.0 27.76 24 2 VB2 VSSA 22.0 0
 mim C1 84.0 20 20 1 V1 A 88.0 94.6
-mim CF 160.0 24 24 1 TZ VSSA 176.0 0
-mim CS [expr {$xC0 + 2.0}] 26.665 24 10 VS VSSA [expr {$xC0 + 10.0}] 0
+mim CF 155.0 24 24 1 TZ VSSA 166.0 0
+mim CS [expr {$xNW1 + 3.0}] 26.665 24 10 VS VSSA [expr {$xC0 - 20.0}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
@@ -355,7 +365,7 @@ r metal4 [expr {$xsh-0.5}] 0.0 [expr {$xsh+0.5}] [expr {$yP1 - 7.5}]
 # ============================ nets ============================
 # One M5 track a net, from the table below (index from the bottom of the channel); VDDA's drops end on
 # its strap. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
-array set port {AIN L V2 R}
+array set port {AIN L}
 set tracks {
     V1 0 TL1 0 T 0   TLa 1 TLb 1 TZ 1   D4R 2 VCS 2 TL2 2   A 3   VS 4   NBF 5   VCAS 6
     G 7 VREP 7   D4 8 VXR 8   NT 9 V2 9   AIN 10 SD 10 X 10   P6 11   PDA 12 VBR 12   VR 13 VCR 13
