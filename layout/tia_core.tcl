@@ -18,7 +18,7 @@ set yN0 3.0         ;# bottom of NMOS diffusions; VSSA strap at y 0..2
 set yBarN 2.45      ;# Metal2 bar joining the NMOS sources that are not on VSSA
 set yT0 10.2        ;# first M5 track
 set pitch 0.6       ;# track and drop pitch
-set yP1 30.5        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
+set yP1 33.0        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
 set yBarP [expr {$yP1 + 0.55}]
 set xL 0.0
 set xR 0.0          ;# right end, set after placement
@@ -364,12 +364,13 @@ r metal4 [expr {$xsh-0.5}] 0.0 [expr {$xsh+0.5}] [expr {$yP1 - 7.5}]
 
 # ============================ nets ============================
 # One M5 track a net, from the table below (index from the bottom of the channel); VDDA's drops end on
-# its strap. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
+# its strap. The signal nets V1, A, AIN, G, X and V2 have no neighbouring track along their length. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
 array set port {AIN L}
 set tracks {
-    V1 0 TL1 0 T 0   TLa 1 TLb 1 TZ 1   D4R 2 VCS 2 TL2 2   A 3   VS 4   NBF 5   VCAS 6
-    G 7 VREP 7   D4 8 VXR 8   NT 9 V2 9   AIN 10 SD 10 X 10   P6 11   PDA 12 VBR 12   VR 13 VCR 13
-    NB 14   VB2 15   PBF 16   P6F 17   IPA1 18   IPA2 19 ICH1 19   ICH2 20 PB1 20   PB2 21
+    TL1 0 T 0   TLa 1 TLb 1 TZ 1   D4R 2 VCS 2 TL2 2   NBF 3   VCAS 4   VREP 5   VXR 6   VS 7
+    V1 9 A 9   AIN 10   G 11   SD 12 X 12   D4 13   V2 14   NT 15
+    P6 16   PDA 17 VBR 17   VR 18 VCR 18   NB 19   VB2 20   PBF 21   P6F 22   IPA1 23
+    IPA2 24 ICH1 24   ICH2 25 PB1 25   PB2 26
 }
 foreach {n i} $tracks { set track($n) [expr {$yT0 + $i*$pitch}] }
 set track(VDDA) [expr {$yP1 + 3.0}]
