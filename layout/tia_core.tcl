@@ -18,7 +18,7 @@ set yN0 3.0         ;# bottom of NMOS diffusions; VSSA strap at y 0..2
 set yBarN 2.45      ;# Metal2 bar joining the NMOS sources that are not on VSSA
 set yT0 10.2        ;# first M5 track
 set pitch 0.6       ;# track and drop pitch
-set yP1 33.0        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
+set yP1 30.0        ;# top of PMOS diffusions; VDDA strap at yP1+2 .. yP1+4
 set yBarP [expr {$yP1 + 0.55}]
 set xL 0.0
 set xR 0.0          ;# right end, set after placement
@@ -220,7 +220,27 @@ proc mim {name x w l nx top bot topx botx} {
 # NMOS row, left to right. The input mirror M3:M4 = 1:5 is one row of 24 fingers (4 um), its drains
 # in the order B B B B B A A B B B B B (A = M3 on AIN, B = M4 on D4): common-centroid, with a dummy
 # finger (gate on VSSA) at each end.
+# The pre-amp's bias filters at the left end, so that its bias lines (M1's PBF, M2's VB2, M5's NBF
+# above all) run nowhere near V2 and X: RF1-RF4 as 25 um rppd segments between the straps, RF5
+# (96 um) as 8 x 12 um, then the gate capacitors, 16 to 18 um fingers between the straps (no
+# diffusion farther than 20 um from its tie, LU.a/LU.b), NMOS (to VSSA) then PMOS (to VDDA).
 at n 1.0
+chain 8 IPA1 PBF
+chain 8 NB NBF
+chain 8 VBR VB2
+chain 8 VCR VCAS
+rarray RBp $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
+skip n -1.0
+rarray RF5a $cur(n) 0.5 12 10 {b1 P6 0 b8 P6F 0} {{t1 t2} {b2 b3} {t3 t4} {b4 b5} {t5 t6} {b6 b7} {t7 t8}}
+nmos MCF2 20 18 0.5 VSSA VSSA NBF
+nmos MCF4 20 18 0.5 VSSA VSSA VCAS
+set xC0 [expr {$cur(n) + 1.0}]
+at p [expr {$xC0 + 1.0}]
+pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
+pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
+set xm0 [expr {$cur(p) + 2.0}]
+
+at n $xm0
 nmos DM3a 1 4 0.13 VSSA VSSA VSSA dummy 1
 set xcc $cur(n)
 set xccr [nmos M34 24 4 0.13 VSSA - G dnets {D4 D4 D4 D4 D4 AIN AIN D4 D4 D4 D4 D4} \
@@ -261,7 +281,7 @@ nmos MG2 48 1 0.13 VSSA V2 X
 
 # PMOS row, left to right: M1 and M2 on AIN first, then the pre-amp's bias and mirrors, then the
 # Cherry-Hooper loads.
-at p 1.0
+at p $xm0
 pmos M1 18 6 0.3 VDDA AIN PBF
 pmos M2 24 5 0.18 AIN G VB2
 at p [expr {max($cur(p), $xsh + 3.5)}]
@@ -286,11 +306,10 @@ pmos MP2 48 2 0.2 VDDA V2 PB2
 
 set xNW1 [expr {max($cur(n), $cur(p)) - 1.0}]
 
-# Passive region at the right end: first the Cherry-Hooper's resistor block (25 um rppd segments
-# between the straps), R2 and the V2 servo V2-RS1-RS-VS-RSH-VXR (RS1 and RS in one run) nearest to
-# keep A and V2 short, then RB1 and RB2; the gate capacitors, 16 to 18 um fingers between the straps
-# (no diffusion farther than 20 um from its tie, LU.a/LU.b), NMOS (to VSSA) then PMOS (to VDDA, in
-# their own n-well); last the pre-amp's bias filters, RF5 (96 um) as 8 x 12 um.
+# The Cherry-Hooper's passives at the right end: its resistor block (25 um rppd segments between
+# the straps), R2 and the V2 servo V2-RS1-RS-VS-RSH-VXR (RS1 and RS in one run) nearest to keep A
+# and V2 short, then RB1 and RB2; then its gate capacitors.
+set rp {}; set rl {}; set rseg 1
 chain 12 VREP A
 chain 32 V2 VS
 set vs [expr {$rseg - 1}]
@@ -302,33 +321,20 @@ at n [expr {$xNW1 + 3.0}]
 rarray RBc $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
 skip n 1.0
 nmos MCX 7 17.14 0.5 VSSA VSSA VXR
-nmos MCF2 20 18 0.5 VSSA VSSA NBF
-nmos MCF4 20 18 0.5 VSSA VSSA VCAS
-set xC0 [expr {$cur(n) + 1.0}]
-at p [expr {$xC0 + 1.0}]
+set xC2 [expr {$cur(n) + 1.0}]
+at p [expr {$xC2 + 1.0}]
 pmos MCB1 20 16 0.5 VDDA VDDA PB1
 pmos MCB2 20 16 0.5 VDDA VDDA PB2
-pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
-pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
-set xC1 [expr {$cur(p) - 1.0}]
-at n [expr {$xC1 + 4.0}]
-set rp {}; set rl {}; set rseg 1
-chain 8 IPA1 PBF
-chain 8 NB NBF
-chain 8 VBR VB2
-chain 8 VCR VCAS
-rarray RBp $cur(n) 0.5 25 [expr {$rseg + 1}] $rp $rl
-skip n 1.0
-rarray RF5a $cur(n) 0.5 12 10 {b1 P6 0 b8 P6F 0} {{t1 t2} {b2 b3} {t3 t4} {b4 b5} {t5 t6} {b6 b7} {t7 t8}}
+set xC3 [expr {$cur(p) - 1.0}]
 
 # MIM capacitors below the VSSA strap: CF3 (VB2's AC ground) under M2, C1 (V1 to A, the
 # Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) under the tee, CS
 # (the V2 servo's integrator, 6400 um2 as 10 devices: the kit's MIM stops at 5625 um2) under the
 # passive region.
-mim CF3 18.0 27.76 24 2 VB2 VSSA 22.0 0
-mim C1 84.0 20 20 1 V1 A 88.0 94.6
-mim CF 155.0 24 24 1 TZ VSSA 166.0 0
-mim CS [expr {$xNW1 + 3.0}] 26.665 24 10 VS VSSA [expr {$xC0 - 20.0}] 0
+mim CF3 [expr {$xm0 + 17.0}] 27.76 24 2 VB2 VSSA [expr {$xm0 + 21.0}] 0
+mim C1 [expr {$xm0 + 83.0}] 20 20 1 V1 A [expr {$xm0 + 87.0}] [expr {$xm0 + 93.6}]
+mim CF [expr {$xm0 + 154.0}] 24 24 1 TZ VSSA [expr {$xm0 + 165.0}] 0
+mim CS [expr {$xNW1 + 3.0}] 26.665 24 10 VS VSSA [expr {$xC2 - 20.0}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
@@ -340,7 +346,7 @@ foreach {net y} [list VSSA 0.0 VDDA [expr {$yP1 + 2.0}]] {
         r psd [expr {$xL+0.3}] [expr {$y+0.3}] [expr {$xR-0.3}] [expr {$y+1.7}]
         r psc [expr {$xL+0.5}] [expr {$y+0.5}] [expr {$xR-0.5}] [expr {$y+1.5}]
     } else {
-        foreach {a b} [list $xL $xNW1 $xC0 $xC1] {
+        foreach {a b} [list $xC0 $xNW1 $xC2 $xC3] {
             r nsd [expr {$a+0.3}] [expr {$y+0.3}] [expr {$b-0.3}] [expr {$y+1.7}]
             r nsc [expr {$a+0.5}] [expr {$y+0.5}] [expr {$b-0.5}] [expr {$y+1.5}]
         }
@@ -349,8 +355,9 @@ foreach {net y} [list VSSA 0.0 VDDA [expr {$yP1 + 2.0}]] {
     foreach m {metal2 metal3} { r $m $xL $y $xR [expr {$y+2.0}] }
     foreach v {via1 via2} { r $v [expr {$xL+0.3}] [expr {$y+0.5}] [expr {$xR-0.3}] [expr {$y+1.5}] }
 }
-r nwell $xL [expr {$yP1 - 8.0}] $xNW1 [expr {$yP1 + 4.3}]
-r nwell $xC0 [expr {$yP1 - 22.0}] $xC1 [expr {$yP1 + 4.3}]
+r nwell $xC0 [expr {$yP1 - 22.0}] $xm0 [expr {$yP1 + 4.3}]
+r nwell $xm0 [expr {$yP1 - 8.0}] $xNW1 [expr {$yP1 + 4.3}]
+r nwell $xC2 [expr {$yP1 - 22.0}] $xC3 [expr {$yP1 + 4.3}]
 # shield: a ptap column in the NMOS row and an M4 wall on VSSA from the strap to the PMOS row
 r psd [expr {$xsh-0.7}] 1.7 [expr {$xsh+0.7}] 11.0
 r psc [expr {$xsh-0.5}] 1.9 [expr {$xsh+0.5}] 10.8
@@ -365,12 +372,11 @@ r metal4 [expr {$xsh-0.5}] 0.0 [expr {$xsh+0.5}] [expr {$yP1 - 7.5}]
 # ============================ nets ============================
 # One M5 track a net, from the table below (index from the bottom of the channel); VDDA's drops end on
 # its strap. The signal nets V1, A, AIN, G, X and V2 have no neighbouring track along their length. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
-array set port {AIN L}
+array set port {}
 set tracks {
-    TL1 0 T 0   TLa 1 TLb 1 TZ 1   D4R 2 VCS 2 TL2 2   NBF 3   VCAS 4   VREP 5   VXR 6   VS 7
-    V1 9 A 9   AIN 10   G 11   SD 12 X 12   D4 13   V2 14   NT 15
-    P6 16   PDA 17 VBR 17   VR 18 VCR 18   NB 19   VB2 20   PBF 21   P6F 22   IPA1 23
-    IPA2 24 ICH1 24   ICH2 25 PB1 25   PB2 26
+    D4R 0 TLa 0 TL1 0 T 0   VCS 1 TLb 1 TZ 1   TL2 2   NBF 3 VS 3   VCAS 4 VXR 4   P6 5 VREP 5
+    V1 7 A 7   AIN 8   G 9 X 9   D4 10   NT 11 V2 11   P6F 12   VBR 13 SD 13   PDA 14 ICH2 14
+    VR 15   VCR 16   NB 17   VB2 18 PB1 18   PBF 19 PB2 19   IPA1 20 ICH1 20   IPA2 21
 }
 foreach {n i} $tracks { set track($n) [expr {$yT0 + $i*$pitch}] }
 set track(VDDA) [expr {$yP1 + 3.0}]
