@@ -64,7 +64,9 @@ proc mos {name t x nf w l S D G args} {
     set p [expr {$l + 0.38}]
     set x0 [expr {$x + $nf*$p/2.0}]
     # sources (even strips) stay in Metal1 (the generator's viadrn 0): less source-drain coupling
-    set cov [expr {$l < 0.5 ? {viadrn 0} : $w < 1 ? {viasrc 50 viadrn 0} : {viasrc 80 viadrn 0}}]
+    # narrow fingers: shorter drain vias and the drain strap away from the gate (less gate-drain metal)
+    set cov [expr {$w <= 2.5 ? {viasrc 50 viadrn 0} : $l < 0.5 ? {viadrn 0} : {viasrc 80 viadrn 0}}]
+    set dyd [expr {$w < 1.5 ? ($t eq "n" ? -0.45 : 0.45) : 0.0}]
     if {$t eq "n"} {
         set sup VSSA; set yc [expr {$::yN0 + $w/2.0}]; set y0 [expr {$yc + 0.095}]
         set cell [gcell sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 {*}$cov]
@@ -106,14 +108,14 @@ proc mos {name t x nf w l S D G args} {
         } else {
             # drains: Metal3 strap over the strips, drop at the right
             set xd [expr {[info exists o(dx,$n)] ? $o(dx,$n) : $xr + 0.6}]
-            set yd [expr {$yc + ([info exists o(dy,$n)] ? $o(dy,$n) : 0.0)}]
+            set yd [expr {$yc + ([info exists o(dy,$n)] ? $o(dy,$n) : $dyd)}]
             set h [expr {$w < 1.5 ? 0.1 : 0.15}]
             r metal3 [expr {min($xa,$xd)-0.3}] [expr {$yd-$h}] [expr {max($xb,$xd)+0.3}] [expr {$yd+$h}]
             foreach xk $xs {
                 via via2 $xk $yd
                 # short strips (narrow fingers) grow away from the gate to the minimum Metal2 area
-                set ye [expr {$t eq "n" ? $yc - max($w/2.0-0.135, 0.6) : $yc + max($w/2.0-0.135, 0.6)}]
-                r metal2 [expr {$xk-0.1}] $yd [expr {$xk+0.1}] $ye
+                set ye [expr {$t eq "n" ? $yc - max($w/2.0-0.135, 0.65) : $yc + max($w/2.0-0.135, 0.65)}]
+                r metal2 [expr {$xk-0.1}] $yc [expr {$xk+0.1}] $ye
             }
             drop $n $xd $yd
         }
@@ -270,11 +272,10 @@ nmos MS1 4 6 0.5 TL1 VREP VS
 nmos MS2 4 6 0.5 TL2 SD VXR dx,SD [expr {$cur(n) + 4*0.88 + 1.2}]
 skip n 1.0
 rarray RD $cur(n) 0.5 5 4 {t1 TL1 0 t2 TL2 0 b1 TLb -2.2} {{b1 b2}}
-skip n 1.0
-rarray RXa $cur(n) 0.5 6 3 {t1 X 0 b1 VXR -2.0} {}
-# X and V2 short: the feedback tee sits between the two gm devices
+# X and V2 short: RX and the feedback tee sit between the two gm devices
 nmos MG1 48 1 0.13 VSSA X A
 skip n 1.0
+rarray RXa $cur(n) 0.5 6 3 {t1 X 0 b1 VXR -2.0} {}
 rarray RF $cur(n) 0.5 6.5 4 {t1 X 0 t2 V2 0 b1 T -2.2} {{b1 b2}}
 rarray RZa $cur(n) 0.5 0.5 3 {t1 T 0 b1 TZ -2.0} {}
 nmos MG2 48 1 0.13 VSSA V2 X
@@ -328,13 +329,12 @@ pmos MCB2 20 16 0.5 VDDA VDDA PB2
 set xC3 [expr {$cur(p) - 1.0}]
 
 # MIM capacitors below the VSSA strap: CF3 (VB2's AC ground) under M2, C1 (V1 to A, the
-# Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) under the tee, CS
-# (the V2 servo's integrator, 6400 um2 as 10 devices: the kit's MIM stops at 5625 um2) under the
-# passive region.
+# Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) beside it, CS (the V2
+# servo's integrator, 6400 um2 as 9 devices: the kit's MIM stops at 5625 um2) under the rest.
 mim CF3 [expr {$xm0 + 17.0}] 27.76 24 2 VB2 VSSA [expr {$xm0 + 21.0}] 0
 mim C1 [expr {$xm0 + 83.0}] 20 20 1 V1 A [expr {$xm0 + 87.0}] [expr {$xm0 + 93.6}]
-mim CF [expr {$xm0 + 154.0}] 24 24 1 TZ VSSA [expr {$xm0 + 165.0}] 0
-mim CS [expr {$xNW1 + 3.0}] 26.665 24 10 VS VSSA [expr {$xC2 - 20.0}] 0
+mim CF [expr {$xm0 + 105.0}] 24 24 1 TZ VSSA [expr {$xm0 + 127.2}] 0
+mim CS [expr {$xm0 + 131.0}] 26.665 26.67 9 VS VSSA [expr {$xm0 + 165.2}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
