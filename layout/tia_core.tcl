@@ -251,9 +251,9 @@ nmos DM3b 1 4 0.13 VSSA VSSA VSSA dummy 1
 nmos M5 5 4 2 VSSA G NBF
 set xsh [expr {$cur(n) + 0.5}]
 skip n 3.0
-nmos MC 10 4 0.13 D4 V1 VCAS
 nmos M4R 1 1.5 0.13 VSSA D4R G
 nmos MCR 2 3 0.13 D4R P6 VCAS
+nmos MC 10 4 0.13 D4 V1 VCAS
 nmos MSA 1 4 0.25 TLa PDA V1
 nmos MSB 1 4 0.25 TLa P6 VR
 nmos MTT 4 6 1 VSSA TLa NT
