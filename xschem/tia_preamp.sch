@@ -4,229 +4,359 @@ K {}
 V {}
 S {}
 E {}
-T {tia_preamp: regulated current-mirror pre-amplifier (AIN -> V1, -N x R1)} -400 -400 0 0 0.3 0.3 {}
-T {Drawn by xschem/draw/tia_preamp.py; rebuilt by running it (python3 xschem/draw/tia_preamp.py).} -400 -375 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IB1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB1}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {MPB1: PMOS diode for IB1 (50 uA), unit of M1} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RF1 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=IB1}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=PBF}
-T {RF1/MCF1: 0.2 us gate filter (105 kOhm, 2 pF), to VDDA (R4)} 340 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MCF1 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l7 lab=VDDA}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l8 lab=PBF}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l8a lab=VDDA}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l8b lab=VDDA}
-T {MCF1: PMOS gate cap, 180 um2, holds PBF to VDDA (Vsg 0.5-0.6 V: inverted, 11-12 fF/um2);} 740 50 0 0 0.15 0.15 {}
-T {2 pF as the cmim it replaces (2.7 pF here raised the chain's peaking 0.16 dB);} 740 64 0 0 0.15 0.15 {}
-T {L 0.5 um: at L 2 um the channel's thermal noise added 1.1 pA/rtHz at AIN through M1} 740 78 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=IB2}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=IB2}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=VDDA}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDDA}
-T {MPB2: PMOS diode for IB2 (50 uA)} 1140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l13 lab=NB}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=IB2}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l15 lab=VDDA}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=VDDA}
-T {MPN: 50 uA into the NMOS diode MNB} 1540 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=NB}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=NB}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=VSSA}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=VSSA}
-T {MNB: NMOS diode, unit of M5} 1940 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 270 0 1 {name=l21 lab=NB}
-C {devices/lab_pin.sym} 0 330 0 1 {name=l22 lab=NBF}
-T {RF2/MCF2: 0.2 us filter to VSSA} -60 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MCF2 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l23 lab=VSSA}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l24 lab=NBF}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l24a lab=VSSA}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l24b lab=VSSA}
-T {MCF2: NMOS gate cap, 180 um2, 2 pF (NBF 0.55-0.67 V)} 340 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MT1 l=0.25u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l25 lab=VR}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=VBR}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l27 lab=VDDA}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=VDDA}
-T {MT1: triode, its Vsd is the headroom of M1 (Vdsat1 + margin)} 740 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M2R l=0.18u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l29 lab=VBR}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l30 lab=VBR}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l31 lab=VR}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=VDDA}
-T {M2R: replica of M2 at its density (2.1 uA/um), source at VR} 1140 350 0 0 0.15 0.15 {}
-T {so VB2 = VR - Vsg(M2) and AIN rests at VR} 1140 364 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l33 lab=VBR}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=NB}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l35 lab=VSSA}
-C {devices/lab_pin.sym} 1620 300 0 1 {name=l36 lab=VSSA}
-T {MNS: 50 uA sink of the stack} 1540 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RF3 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 270 0 1 {name=l37 lab=VBR}
-C {devices/lab_pin.sym} 2000 330 0 1 {name=l38 lab=VB2}
-T {RF3/CF3: 0.2 us filter, to VSSA (on VDDA it closed a supply loop)} 1940 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=VB2}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=VSSA}
-T {CF3: stays cmim, 2 pF. VB2 is 0.23-0.53 V, near threshold: an NMOS cap there swings} -60 650 0 0 0.15 0.15 {}
-T {4.5-11.5 fF/um2 over the corners; 480 um2 cost 4.3 Ohm of Zin at ss_cold_highrc,} -60 664 0 0 0.15 0.15 {}
-T {800 um2 cost 9 Ohm of least Re(Zin) at ff_cold_lowrc (rin bench)} -60 678 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPC l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=VCR}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l42 lab=IB2}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l43 lab=VDDA}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l44 lab=VDDA}
-T {MPC: 50 uA into the cascode-bias stack} 340 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MNC l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l45 lab=VCR}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l46 lab=VCR}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l47 lab=VCS}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l48 lab=VSSA}
-T {MNC: replica of MC at its density (4.5 uA/um)} 740 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MT4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 lab=VCS}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l50 lab=VCR}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l51 lab=VSSA}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l52 lab=VSSA}
-T {MT4: triode; D4 at 0.38-0.51 V (run): nearer M3's Vds (AIN), so M4/M3 is 3.8-4.0, not 3.3-3.7} 1140 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RF4 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 570 0 1 {name=l53 lab=VCR}
-C {devices/lab_pin.sym} 1600 630 0 1 {name=l54 lab=VCAS}
-T {RF4/MCF4: 0.2 us filter to VSSA} 1540 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MCF4 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l55 lab=VSSA}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l56 lab=VCAS}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l56a lab=VSSA}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l56b lab=VSSA}
-T {MCF4: NMOS gate cap, 180 um2, 2 pF (VCAS 0.93-1.03 V)} 1940 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M4R l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l57 lab=D4R}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l58 lab=G}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l59 lab=VSSA}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l60 lab=VSSA}
-T {M4R: 1.5/160 of M4 (about 10 uA): I6 follows I4 over corners and codes;} -60 950 0 0 0.15 0.15 {}
-T {sized so the servo pair sits near balance (I_B about half of 48 uA)} -60 964 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MCR l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l61 lab=P6}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l62 lab=VCAS}
-C {devices/lab_pin.sym} 420 930 0 1 {name=l63 lab=D4R}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l64 lab=VSSA}
-T {MCR: at the density of MC, so D4R = D4} 340 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MP6R l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l65 lab=P6}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l66 lab=P6}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l67 lab=VDDA}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l68 lab=VDDA}
-T {MP6R: PMOS diode, unit of M6; carries I4R + I_B} 740 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RF5 w=0.5u l=96u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 870 0 1 {name=l69 lab=P6}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=l70 lab=P6F}
-T {RF5/MCF5: 0.1 us filter to VDDA: the servo's one slow pole; M6 holds DC only} 1140 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MCF5 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l71 lab=VDDA}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l72 lab=P6F}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=l72a lab=VDDA}
-C {devices/lab_pin.sym} 1620 900 0 1 {name=l72b lab=VDDA}
-T {MCF5: PMOS gate cap, 180 um2, 2 pF (Vsg 0.49-0.56 V), as the cmim it replaces} 1540 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPT l=0.3u w=11.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l73 lab=NT}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l74 lab=IB2}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=l75 lab=VDDA}
-C {devices/lab_pin.sym} 2020 900 0 1 {name=l76 lab=VDDA}
-T {MPT: 0.96 PMOS unit, 48 uA from IB2} 1940 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNT l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l77 lab=NT}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l78 lab=NT}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l79 lab=VSSA}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l80 lab=VSSA}
-T {MNT: NMOS diode at 2 uA/um: low Vdsat for the tail} -60 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MTT l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l81 lab=TL}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l82 lab=NT}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l83 lab=VSSA}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l84 lab=VSSA}
-T {MTT: 48 uA tail of the servo pair (copy of MNT)} 340 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MSA l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l85 lab=PDA}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l86 lab=V1}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l87 lab=TL}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l88 lab=VSSA}
-T {MSA: senses V1; small gate (1 um2) on V1, narrow so its Vgs} 740 1250 0 0 0.15 0.15 {}
-T {leaves MSB 80 mV or more at ss_hot_lowrc} 740 1264 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MSB l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l89 lab=P6}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l90 lab=VR}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l91 lab=TL}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l92 lab=VSSA}
-T {MSB: the VR side; its drain current I_B adds to MP6R: V1 up -> I_B down} 1140 1250 0 0 0.15 0.15 {}
-T {-> I6 down -> more current in R1 -> V1 down} 1140 1264 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MDA l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l93 lab=PDA}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l94 lab=PDA}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l95 lab=VDDA}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l96 lab=VDDA}
-T {MDA: diode load of MSA, a copy of MP6R so both pair drains sit alike} 1540 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M1 l=0.3u w=12u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l97 lab=AIN}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l98 lab=PBF}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l99 lab=VDDA}
-C {devices/lab_pin.sym} 2020 1200 0 1 {name=l100 lab=VDDA}
-T {M1: 9 units, 450 uA into AIN; one device, no cascode (R3)} 1940 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l101 lab=AIN}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l102 lab=G}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l103 lab=VSSA}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l104 lab=VSSA}
-T {M3: input NMOS, 200 uA (450 - 250 of M2)} -60 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M2 l=0.18u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l105 lab=G}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l106 lab=VB2}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l107 lab=AIN}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l108 lab=VDDA}
-T {M2: booster, common gate AIN -> G, 250 uA; gm2 sized for Re{Zin} and zeta (R3)} 340 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M5 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l109 lab=G}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l110 lab=NBF}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l111 lab=VSSA}
-C {devices/lab_pin.sym} 820 1500 0 1 {name=l112 lab=VSSA}
-T {M5: 5 long units, 250 uA load at G} 740 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M4 l=0.13u w=16u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1470 0 1 {name=l113 lab=D4}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l114 lab=G}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l115 lab=VSSA}
-C {devices/lab_pin.sym} 1220 1500 0 1 {name=l116 lab=VSSA}
-T {M4 = 5 x M3 (N = 5), 1 mA} 1140 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MC l=0.13u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1470 0 1 {name=l117 lab=V1}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l118 lab=VCAS}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l119 lab=D4}
-C {devices/lab_pin.sym} 1620 1500 0 1 {name=l120 lab=VSSA}
-T {MC: cascode of M4, keeps Cgd(M4) Miller off G (R1); carries I4 - I6 (120-190 uA)} 1540 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=R1 w=1u l=7.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 1470 0 1 {name=l121 lab=VDDA}
-C {devices/lab_pin.sym} 2000 1530 0 1 {name=l122 lab=V1}
-T {R1: 7.5 squares of rppd; load of V1, gain -N x R1; its DC current is (VDDA - VR)/R1} 1940 1550 0 0 0.15 0.15 {}
-T {by the servo. 8.5 squares gave +1.2 dB but 2.5 deg more chain lag and +4-6 Ohm at ELIN} 1940 1564 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M6 l=0.25u w=8u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l123 lab=D4}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l124 lab=P6F}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l125 lab=VDDA}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l126 lab=VDDA}
-T {M6: 16 x MP6R into D4, about 0.78 of I4; V1 = VDDA - (I4 - I6) x R1} -60 1850 0 0 0.15 0.15 {}
-T {Vsd6 = VDDA - D4 (0.55 V or more); ng=2 shares drains, less C at D4} -60 1864 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=AIN}
-C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=V1}
-C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=IB1}
-C {devices/iopin.sym} -400 -40 0 0 {name=p4 lab=IB2}
-C {devices/iopin.sym} -400 -20 0 0 {name=p5 lab=VDDA}
-C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=VSSA}
+T {tia_preamp: regulated current-mirror pre-amplifier (AIN -> V1, gain -N x R1)} -300 -640 0 0 0.45 0.45 {}
+T {Signal path top left, the V1 servo top right, the gate bias below. Labels carry the ports and the lines between stages.} -300 -585 0 0 0.22 0.22 {}
+T {Signal path: M1 feeds AIN, the booster M2 regulates it, the mirror M3:M4 (1:5) with cascode MC drives R1} -300 -480 0 0 0.25 0.25 {}
+T {V1 servo: MSA/MSB compare V1 with VR and steer I_B into M6's mirror (MP6R)} 2000 -480 0 0 0.25 0.25 {}
+T {Gate bias, built locally from IB1 and IB2 and filtered (R4)} -300 620 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -250 -160 0 0 {name=p1 lab=AIN}
+C {devices/opin.sym} 1700 -120 0 0 {name=p2 lab=V1}
+C {devices/ipin.sym} -250 1000 0 0 {name=p3 lab=IB1}
+C {devices/ipin.sym} 1100 1000 0 0 {name=p4 lab=IB2}
+C {devices/iopin.sym} -300 -400 0 1 {name=p5 lab=VDDA}
+C {devices/iopin.sym} -300 400 0 1 {name=p6 lab=VSSA}
+N -300 -400 1550 -400 {}
+N -300 400 1550 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=0.3u w=12u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+N 20 -400 20 -280 {}
+N 20 -250 20 -280 {}
+N -20 -250 -80 -250 {}
+C {devices/lab_pin.sym} -80 -250 0 0 {name=l1 lab=PBF}
+N 20 -220 20 -160 {}
+N -250 -160 20 -160 {}
+N 20 -160 20 120 {}
+N 20 -160 450 -160 {}
+N 450 -160 450 -130 {}
+T {M1: 9 units, 450 uA into AIN;
+one device, no cascode (R3)} 110 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 -100 0 0 {name=M2 l=0.18u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 410 -100 370 -100 {}
+C {devices/lab_pin.sym} 370 -100 0 0 {name=l2 lab=VB2}
+N 450 -100 540 -100 {}
+N 540 -100 540 -400 {}
+N 450 -70 450 40 {}
+T {M2: booster, common gate AIN -> G,
+250 uA; gm2 sized for Re(Zin)
+and zeta (R3)} 580 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 150 0 1 {name=M3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 180 20 400 {}
+N 20 150 20 180 {}
+N 60 150 200 150 {}
+N 200 150 200 40 {}
+N 200 40 450 40 {}
+C {devices/lab_wire.sym} 330 40 0 0 {name=l3 lab=G}
+T {M3: input NMOS, 200 uA
+(450 - 250 of M2)} 70 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 250 0 0 {name=M5 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+N 450 40 450 220 {}
+N 450 280 450 400 {}
+N 450 250 450 280 {}
+N 410 250 370 250 {}
+C {devices/lab_pin.sym} 370 250 0 0 {name=l4 lab=NBF}
+T {M5: 5 long units,
+250 uA load at G} 540 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 250 0 0 {name=M4 l=0.13u w=16u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
+N 450 40 780 40 {}
+N 780 40 780 250 {}
+N 780 250 860 250 {}
+N 900 280 900 400 {}
+N 900 250 900 280 {}
+T {M4 = 5 x M3 (N = 5), 1 mA} 1010 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -20 0 0 {name=MC l=0.13u w=8u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
+N 860 -20 840 -20 {}
+C {devices/lab_pin.sym} 840 -20 0 0 {name=l5 lab=VCAS}
+N 900 10 900 220 {}
+N 900 -20 1000 -20 {}
+C {devices/lab_pin.sym} 1000 -20 0 1 {name=l6 lab=VSSA}
+C {devices/lab_wire.sym} 1150 130 0 0 {name=l7 lab=D4}
+T {MC: cascode of M4, keeps Cgd(M4) Miller off G (R1);
+carries I4 - I6 (120-190 uA)} 1010 -90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=R1 w=1u l=7.5u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 900 -400 900 -280 {}
+N 900 -220 900 -120 {}
+N 900 -120 900 -50 {}
+N 900 -120 1700 -120 {}
+T {R1: 7.5 squares of rppd; load of V1, gain -N x R1;
+its DC current is (VDDA - VR)/R1 by the servo.
+8.5 squares gave +1.2 dB but 2.5 deg more chain lag
+and +4-6 Ohm at ELIN} 1010 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -250 0 0 {name=M6 l=0.25u w=8u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+N 1400 -400 1400 -280 {}
+N 1400 -250 1400 -280 {}
+N 1360 -250 1320 -250 {}
+C {devices/lab_pin.sym} 1320 -250 0 0 {name=l8 lab=P6F}
+N 1400 -220 1400 130 {}
+N 1400 130 900 130 {}
+T {M6: 16 x MP6R into D4, about 0.78 of I4;
+V1 = VDDA - (I4 - I6) x R1; Vsd6 = VDDA - D4
+(0.55 V or more); ng=2 shares drains, less C at D4} 1490 -340 0 0 0.15 0.15 {}
+N 2000 -400 4000 -400 {}
+N 2000 400 4000 400 {}
+C {devices/lab_pin.sym} 2000 -400 0 0 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 2000 400 0 0 {name=l10 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=MPT l=0.3u w=11.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2120 -400 2120 -280 {}
+N 2120 -250 2120 -280 {}
+N 2080 -250 2040 -250 {}
+C {devices/lab_pin.sym} 2040 -250 0 0 {name=l11 lab=IB2}
+N 2120 -220 2120 220 {}
+C {devices/lab_wire.sym} 2120 0 0 0 {name=l12 lab=NT}
+T {MPT: 0.96 PMOS unit,
+48 uA from IB2} 2230 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 250 0 1 {name=MNT l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 280 2120 400 {}
+N 2120 250 2120 280 {}
+N 2160 250 2200 250 {}
+N 2200 250 2200 160 {}
+N 2200 160 2120 160 {}
+N 2200 250 2200 300 {}
+N 2200 300 2680 300 {}
+T {MNT: NMOS diode at 2 uA/um:
+low Vdsat for the tail} 2230 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -250 0 0 {name=MDA l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 -400 2520 -280 {}
+N 2520 -250 2520 -280 {}
+N 2520 -220 2520 70 {}
+N 2480 -250 2440 -250 {}
+N 2440 -250 2440 -150 {}
+N 2440 -150 2520 -150 {}
+C {devices/lab_wire.sym} 2520 -50 0 0 {name=l13 lab=PDA}
+T {MDA: diode load of MSA, a copy
+of MP6R so both pair drains sit alike} 2560 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=MSA l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2480 100 2440 100 {}
+C {devices/lab_pin.sym} 2440 100 0 0 {name=l14 lab=V1}
+N 2520 100 2620 100 {}
+C {devices/lab_pin.sym} 2620 100 0 1 {name=l15 lab=VSSA}
+N 2520 130 2520 180 {}
+N 2520 180 2880 180 {}
+C {devices/lab_wire.sym} 2600 180 0 0 {name=l16 lab=TL}
+T {MSA: senses V1; small gate (1 um2)
+on V1, narrow so its Vgs leaves
+MSB 80 mV or more at ss_hot_lowrc} 2230 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 100 0 1 {name=MSB l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2920 100 2960 100 {}
+C {devices/lab_pin.sym} 2960 100 0 1 {name=l17 lab=VR}
+N 2880 100 2780 100 {}
+C {devices/lab_pin.sym} 2780 100 0 0 {name=l18 lab=VSSA}
+N 2880 180 2880 130 {}
+T {MSB: the VR side; its drain current I_B
+adds to MP6R: V1 up -> I_B down -> I6 down
+-> more current in R1 -> V1 down} 2960 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MTT l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2720 330 2720 400 {}
+N 2720 300 2720 330 {}
+N 2720 270 2720 180 {}
+T {MTT: 48 uA tail of the
+servo pair (copy of MNT)} 2830 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -250 0 1 {name=MP6R l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2880 -400 2880 -280 {}
+N 2880 -250 2880 -280 {}
+N 2880 -220 2880 70 {}
+N 2920 -250 2960 -250 {}
+N 2960 -250 2960 -150 {}
+N 2960 -150 2880 -150 {}
+N 2880 -50 3270 -50 {}
+T {MP6R: PMOS diode, unit of M6;
+carries I4R + I_B} 2990 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 100 0 0 {name=MCR l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3270 -50 3270 70 {}
+N 3230 100 3190 100 {}
+C {devices/lab_pin.sym} 3190 100 0 0 {name=l19 lab=VCAS}
+N 3270 100 3370 100 {}
+C {devices/lab_pin.sym} 3370 100 0 1 {name=l20 lab=VSSA}
+N 3270 130 3270 270 {}
+C {devices/lab_wire.sym} 3270 200 0 0 {name=l21 lab=D4R}
+T {MCR: at the density of MC,
+so D4R = D4} 3300 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 300 0 0 {name=M4R l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3270 330 3270 400 {}
+N 3270 300 3270 330 {}
+N 3230 300 3190 300 {}
+C {devices/lab_pin.sym} 3190 300 0 0 {name=l22 lab=G}
+T {M4R: 1.5/160 of M4 (about 10 uA): I6 follows I4
+over corners and codes; sized so the servo pair
+sits near balance (I_B about half of 48 uA)} 3380 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3550 -20 0 0 {name=RF5 w=0.5u l=96u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 3270 -50 3550 -50 {}
+C {devices/lab_wire.sym} 3420 -50 0 0 {name=l23 lab=P6}
+N 3550 10 3550 100 {}
+N 3550 100 3550 150 {}
+C {devices/lab_pin.sym} 3550 150 0 1 {name=l24 lab=P6F}
+T {RF5/MCF5: 0.1 us filter to VDDA: the servo's
+one slow pole; M6 holds DC only} 3580 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -250 0 0 {name=MCF5 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
+N 3770 -400 3770 -280 {}
+N 3770 -280 3770 -250 {}
+N 3770 -250 3770 -220 {}
+N 3730 -250 3660 -250 {}
+N 3660 -250 3660 100 {}
+N 3660 100 3550 100 {}
+T {MCF5: PMOS gate cap, 180 um2, 2 pF
+(Vsg 0.49-0.56 V), as the cmim it replaces} 3860 -330 0 0 0.15 0.15 {}
+N -300 700 4600 700 {}
+N -300 1500 4600 1500 {}
+C {devices/lab_pin.sym} -300 700 0 0 {name=l25 lab=VDDA}
+C {devices/lab_pin.sym} -300 1500 0 0 {name=l26 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MPB1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 700 20 820 {}
+N 20 850 20 820 {}
+N 20 880 20 1000 {}
+N -20 850 -60 850 {}
+N -60 850 -60 940 {}
+N -60 940 20 940 {}
+N -250 1000 20 1000 {}
+T {MPB1: PMOS diode for IB1 (50 uA), unit of M1} -250 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 250 1100 0 0 {name=RF1 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 20 1000 250 1000 {}
+N 250 1000 250 1070 {}
+N 250 1130 250 1200 {}
+N 250 1200 460 1200 {}
+N 460 1200 460 850 {}
+N 460 850 480 850 {}
+N 250 1200 250 1260 {}
+C {devices/lab_pin.sym} 250 1260 0 1 {name=l27 lab=PBF}
+T {RF1/MCF1: 0.2 us gate filter
+(105 kOhm, 2 pF), to VDDA (R4)} 270 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 850 0 0 {name=MCF1 l=0.5u w=40u ng=8 m=9 model=sg13_lv_pmos spiceprefix=X}
+N 520 700 520 820 {}
+N 520 820 520 850 {}
+N 520 850 520 880 {}
+T {MCF1: PMOS gate cap, 180 um2, holds PBF to VDDA
+(Vsg 0.5-0.6 V: inverted, 11-12 fF/um2); 2 pF as
+the cmim it replaces (2.7 pF here raised the chain's
+peaking 0.16 dB); L 0.5 um: at L 2 um the channel's
+thermal noise added 1.1 pA/rtHz at AIN through M1} 540 910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 850 0 0 {name=MPB2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1270 700 1270 820 {}
+N 1270 850 1270 820 {}
+N 1270 880 1270 1000 {}
+N 1230 850 1200 850 {}
+N 1200 850 1200 1000 {}
+N 1100 1000 1270 1000 {}
+T {MPB2: PMOS diode for IB2 (50 uA)} 1100 1040 0 0 0.15 0.15 {}
+N 1270 1000 1450 1000 {}
+N 1450 1000 1450 850 {}
+N 1450 850 1530 850 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 850 0 0 {name=MPN l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1570 700 1570 820 {}
+N 1570 850 1570 820 {}
+N 1570 880 1570 1070 {}
+T {MPN: 50 uA into the
+NMOS diode MNB} 1660 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1100 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1570 1130 1570 1500 {}
+N 1570 1100 1570 1130 {}
+N 1530 1100 1500 1100 {}
+N 1500 1100 1500 1030 {}
+N 1500 1030 1570 1030 {}
+C {devices/lab_wire.sym} 1690 960 0 0 {name=l28 lab=NB}
+T {MNB: NMOS diode, unit of M5} 1590 1170 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 1100 0 0 {name=RF2 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 1570 960 1800 960 {}
+N 1800 960 1800 1070 {}
+N 1800 1130 1800 1250 {}
+N 1800 1250 1950 1250 {}
+N 1950 1250 1950 1350 {}
+N 1950 1350 2030 1350 {}
+N 1950 1250 1950 1200 {}
+C {devices/lab_pin.sym} 1950 1200 0 1 {name=l29 lab=NBF}
+T {RF2/MCF2: 0.2 us
+filter to VSSA} 1810 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1350 0 0 {name=MCF2 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 2070 1380 2070 1500 {}
+N 2070 1380 2070 1350 {}
+N 2070 1350 2070 1320 {}
+T {MCF2: NMOS gate cap,
+180 um2, 2 pF
+(NBF 0.55-0.67 V)} 2160 1330 0 0 0.15 0.15 {}
+N 1800 960 2600 960 {}
+N 2600 960 2600 1350 {}
+N 2600 1350 2730 1350 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 850 0 0 {name=MT1 l=0.25u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2770 700 2770 820 {}
+N 2770 850 2770 820 {}
+N 2770 880 2770 975 {}
+N 2770 975 2770 1070 {}
+N 2770 975 2870 975 {}
+C {devices/lab_pin.sym} 2870 975 0 1 {name=l30 lab=VR}
+T {MT1: triode, its Vsd is the headroom
+of M1 (Vdsat1 + margin)} 2890 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 1100 0 0 {name=M2R l=0.18u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2770 1100 2880 1100 {}
+C {devices/lab_pin.sym} 2880 1100 0 1 {name=l31 lab=VDDA}
+N 2770 1130 2770 1320 {}
+N 2730 850 2700 850 {}
+N 2700 850 2700 1220 {}
+N 2730 1100 2700 1100 {}
+N 2700 1220 2770 1220 {}
+C {devices/lab_wire.sym} 2770 1290 0 0 {name=l32 lab=VBR}
+T {M2R: replica of M2 at its density (2.1 uA/um),
+source at VR, so VB2 = VR - Vsg(M2)
+and AIN rests at VR} 2940 1060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 1350 0 0 {name=MNS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2770 1380 2770 1500 {}
+N 2770 1350 2770 1380 {}
+T {MNS: 50 uA sink of the stack} 2790 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3050 1300 0 0 {name=RF3 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 2770 1250 3050 1250 {}
+N 3050 1250 3050 1270 {}
+N 3050 1330 3050 1400 {}
+N 3050 1400 3300 1400 {}
+N 3050 1400 2990 1400 {}
+C {devices/lab_pin.sym} 2990 1400 0 0 {name=l33 lab=VB2}
+T {RF3/CF3: 0.2 us filter, to VSSA
+(on VDDA it closed a supply loop)} 3150 1280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 1430 0 0 {name=CF3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+N 3300 1460 3300 1500 {}
+T {CF3: stays cmim, 2 pF. VB2 is 0.23-0.53 V,
+near threshold: an NMOS cap there swings
+4.5-11.5 fF/um2 over the corners; 480 um2
+cost 4.3 Ohm of Zin at ss_cold_highrc,
+800 um2 cost 9 Ohm of least Re(Zin)
+at ff_cold_lowrc (rin bench)} 3400 1370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 850 0 0 {name=MPC l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3770 700 3770 820 {}
+N 3770 850 3770 820 {}
+N 3730 850 3690 850 {}
+C {devices/lab_pin.sym} 3690 850 0 0 {name=l34 lab=IB2}
+N 3770 880 3770 1070 {}
+C {devices/lab_wire.sym} 3770 930 0 0 {name=l35 lab=VCR}
+T {MPC: 50 uA into the
+cascode-bias stack} 3890 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 1100 0 0 {name=MNC l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3770 1100 3870 1100 {}
+C {devices/lab_pin.sym} 3870 1100 0 1 {name=l36 lab=VSSA}
+N 3730 1100 3700 1100 {}
+N 3700 1100 3700 980 {}
+N 3700 980 3770 980 {}
+N 3770 1130 3770 1320 {}
+C {devices/lab_wire.sym} 3770 1230 0 0 {name=l37 lab=VCS}
+T {MNC: replica of MC at
+its density (4.5 uA/um)} 3900 1030 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 1350 0 0 {name=MT4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3770 1380 3770 1500 {}
+N 3770 1350 3770 1380 {}
+N 3730 1350 3700 1350 {}
+N 3700 1350 3700 1100 {}
+T {MT4: triode; D4 at 0.38-0.51 V (run):
+nearer M3's Vds (AIN), so M4/M3 is
+3.8-4.0, not 3.3-3.7} 3800 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4050 1100 0 0 {name=RF4 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+N 3770 980 4050 980 {}
+N 4050 980 4050 1070 {}
+N 4050 1130 4050 1250 {}
+N 4050 1250 4200 1250 {}
+N 4200 1250 4200 1350 {}
+N 4200 1350 4280 1350 {}
+N 4200 1250 4200 1200 {}
+C {devices/lab_pin.sym} 4200 1200 0 1 {name=l38 lab=VCAS}
+T {RF4/MCF4: 0.2 us
+filter to VSSA} 4070 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1350 0 0 {name=MCF4 l=0.5u w=40u ng=8 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 4320 1380 4320 1500 {}
+N 4320 1380 4320 1350 {}
+N 4320 1350 4320 1320 {}
+T {MCF4: NMOS gate cap,
+180 um2, 2 pF
+(VCAS 0.93-1.03 V)} 4420 1330 0 0 0.15 0.15 {}

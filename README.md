@@ -98,7 +98,7 @@ make test       # the whole sign-off (every bench at the five corners, mismatch 
 
 | Path | What it holds |
 |---|---|
-| xschem/ | leaf schematics: tia_preamp, tia_ch, tia_buf, tia_bias, tia_testpath; xschem/draw/ holds the Python writers that draw tia_preamp and tia_ch |
+| xschem/ | leaf schematics: tia_preamp, tia_ch, tia_buf, tia_bias, tia_testpath |
 | rtl/ | tia_ctrl.sv, the trim decoder and mode logic |
 | flow/ | the Yosys script for tia_ctrl and the converter that writes its SPICE in the kit's port order |
 | netlist/ | hand-written SPICE above the leaves: tia_core (pre-amp + Cherry-Hooper), tia_top (the IP) |
