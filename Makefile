@@ -65,7 +65,7 @@ build/netlists/tia_core.spice: build/netlists/tia_preamp.spice build/netlists/ti
 # Every bench at the typical corner, one table of figures (no mismatch samples here).
 # signoff sim exits 1 when a row is missed as well as when a run fails, so its status is kept
 # aside; the table script fails when any bench printed no figures (a run that failed).
-table: netlists
+table: netlists layout
 	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 --out build/table > build/table.log || echo "signoff sim exit status $$?" >> build/table.log
 	$(PYTHON) benches/table.py build/table.log build/table/spec/table.md
 
@@ -93,7 +93,7 @@ crossings: netlists
 
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending

@@ -54,7 +54,6 @@ def broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac):
     """The netlist with the broken terminal of every matching device moved to node lp_b, and the
     probe inserted between lp_b and the node that terminal sat on."""
     cell, _path, prefix = netlist.place(found, leaf)
-    index = {"d": 1, "g": 2}[terminal]
     node, out, inside, moved = None, [], None, 0
     for line in netlist.lines_of(text):
         words = line.split()
@@ -67,7 +66,8 @@ def broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac):
                 out.append(f"vlp_tian lp_b {node} dc 0 ac {v_ac}")
                 out.append(f"ilp_tian 0 lp_b dc 0 ac {i_ac}")
             inside = None
-        elif inside == cell and netlist.mos(line, model, drain, gate, prefix):
+        elif inside == cell and (at := netlist.mos(line, model, drain, gate, prefix)):
+            index = at if terminal == "d" else 2
             node = words[index]
             words[index] = "lp_b"
             line = " ".join(words)

@@ -56,10 +56,14 @@ def same_net(net, want, prefix):
 
 
 def mos(line, model, drain, gate, prefix):
-    """Whether a line is a MOS instance of this model with its drain and gate on these nets."""
+    """The index (1 or 3) of the terminal on the drain net if a line is a MOS instance of this
+    model with its gate and its drain on these nets, else 0. An extraction may list a finger's
+    drain and source either way round, so both ends of the channel are tried."""
     words = line.split()
-    return (len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == model
-            and same_net(words[1], drain, prefix) and same_net(words[2], gate, prefix))
+    if not (len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == model
+            and same_net(words[2], gate, prefix)):
+        return 0
+    return next((index for index in (1, 3) if same_net(words[index], drain, prefix)), 0)
 
 
 def devices(found, leaf, model, drain, gate):
