@@ -48,7 +48,15 @@ build/logic/tia_ctrl.spice: rtl/tia_ctrl.sv flow/tia_ctrl.tcl flow/vlog2spice.py
 # without EXTBlock (111/0), which flow/extblock.py adds over each rppd. The LVS
 # schematic is the two leaves and the hand-written level above them in one file.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/tia_core.gds build/netlists/tia_core.spice
+layout: build/layout/tia_core.gds build/netlists/tia_core.spice build/extracted/tia_core.merged.spice
+
+# The netlist that the benches simulate: Magic's capacitance-only extraction (signoff extract, which
+# also runs the match against the schematic), with the parallel fingers merged into devices with m by
+# flow/merge_parallel.py (a generated file; the sign-off compares it with the schematic and with
+# Magic's capacitance again before any bench uses it).
+build/extracted/tia_core.merged.spice: build/layout/tia_core.gds build/netlists/tia_core.spice flow/merge_parallel.py
+	signoff extract signoff/core.toml tia_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) flow/merge_parallel.py build/extracted/tia_core.spice $@
 
 build/layout/tia_core.gds: layout/tia_core.tcl flow/extblock.py
 	@mkdir -p $(@D)
