@@ -313,6 +313,63 @@ servo's tail, five decades under its 0.01.
   device in the schematic models (the kit's ddnwpsub model was used only in sizing runs); the
   schematic is optimistic by that much on AIN until the core is extracted.
 
+## Drawn core (tia_core)
+
+layout/tia_core.tcl draws the pre-amp and the Cherry-Hooper stage in one Magic 8.3 script with the
+kit's generators (sg13_lv_nmos/pmos, rppd, cap_cmim); `make layout` writes build/layout/tia_core.mag
+and .gds. Floor plan, bottom to top: MIM capacitors, VSSA strap (Metal1-3 over a ptap), NMOS row,
+27 M5 tracks (one a net, index from a table in the script), PMOS row, VDDA strap (over an ntap).
+Left to right: the pre-amp's bias filters and gate capacitors, the input group (M3:M4 as one row of
+24 fingers, drains B B B B B A A B B B B B with a dummy at each end, M5, M1, M2), a grounded shield (a
+VSSA M4 wall over a ptap column), the rest of the pre-amp, the Cherry-Hooper stage (RX and the tee
+between MG1 and MG2), then its resistor block (25 um rppd segments, a dummy at each end) and gate
+capacitors. Bounding box 529.7 x 62.0 um = 32,827 um2 (`signoff run signoff/core.toml --only
+drc,lvs,pex,spec`, commit 322ac97); most of it is passives (CS alone 6,400 um2). DRC clean in the
+kit's KLayout deck, LVS match by netgen (70 devices, 8 ports), 1,743 fF of wiring (parasitics "c").
+doc/tia_core_layout.png is the layout.
+
+Figures on the extracted core (layout of commit 322ac97, configuration of e5b12a0; `signoff sim
+signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+--samples 0`), against the schematic at tt before the layout (zt 112.75 dBOhm, -8.0 deg):
+- zt: 113.44 / 108.03 / 114.85 / 116.97 / 112.34 dBOhm, phase -11.99 / -5.09 / -19.65 / -18.67 /
+  -1.47 deg, peaking at most 1.54 dB (corners in the order above). The phase at ss_cold_highrc is
+  0.35 deg inside its -20 deg limit: the layout costs about 4 to 12 deg of lag.
+- rin: 97.1 / 100.8 / 128.1 / 111.1 / 86.1 Ohm; least Re{Zin} 2.4 Ohm (ff_cold_highrc, 794 MHz).
+- preamp (now on the extracted core): Re{Zin} 31.1-44.3 Ohm, mirror pole 1163-1216 MHz.
+- coupling: 33.4-48.8 aF (at most 100).
+- noise 13.33 pA/rtHz and power 7.98 mW at tt only.
+
+- **The GDS written in the drawing session had no pSD over the rppd** (Magic, with the cells just
+  generated), so netgen found no resistor. Fix: the script saves .mag files and a fresh Magic writes
+  the GDS from them; flow/extblock.py then adds the EXTBlock that Magic leaves out (over each rppd,
+  body and heads, by 0.18 um, segments of one array merged for EXTB.b).
+- **The rppd generator's guard ring sits 0.48 um from the heads**, and EXTBlock needs 0.18 um over
+  the head plus 0.31 um to pSD (EXTB.c). Fix: guard 0; the VSSA strap's ptap ties the substrate.
+- **For gates of 0.5 um and more the generator's drain strips come 0.105 um from its own gate bar**
+  (M2.b). Fix: 80 % via coverage on those devices.
+- **20 um PMOS capacitor fingers broke the latch-up rule** (LU.a, p+ more than 20 um from an n-well
+  tie). Fix: 16 um fingers (the NMOS ones 18 um).
+- **CS (80 x 80 um) exceeds the kit's largest MIM device** (MIM.g, 5,625 um2). Fix: 9 devices of
+  26.665 x 26.67 um in parallel (netgen compares the summed area).
+- **The first extraction lost 14 deg of phase** (zt at tt -22.1 deg, 112.12 dBOhm). Causes: V2's
+  track ran 337 um to the core's right edge, A and X crossed the resistor block, sources and drains
+  on neighbouring Metal2 strips, signal tracks beside bias tracks. Fixes, each measured at tt: V2's
+  port not stretched and the Cherry-Hooper's resistors next to it (-18.0 deg), sources in Metal1
+  and no track beside V1, A, AIN, G, X or V2 (-14.6), then the moves below (-12.0). Per fF at
+  ss_cold_highrc the phase costs most on X (0.08 deg/fF), then V1, G, A and D4 (0.03-0.06).
+- **The V2-to-AIN coupling was 1,027 aF at tt** (13.5 aF on the schematic): V2's and X's drops
+  crossed the tracks of PBF, VB2 and NBF, the gates of M1, M2 and M5, whose currents reach AIN.
+  Fix: the pre-amp's bias filters and gate capacitors at the left end, so those lines stay in the
+  pre-amp (48 aF). Taking out the V2/X-to-pre-amp capacitances in the netlist gave 79 aF first.
+- **Turning R2 end for end (A at the block's first segment) cost 1.3 deg at ss_cold_highrc**, for
+  11 um less of A's track; the cause was not looked into, and the first order was kept.
+- **Open: benches/headroom.sp cannot run on the extracted core**: it reads device operating points
+  by schematic name (@n.xdut.xcore.xpa.xm1...), and the extraction renumbers the devices (ngspice:
+  "no such device or model name", 66 probes). Its row headroom is not measured (run at tt).
+- **Open: the core's phase margin at ss_cold_highrc is 0.35 deg.** X carries 48 fF of wiring, most
+  of it MG1's and MP1's drain strips beside their sources; wider fingers (fewer strips) would cut it
+  but change the devices that the schematic sized with 1 um fingers.
+
 ## Benches
 
 - **A one-point .noise sweep gives nothing to index** (ngspice: "indexing a scalar"). Fix: three points
