@@ -15,7 +15,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice
-BENCHES    := zt rin noise testmode power kick headroom preamp
+BENCHES    := zt rin noise testmode power kick headroom preamp coupling
 
 .PHONY: all deps netlists layout table test clean
 all: deps netlists table
@@ -63,13 +63,13 @@ build/netlists/tia_core.spice: build/netlists/tia_preamp.spice build/netlists/ti
 # Every bench at the typical corner, one table of figures (no mismatch samples here).
 # signoff sim exits 1 when a row is missed as well as when a run fails, so its status is kept
 # aside; the table script fails when any bench printed no figures (a run that failed).
-table: netlists
+table: netlists layout
 	signoff sim signoff/tia.toml $(BENCHES) --corner tt --samples 0 --out build/table > build/table.log || echo "signoff sim exit status $$?" >> build/table.log
 	$(PYTHON) benches/table.py build/table.log build/table/spec/table.md
 
 # The whole sign-off: every bench at the five corners, the mismatch runs, the lock.
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.
-test: deps netlists
+test: deps netlists layout
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 
