@@ -59,13 +59,15 @@ proc place {cell name x y} {
 # (strap height above the diffusion's middle), dx {net x} (drop place), dummy 1 (gate on the supply).
 array set cur {n 1.0 p 1.0}
 proc mos {name t x nf w l S D G args} {
-    array set o {dnets {} dummy 0}
+    array set o {dnets {} dummy 0 vfull 0}
     array set o $args
     set p [expr {$l + 0.38}]
     set x0 [expr {$x + $nf*$p/2.0}]
     # sources (even strips) stay in Metal1 (the generator's viadrn 0): less source-drain coupling
-    # narrow fingers: shorter drain vias and the drain strap away from the gate (less gate-drain metal)
-    set cov [expr {$w <= 2.5 ? {viasrc 50 viadrn 0} : $l < 0.5 ? {viadrn 0} : {viasrc 80 viadrn 0}}]
+    # drain vias over half the finger (less drain metal beside the sources; clear of the gate bar of
+    # long gates); option vfull 1 keeps them whole where drain straps sit off the middle
+    set cov [expr {$o(vfull) ? ($l < 0.5 ? {viadrn 0} : {viasrc 80 viadrn 0}) : {viasrc 50 viadrn 0}}]
+    # narrow fingers: the drain strap away from the gate (less gate-drain metal)
     set dyd [expr {$w < 1.5 ? ($t eq "n" ? -0.45 : 0.45) : 0.0}]
     if {$t eq "n"} {
         set sup VSSA; set yc [expr {$::yN0 + $w/2.0}]; set y0 [expr {$yc + 0.095}]
@@ -246,7 +248,7 @@ at n $xm0
 nmos DM3a 1 4 0.13 VSSA VSSA VSSA dummy 1
 set xcc $cur(n)
 set xccr [nmos M34 24 4 0.13 VSSA - G dnets {D4 D4 D4 D4 D4 AIN AIN D4 D4 D4 D4 D4} \
-    dy,AIN 1.0 dy,D4 -1.0 dx,AIN [expr {$xcc + 12*0.51}] dx,G [expr {$xcc + 12*0.51 + 2.0}]]
+    vfull 1 dy,AIN 1.0 dy,D4 -1.0 dx,AIN [expr {$xcc + 12*0.51}] dx,G [expr {$xcc + 12*0.51 + 2.0}]]
 nmos DM3b 1 4 0.13 VSSA VSSA VSSA dummy 1
 nmos M5 5 4 2 VSSA G NBF
 set xsh [expr {$cur(n) + 0.5}]
