@@ -324,19 +324,20 @@ Left to right: the pre-amp's bias filters and gate capacitors, the input group (
 VSSA M4 wall over a ptap column), the rest of the pre-amp, the Cherry-Hooper stage (RX and the tee
 between MG1 and MG2), then its resistor block (25 um rppd segments, a dummy at each end) and gate
 capacitors. Bounding box 529.7 x 62.0 um = 32,827 um2 (`signoff run signoff/core.toml --only
-drc,lvs,pex,spec`, commit 322ac97); most of it is passives (CS alone 6,400 um2). DRC clean in the
+drc,lvs,pex,spec`, commits 322ac97 and 58df40f); most of it is passives (CS alone 6,400 um2). DRC clean in the
 kit's KLayout deck, LVS match by netgen (70 devices, 8 ports), 1,743 fF of wiring (parasitics "c").
 doc/tia_core_layout.png is the layout.
 
-Figures on the extracted core (layout of commit 322ac97, configuration of e5b12a0; `signoff sim
+Figures on the extracted core (commit 58df40f; `signoff sim
 signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
 --samples 0`), against the schematic at tt before the layout (zt 112.75 dBOhm, -8.0 deg):
-- zt: 113.44 / 108.03 / 114.85 / 116.97 / 112.34 dBOhm, phase -11.99 / -5.09 / -19.65 / -18.67 /
-  -1.47 deg, peaking at most 1.54 dB (corners in the order above). The phase at ss_cold_highrc is
-  0.35 deg inside its -20 deg limit: the layout costs about 4 to 12 deg of lag.
-- rin: 97.1 / 100.8 / 128.1 / 111.1 / 86.1 Ohm; least Re{Zin} 2.4 Ohm (ff_cold_highrc, 794 MHz).
-- preamp (now on the extracted core): Re{Zin} 31.1-44.3 Ohm, mirror pole 1163-1216 MHz.
-- coupling: 33.4-48.8 aF (at most 100).
+- zt: 113.45 / 108.04 / 114.86 / 116.98 / 112.35 dBOhm, phase -11.91 / -5.00 / -19.57 / -18.58 /
+  -1.39 deg, peaking at most 1.57 dB, feedthrough_loop 1.50-3.21 (corners in the order above). The
+  phase at ss_cold_highrc is 0.43 deg inside its -20 deg limit: the layout costs about 4 deg of lag.
+- rin: 97.0 / 100.6 / 128.0 / 111.0 / 86.0 Ohm; least Re{Zin} 1.9 Ohm (ff_cold_highrc, 794 MHz),
+  a thin margin over 0.
+- preamp (now on the extracted core): Re{Zin} 31.0-44.2 Ohm, mirror pole 1167-1219 MHz.
+- coupling: 33.5-49.0 aF (at most 100).
 - noise 13.33 pA/rtHz and power 7.98 mW at tt only.
 
 - **The GDS written in the drawing session had no pSD over the rppd** (Magic, with the cells just
@@ -355,7 +356,7 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   track ran 337 um to the core's right edge, A and X crossed the resistor block, sources and drains
   on neighbouring Metal2 strips, signal tracks beside bias tracks. Fixes, each measured at tt: V2's
   port not stretched and the Cherry-Hooper's resistors next to it (-18.0 deg), sources in Metal1
-  and no track beside V1, A, AIN, G, X or V2 (-14.6), then the moves below (-12.0). Per fF at
+  and no track beside V1, A, AIN, G, X or V2 (-14.6), then the moves below (-11.9). Per fF at
   ss_cold_highrc the phase costs most on X (0.08 deg/fF), then V1, G, A and D4 (0.03-0.06).
 - **The V2-to-AIN coupling was 1,027 aF at tt** (13.5 aF on the schematic): V2's and X's drops
   crossed the tracks of PBF, VB2 and NBF, the gates of M1, M2 and M5, whose currents reach AIN.
@@ -366,7 +367,7 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
 - **Open: benches/headroom.sp cannot run on the extracted core**: it reads device operating points
   by schematic name (@n.xdut.xcore.xpa.xm1...), and the extraction renumbers the devices (ngspice:
   "no such device or model name", 66 probes). Its row headroom is not measured (run at tt).
-- **Open: the core's phase margin at ss_cold_highrc is 0.35 deg.** X carries 48 fF of wiring, most
+- **Open: the core's phase margin at ss_cold_highrc is 0.43 deg.** X carries 48 fF of wiring, most
   of it MG1's and MP1's drain strips beside their sources; wider fingers (fewer strips) would cut it
   but change the devices that the schematic sized with 1 um fingers.
 
