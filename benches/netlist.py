@@ -87,6 +87,8 @@ def top_deck(root, header, cells_file, found, control):
 .include {header}
 .include {cells_file}
 .param code_c=8 code_f=8 test=0 ramp=0
+* KLU: some 20 times faster than Sparse 1.3 on the extracted core (these benches run no .noise)
+.options klu
 {strip(read("benches/fixtures/tia_fixture.inc"))}
 {strip(read("benches/fixtures/pads_idle.inc"))}
 {strip(core)}

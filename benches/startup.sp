@@ -13,6 +13,10 @@
 .include fixtures/tia_fixture.inc
 .include fixtures/pads_idle.inc
 
+* KLU solves the extracted core's matrix (about 3,000 equations, 3,000 wiring capacitors) some 20
+* times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
+* breaks .noise).
+.options klu
 .control
 set num_threads=1
 let tstop = 80u

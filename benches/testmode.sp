@@ -16,6 +16,10 @@ rmeter TSNS 0 1e12
 cprobe TAP 0 200f
 rprobe TAP 0 1e9
 
+* KLU solves the extracted core's matrix (about 3,000 equations, 3,000 wiring capacitors) some 20
+* times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
+* breaks .noise).
+.options klu
 .control
 set num_threads=1
 * both supplies as this run sets them (a crossing may set VDDA and VDDO apart)

@@ -12,6 +12,10 @@
 * 1 A of AC current into the input electrode.
 iin 0 ELIN dc 0 ac 1
 
+* KLU solves the extracted core's matrix (about 3,000 equations, 3,000 wiring capacitors) some 20
+* times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
+* breaks .noise).
+.options klu
 .control
 set num_threads=1
 * both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
