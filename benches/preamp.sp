@@ -23,10 +23,6 @@ X1 AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
 X2 V2 AOUT IBF1 IBF2 VDDO 0 tia_buf
 .include ../netlist/tia_core.spice
 
-* KLU solves the extracted core's matrix (about 3,000 equations, 3,000 wiring capacitors) some 20
-* times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
-* breaks .noise).
-.options klu
 .control
 set num_threads=1
 op

@@ -287,7 +287,7 @@ N 2760 560 2760 800 {}
 T {CGF about 5 pF: holds GF at AC
 ground from about 0.4 MHz up;
 GF = VG at DC (no gate current)} 2780 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2860 500 3 0 {name=RH w=0.5e-6 l=7e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2860 500 3 0 {name=RH w=0.5e-6 l=6e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
 N 2890 500 3120 500 {}
 T {RH about 3.7k: with C2 and M1 input (about 0.38 pF)
 the high-pass corner near 110 MHz: its lead, about
