@@ -28,6 +28,18 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
+**This landing (drawn core):** every bench now simulates the core's capacitance-only extraction
+(Magic, parallel fingers merged by flow/merge_parallel.py), with estimated wire loads on the undrawn
+leaves and on the routes in tia_top. Figures at the five corners from `signoff sim signoff/tia.toml
+zt rin noise testmode startup loops headroom preamp coupling --samples 0` on the integration
+commit before the merge (2026-12-23, 12:40-12:57 UTC, not a sign-off run; no whole `signoff run` was
+made in this session): Z_T 107.31-116.45 dBOhm (worst ss_hot_lowrc), phase -19.1 to 0.0 deg (worst
+ss_cold_highrc), Re{Zin} 86-130 ohm, noise 12.2-13.9 pA/rtHz, test conversion -0.14 to -0.08 dB,
+settle time 3.6-6.6 us (row startup, 50 us), least loop phase margin 58.9 deg (row stability, 45),
+V2-to-AIN coupling 33.5-49.0 aF (row 100 aF), headroom 39.7 mV at ss_hot_lowrc code 1111 (unmet,
+pending), feedthrough 1.37-2.94 (unmet, pending). The table below is run S2 of the previous landing,
+on the bare schematic, and is superseded by these figures.
+
 All figures below come from one run, **run S2**: `signoff run signoff/tia.toml`, as `.ci/run` calls it on a fresh clone (the whole sign-off:
 every bench at the five locked corners, 50 mismatch samples at tt for the locked row and 50 each at
 ss_hot_lowrc and ss_cold_highrc), 2026-12-23 07:00 UTC, on commit bf8bf75, schematic netlists (the core
@@ -104,8 +116,9 @@ make test       # the whole sign-off (every bench at the five corners, mismatch 
 | netlist/ | hand-written SPICE above the leaves: tia_core (pre-amp + Cherry-Hooper), tia_top (the IP) |
 | benches/ | plain ngspice decks, one a bench, and the shared fixture (package, IREF, trim code, electrode loads) |
 | signoff/ | tia.toml (cells, benches, the project's rows), tia.limits.toml (an equal copy of the locked limits), pending |
-| docs/ | design notes (each failure met, its cause and fix), the review table |
-| doc/ | the cases of the second review of the plan |
+| doc/ | design notes (each failure met, its cause and fix), the review table (design_review.rst), the layout PNG |
+| layout/ | tia_core.tcl, the one Magic script that draws the core |
+| tests/ | the loops bench's known-answer test; faults/ the planted faults |
 
 Not built yet (each stands in the pending list): the drawn and extracted core, the Python model and its
 known-answer tests, the logic's own bench and OpenROAD flow, the datasheet.
