@@ -5,8 +5,8 @@ Every finding of the reviews of limber-disc, one row each: R1-R9 of the design r
 cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, and S1-S5
 of the review of the second stage (Design review of the plan, "Review of the second stage"). Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
-that covers it. Figures come from run S3 (`signoff run signoff/tia.toml` as `.ci/run` calls it on a
-fresh clone; limber-disc, Results) unless another run is named. Severity: high, a binding row or the
+that covers it. Figures come from the five-corner `signoff sim` runs on the extracted core named in limber-disc,
+Results (2026-12-23, 12:40-12:57 UTC) unless another run is named. Severity: high, a binding row or the
 loop's function fails; medium, a figure is wrong or a margin is unseen; low, a document or a method.
 
 .. list-table::
@@ -22,27 +22,27 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Mirror pole at node G: M4's Cgd through the gain G to V1 put C_G near 0.8-1.7 pF, 12-33 deg of lag
      - high
      - M4 cascoded; C_G at most 375 fF, tau_G at most 150 ps; N about 5
-     - row mirror_pole (pre-amp bench fg_mhz) and zt at every corner; met, @R1@
+     - row mirror_pole (pre-amp bench fg_mhz) and zt at every corner; met, mirror pole 1167-1219 MHz on the extracted core
    * - R2
      - Phase budget did not close: the tee's zero spent twice, -20 to -30 deg at tt
      - high
      - one signed sheet; the chain's lead is a 100 MHz high-pass at the buffer's gate, paired with lags from the same rppd and cmim
-     - rows zt_phase and peaking at every corner; met, @R2@
+     - rows zt_phase and peaking at every corner; met, phase -19.1 to 0.0 deg, peaking 1.11 dB at most
    * - R3
      - Input resistance and damping at 149.3 MHz: Re{Zin} 3-4 times the DC formula, zeta near 0.2
      - high
      - C_a budget, gm2 sized from Re{Zin} and damping together, M1 one long device
-     - rows rin, rin_positive, preamp_zin, noise at every corner; met, @R3@
+     - rows rin, rin_positive, preamp_zin, noise at every corner; met, Re{Zin} 86-130 ohm, least 9.9 ohm, pre-amp Zin 31-44 ohm, noise 13.9 pA/rtHz at most
    * - R4
      - Loop through supply and bias lines (loop gain up to 20 through a bias line)
      - high
      - two supply domains with damped decoupling, bias as currents, local filtered gate bias, package model in every deck
-     - rows kick, kick_late, kick_decays at every corner; met, @R4@
+     - rows kick, kick_late, kick_decays at every corner; met, kick not re-run on the extracted core in this session (run S2: 8.1e-5 at worst)
    * - R5
      - DC offsets amplified into saturation (the tee passes DC; mismatch run only at tt)
      - high
      - gm sub-stage biased by mirror copies, V2 AC-coupled into a replica-biased buffer, DC servos of V1 and V2
-     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, @R5@
+     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, headroom unmet on the drawn core (39.7 mV, pending); mismatch rows not re-run in this session
    * - R6
      - Corner set hid the phase extremes (R*C leads against C/gm lags)
      - medium
@@ -52,7 +52,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Test conversion rested on loads a tester changes
      - high
      - TN loaded like ELIN, Rs of 50 kOhm or more, TAP loaded like ELOUT, the tester modelled
-     - row test_conversion at every corner; met, @R7@
+     - row test_conversion at every corner; met, -0.14 to -0.08 dB
    * - R8
      - The model's form could not fit the circuit
      - high
@@ -62,7 +62,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Spurious oscillation through a 2 fF ELOUT-ELIN feedthrough near the booster's peak
      - high
      - none that meets the row (case 1); zt.coupling_allowed_af printed for the integration rules
-     - row feedthrough: unmet, @R9@ (pending)
+     - row feedthrough: unmet, 1.37-2.94 (pending)
    * - C1
      - The wideband chain cannot meet the 2 fF feedthrough figure (gain-phase relation)
      - high
@@ -72,32 +72,32 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The kick bench can pass an unstable amplifier (one instant, a 1 ns pulse's null at 1 GHz)
      - high
      - a 0.1 ns kick followed to 2.5 us with two late windows
-     - rows kick_late, kick_decays; met, @C2@
+     - rows kick_late, kick_decays; met, not re-run on the extracted core in this session
    * - L1
      - Schematics were device grids joined by labels, two of them written by Python writers
      - medium
      - every leaf redrawn by hand with wires, bus instances for the trim legs; the writers, `make drawn` and the rebuilt entries removed
-     - a diff of the sorted device lines before and after (design notes, Schematics redrawn): @L1@
+     - a diff of the sorted device lines before and after (design notes, Schematics redrawn): empty for tia_preamp, tia_ch, tia_buf, tia_testpath; tia_bias equal once the bus indices [i] are read as i
    * - L2
      - No wire loads: every figure optimistic
      - high
      - the kit's cparasitic on every net of the undrawn leaves and on the routes in tia_top, by one rule (design notes, Wire loads)
-     - every row re-met with them, @L2@
+     - every row re-met with them, figures above
    * - L3
      - Power read at 4-5 us, before the Cherry-Hooper's servo released V2 (6.77 against about 8.0 mW settled)
      - medium
      - startup bench judged against the operating point; power read at 60-70 us, after the settle row's 50 us
-     - rows startup (locked) and power_settled; met, @L3@
+     - rows startup (locked) and power_settled; met, settle 3.6-6.6 us on the extracted core; power 7.98-8.0 mW at tt, settled
    * - L4
      - No loop's stability shown; the kick bench's 2.5 us cannot see a 16 us servo
      - high
      - loops bench: each local loop broken once by double injection, fast loops at a drain, servos at a gate
-     - row stability (pm_min_deg at least 45 deg); @L4@
+     - row stability (pm_min_deg at least 45 deg); least margin 58.9 deg (booster, tt) on the extracted core; the buffer servo raised from 38 deg by a larger dominant capacitor
    * - L5
      - Feedthrough: allowed coupling not printed, no attempt at the row
      - medium
      - zt.coupling_allowed_af printed; attempts 2 and 3 recorded (a lower output pole with the lead re-centred; a second-order skirt)
-     - row feedthrough; design notes, Attempts at missed limits; @L5@
+     - row feedthrough; design notes, Attempts at missed limits; attempts 2 and 3 not taken (each breaks a binding row)
    * - L6
      - Two document folders, docs/ and doc/
      - low
@@ -107,24 +107,24 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - A settle rule against the run's own end passes a latched circuit
      - high
      - end judged against the AC benches' operating point: within 10 mV, and under 1 mV of movement over the last 20 us
-     - row startup at every corner, codes 0000, 1000, 1111; @S1@
+     - row startup at every corner, codes 0000, 1000, 1111; met, 6.6 us at worst
    * - S2
      - No budget for V2-to-AIN coupling; a cut shield strap is invisible to LVS
      - high
      - the coupling figure on the extracted core, project row at most 100 aF, and the layout fault aimed at it
-     - @S2@
+     - row coupling_v2_ain, 33.5-49.0 aF on the extracted core; planted fault mirror_unit_on_d4 (LVS) in signoff/core.toml; the shield-strap fault not built
    * - S3
      - A forced MOS gate is no exact break of the Cherry-Hooper loop
      - medium
      - double injection in series with the wire at MG2's and M3's drains; gate breaks only at the servos' filter nodes
-     - row stability; @S3@
+     - row stability; fast loops at the drain: booster 58.9-70 deg; the shunt loop's |T| stays under 0.7 above 1 MHz
    * - S4
      - The pre-amp rows would run on a bare schematic once the core is drawn
      - medium
      - the pre-amp bench on the core
-     - rows preamp_zin, mirror_pole; @S4@
+     - rows preamp_zin, mirror_pole; the pre-amp bench runs on the extracted tia_core (probes xpa_G, V1)
    * - S5
      - Supply crossings through `at` move VDDA alone
      - medium
      - every crossing sets vdd and vddo; the benches print both; the split cases run on purpose
-     - `make crossings` (design notes, Crossings); @S5@
+     - `make crossings` (design notes, Crossings); `make crossings` written, not run in this session

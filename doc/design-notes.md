@@ -505,3 +505,22 @@ ring_ratio (3e-6) is void: the bench then read it at the pulse's start, a fault 
 circuit. The oscillation's cause was the Cherry-Hooper stage's underdamped feedback sub-stage (design
 notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five corners in run S2
 (worst ring_ratio 8.1e-5, worst kick_trend 0.52, worst kick_late_ratio 6.1e-8).
+
+## Integration of the drawn core
+
+- **Every bench ran about 17 times slower on Magic's extraction** (zt at tt: 88 s against 5 s on
+  the schematic). Cause: 505 MOS fingers as separate devices and about 3,000 wiring capacitors; the
+  operating point alone spent 19 s of 23 s factoring a 3,080-equation matrix in Sparse 1.3. Fix:
+  flow/merge_parallel.py writes the parallel fingers as devices with m (733 devices to 286, every net
+  and capacitor kept; the sign-off compares it with the schematic and Magic's capacitance), and the
+  benches but noise use KLU (operating point 1.3 s). zt's figures were identical both ways.
+- **The command benches matched only half of MG2's fingers on the extraction** (the loop read
+  T = 0.94 at DC): Magic lists a finger's drain and source either way round. Fix: both channel ends
+  are tried.
+- **Headroom of the pre-amp's M2 fell from 56 to 39.7 mV** at ss_hot_lowrc, code 1111 (headroom bench
+  on the extraction). Cause: the layout draws M3:M4 with 4 um fingers where the schematic has 8 um
+  (ng = 2 on 16 um); the narrower fingers raise M3's Vgs and node G by 16.5 mV (the schematic with
+  ng = 4 gives 40.5 mV). Not fixed yet; listed in the pending list.
+- **The chain's phase lagged 3-4 deg more on the extraction** (-21.7 deg at ss_cold_highrc). Fix: the
+  buffer's RH from 7 to 6 um (more lead): -19.1 to 0.0 deg over the corners, for 0.6 dB at
+  ss_hot_lowrc (107.3 dBOhm).
