@@ -5,8 +5,8 @@ Every finding of the reviews of limber-disc, one row each: R1-R9 of the design r
 cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, and S1-S5
 of the review of the second stage (Design review of the plan, "Review of the second stage"). Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
-that covers it. Figures come from the five-corner `signoff sim` runs on the extracted core named in limber-disc,
-Results (2026-12-23, 12:40-12:57 UTC) unless another run is named. Severity: high, a binding row or the
+that covers it. Figures come from run S3 (`.ci/run` on a fresh clone of commit f55fef5; limber-disc, Results),
+on the extracted core, unless another run is named. Severity: high, a binding row or the
 loop's function fails; medium, a figure is wrong or a margin is unseen; low, a document or a method.
 
 .. list-table::
@@ -37,12 +37,12 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Loop through supply and bias lines (loop gain up to 20 through a bias line)
      - high
      - two supply domains with damped decoupling, bias as currents, local filtered gate bias, package model in every deck
-     - rows kick, kick_late, kick_decays at every corner; met, kick not re-run on the extracted core in this session (run S2: 8.1e-5 at worst)
+     - rows kick, kick_late, kick_decays at every corner; met, met, ring_ratio 1.4e-4 at worst
    * - R5
      - DC offsets amplified into saturation (the tee passes DC; mismatch run only at tt)
      - high
      - gm sub-stage biased by mirror copies, V2 AC-coupled into a replica-biased buffer, DC servos of V1 and V2
-     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, headroom unmet on the drawn core (39.7 mV, pending); mismatch rows not re-run in this session
+     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, headroom unmet on the drawn core (39.7 mV, pending); mismatch rows met, least 106.66 dBOhm (ss_hot_lowrc)
    * - R6
      - Corner set hid the phase extremes (R*C leads against C/gm lags)
      - medium
@@ -72,7 +72,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The kick bench can pass an unstable amplifier (one instant, a 1 ns pulse's null at 1 GHz)
      - high
      - a 0.1 ns kick followed to 2.5 us with two late windows
-     - rows kick_late, kick_decays; met, not re-run on the extracted core in this session
+     - rows kick_late, kick_decays; met, 1.2e-7 and 0.19 at worst
    * - L1
      - Schematics were device grids joined by labels, two of them written by Python writers
      - medium
@@ -92,7 +92,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - No loop's stability shown; the kick bench's 2.5 us cannot see a 16 us servo
      - high
      - loops bench: each local loop broken once by double injection, fast loops at a drain, servos at a gate
-     - row stability (pm_min_deg at least 45 deg); least margin 58.9 deg (booster, tt) on the extracted core; the buffer servo raised from 38 deg by a larger dominant capacitor
+     - row stability (pm_min_deg at least 45 deg); least margin 60.4 deg (booster, tt) on the extracted core; the buffer servo raised from 38 deg by a larger dominant capacitor
    * - L5
      - Feedthrough: allowed coupling not printed, no attempt at the row
      - medium

@@ -28,17 +28,18 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
-**This landing (drawn core):** every bench now simulates the core's capacitance-only extraction
-(Magic, parallel fingers merged by flow/merge_parallel.py), with estimated wire loads on the undrawn
-leaves and on the routes in tia_top. Figures at the five corners from `signoff sim signoff/tia.toml
-zt rin noise testmode startup loops headroom preamp coupling --samples 0` on the integration
-commit before the merge (2026-12-23, 12:40-12:57 UTC, not a sign-off run; no whole `signoff run` was
-made in this session): Z_T 107.31-116.45 dBOhm (worst ss_hot_lowrc), phase -19.1 to 0.0 deg (worst
-ss_cold_highrc), Re{Zin} 86-130 ohm, noise 12.2-13.9 pA/rtHz, test conversion -0.14 to -0.08 dB,
-settle time 3.6-6.6 us (row startup, 50 us), least loop phase margin 58.9 deg (row stability, 45),
-V2-to-AIN coupling 33.5-49.0 aF (row 100 aF), headroom 39.7 mV at ss_hot_lowrc code 1111 (unmet,
-pending), feedthrough 1.37-2.94 (unmet, pending). The table below is run S2 of the previous landing,
-on the bare schematic, and is superseded by these figures.
+**This landing (drawn core), run S3:** `.ci/run` on a fresh clone of commit f55fef5 with an empty
+HOME (2026-12-23, 14:31-14:48 UTC, exit 0, verdict SIGNOFF OPEN); every bench simulates the core's
+capacitance-only extraction (Magic, parallel fingers merged by flow/merge_parallel.py), with
+estimated wire loads on the undrawn leaves and on the routes in tia_top. Z_T 107.31-116.45 dBOhm
+(worst ss_hot_lowrc; 112.83 at tt), 50 mismatch samples at tt 112.36-113.39, 100 at the two extreme
+corners 106.66-114.96 (least at ss_hot_lowrc: 0.66 dB over the floor, short of the 1.5 dB aim);
+phase -19.10 to -0.03 deg (worst ss_cold_highrc); Re{Zin} 86-131 ohm, least 9.6 ohm; noise 12.2-13.9
+pA/rtHz; test conversion -0.15 to -0.09 dB; power 7.99 mW at tt, settled; settle time 3.6-6.7 us
+(row startup, 50 us); least loop phase margin 60.4 deg (row stability, 45); kick rows met (ring
+1.4e-4 at worst); pre-amp Zin 31-44 ohm, mirror pole 1167-1219 MHz; V2-to-AIN coupling 33.5-49.0 aF
+(row 100 aF). Unmet, in the pending list: headroom 39.7 mV at ss_hot_lowrc code 1111, feedthrough
+1.32-2.80. The table below is run S2 of the previous landing, on the bare schematic, superseded.
 
 All figures below come from one run, **run S2**: `signoff run signoff/tia.toml`, as `.ci/run` calls it on a fresh clone (the whole sign-off:
 every bench at the five locked corners, 50 mismatch samples at tt for the locked row and 50 each at
