@@ -13,7 +13,6 @@ vds_margin_mv, the least of the three (project row headroom: at least 50 mV); vd
 """
 import os
 import re
-import subprocess
 import sys
 
 import netlist
@@ -62,13 +61,8 @@ def main():
     found = netlist.subckts(text)
     cells_file = os.path.join(folder, "cells_headroom.spice")
     open(cells_file, "w").write(text)
-    deck = os.path.join(folder, "deck.sp")
-    open(deck, "w").write(netlist.top_deck(root, os.environ["SIGNOFF_HEADER"], cells_file, found, control(found)))
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    open(os.path.join(folder, "deck.log"), "w").write(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|aborted|transient op", log):
-        sys.exit(f"headroom: ngspice failed; see {folder}/deck.log")
+    log = netlist.run_ngspice(folder, "deck", netlist.top_deck(root, os.environ["SIGNOFF_HEADER"], cells_file,
+                                                              found, control(found)))
     values = {}
     for name in ["vdda_v", "vddo_v"] + [f"least_c{code}_mv" for code in CODES]:
         found_value = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)

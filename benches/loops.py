@@ -8,8 +8,9 @@ whole IP (the shared fixture: package model, IREF, mid code, C0 on both electrod
 Each loop is broken once, at one terminal of the device that closes it, by Middlebrook's double
 injection as Tian et al. implement it: that terminal is moved to a new node b, and a 0 V source
 joins b to the node a it sat on, so the circuit's operating point and every load stay as they are
-(nothing is forced). The fast loops are broken at the drain, the servos at a gate (LOOPS below). Run 1 drives that source with 1 V of AC
-(voltage injection); run 2 drives 1 A of AC into b from a current source (current injection).
+(nothing is forced). The fast loops are broken at the drain, the servos at a gate (LOOPS below).
+Run 1 drives that source with 1 V of AC (voltage injection); run 2 drives 1 A of AC into b from a
+current source (current injection).
 At a gate the loop runs from b (the device) round to a; with Tv = -v(a)/v(b) from run 1, and
 Ti = i1/i2 from run 2 (i1 the share of the injected current that flows through the source into the
 a side, i2 the rest, into the device), the loop's return ratio is T = (Tv*Ti - 1)/(Tv + Ti + 2),
@@ -23,8 +24,6 @@ phase margin of all loops (locked row stability: at least 45 deg at every corner
 never reaches 1 has no crossing and prints no margin: that is reported as a failure, never as a pass.
 """
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -83,17 +82,6 @@ def complex_columns(path, count):
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    open(path, "w").write(text)
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    open(os.path.join(folder, f"{name}.log"), "w").write(done.stdout + done.stderr)
-    # a warning of a singular matrix that gmin stepping then clears is no failure; an error, an
-    # abort, or an operating point that fell back to a transient one is
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|aborted|transient op", done.stdout + done.stderr):
-        raise SystemExit(f"loops: ngspice failed on {name}; see {path[:-3]}.log")
-
-
 def return_ratio(vb1, il2, device_drives_b):
     """Middlebrook's return ratio from the two injections: vb1, v(b) with 1 V of AC in the source
     (v(a) = v(b) - 1); il2, the current through the source from b into the a side with 1 A of AC
@@ -143,7 +131,7 @@ def main():
             out_file = os.path.join(folder, f"{name}_{run_name}.txt")
             # the a side is the probe's other terminal: v(a) = v(b) - v(source) = v(b) - v_ac
             control = f"ac dec 40 10 20e9\nwrdata {out_file} {probes}"
-            run(folder, f"{name}_{run_name}", netlist.top_deck(root, header, cells_file, found, control))
+            netlist.run_ngspice(folder, f"{name}_{run_name}", netlist.top_deck(root, header, cells_file, found, control))
             results.append(complex_columns(out_file, 2))
         f, (vb1, _) = results[0]
         _, (_, il2) = results[1]

@@ -8,6 +8,7 @@ devices renumbered.
 """
 import os
 import re
+import subprocess
 
 # Where each leaf sits in the bench (the fixture's XDUT is tia_top), and, for an extracted core,
 # the flat cell it is found in and the prefix of its nets there.
@@ -99,3 +100,17 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def run_ngspice(folder, name, text):
+    """Write the deck NAME.sp in folder, run ngspice on it and keep its output in NAME.log. A warning
+    of a singular matrix that gmin stepping then clears is no failure; a non-zero exit, an error, an
+    abort, or an operating point that fell back to a transient one is. Returns the output."""
+    path = os.path.join(folder, f"{name}.sp")
+    open(path, "w").write(text)
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    open(os.path.join(folder, f"{name}.log"), "w").write(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|aborted|transient op", log):
+        raise SystemExit(f"ngspice failed on {name}; see {os.path.join(folder, name)}.log")
+    return log

@@ -7,8 +7,8 @@ Magic extracts every finger of the core as its own device (about 500 MOS fingers
 simulation of the IP about ten times slower than the schematic. Fingers that are the same device in
 parallel (the same model, the same nets on every terminal and the same sizes, junction areas and
 perimeters) are written as one instance with m = their count, which ngspice simulates as that many
-copies in parallel: the same circuit. A MOS channel is symmetric, so a finger listed source first
-is turned round (drain and source with their areas and perimeters) before it is compared. Wiring
+copies in parallel: the same circuit. A MOS channel is symmetric, so each finger's two channel ends
+are put in one order (with their areas and perimeters) before it is compared. Wiring
 capacitors between the same two nets are summed into one. Nothing else is changed: every net,
 every resistor segment and all of the wiring capacitance stay. The sign-off compares this netlist
 with the schematic and with Magic's capacitance before any bench simulates it (cell key extracted).
@@ -22,7 +22,9 @@ import sys
 
 
 def key_of(words):
-    """(model, nets, sorted parameters) of an X instance, with a MOS turned drain-first."""
+    """The name, the key (model, nets, sorted parameters) and the multiplicity m of an X instance;
+    a MOS's two channel ends are put in one order (with their areas and perimeters), so that a
+    finger listed either way round gets the same key."""
     name, nets, model, params = words[0], words[1:-1], None, {}
     for index, word in enumerate(words[1:], 1):
         if "=" in word:
@@ -31,13 +33,13 @@ def key_of(words):
             break
     if model is None:
         nets, model = words[1:-1], words[-1]
-    params.pop("m", None)
+    count = int(float(params.pop("m", 1)))
     if model.lower().startswith("sg13_lv_") and len(nets) == 4 and nets[0] > nets[2]:
         nets = [nets[2], nets[1], nets[0], nets[3]]
         for a, b in (("ad", "as"), ("pd", "ps")):
             if a in params or b in params:
                 params[a], params[b] = params.get(b), params.get(a)
-    return name, (model, tuple(nets), tuple(sorted(params.items())))
+    return name, (model, tuple(nets), tuple(sorted(params.items()))), count
 
 
 def merge(text):
@@ -61,8 +63,8 @@ def merge(text):
         if not words or line.startswith("*"):
             other.append(line)
         elif words[0][0] in "Xx":
-            name, key = key_of(words)
-            devices.setdefault(key, [name, 0])[1] += 1
+            name, key, count = key_of(words)
+            devices.setdefault(key, [name, 0])[1] += count
         elif words[0][0] in "Cc" and len(words) == 4:
             a, b = sorted(words[1:3])
             caps[(a, b)] = caps.get((a, b), 0.0) + float(words[3])
