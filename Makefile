@@ -2,7 +2,8 @@
 #   make            deps, netlists, logic, then every bench at tt: the results table
 #   make netlists   leaf schematics and the synthesised logic into build/ (nothing else)
 #   make layout     the drawn core: build/layout/tia_core.gds (and .mag), and its LVS schematic
-#   make test       the known-answer tests (pytest), the whole sign-off (signoff run signoff/tia.toml),
+#   make test       the known-answer tests (pytest), the drawn core's sign-off (signoff/core.toml), the
+#                   whole sign-off (signoff run signoff/tia.toml),
 #                   then the pending list
 #   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
 # Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff. PDK_ROOT holds ihp-sg13g2.
@@ -83,17 +84,18 @@ table: netlists layout
 # temperature ends, passives against transistors (ff with res and cap wcs, hot; ss with bcs, cold),
 # and the two split supplies. Every bench prints both supplies. Run by hand, once, outside CI; the
 # results, failures too, go in the design notes with the run. One log a case in build/crossings/.
+CROSS_JOBS    ?= 2
 CROSS_BENCHES := preamp zt rin headroom testmode loops startup
 CROSSINGS := ff_hot_low:ff_cold_lowrc:85:1.08:1.08 ss_cold_high:ss_cold_highrc:-40:1.32:1.32 \
              tt_cold:tt:-40:1.2:1.2 tt_hot:tt:85:1.2:1.2 \
              ff_wcs_hot:ff_cold_highrc:85:1.32:1.32 ss_bcs_cold:ss_hot_lowrc:-40:1.08:1.08 \
              tt_vdda_low:tt:27:1.08:1.32 tt_vddo_low:tt:27:1.32:1.08
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  IFS=: read name corner temp vdda vddo <<< "$$c"; \
 	  echo "crossing $$name: $$corner at $$temp C, VDDA $$vdda V, VDDO $$vddo V"; \
-	  signoff sim signoff/tia.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
+	  signoff sim signoff/tia.toml $(CROSS_BENCHES) --corner $$corner --samples 0 -j $(CROSS_JOBS) \
 	    --at temp=$$temp --at vdd=$$vdda --at vddo=$$vddo --out build/crossings/$$name \
 	    > build/crossings/$$name.log 2>&1 || true; \
 	  grep -E "^[a-z_]+ $$corner|^row" build/crossings/$$name.log; \
@@ -103,6 +105,7 @@ crossings: netlists
 # Its last line is the verdict; only SIGNOFF PASS is signed off. Then the open items.
 test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 

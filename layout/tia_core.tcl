@@ -56,10 +56,12 @@ proc place {cell name x y} {
 
 # mos NAME n|p X NF W L S D G ?options?: X is the left strip. W is the finger width. Strips k = 0..NF
 # alternate source (even) and drain (odd). Options: dnets {net per drain strip}, dy {net offset}
-# (strap height above the diffusion's middle), dx {net x} (drop place), dummy 1 (gate on the supply).
+# (strap height above the diffusion's middle), dx {net x} (drop place), dummy 1 (gate on the supply),
+# dfirst 1 (drains on the even strips, both ends included, so an odd number of drain strips puts one
+# in the middle: the common centroid of a 1:N mirror whose small side is one drain strip).
 array set cur {n 1.0 p 1.0}
 proc mos {name t x nf w l S D G args} {
-    array set o {dnets {} dummy 0 vfull 0}
+    array set o {dnets {} dummy 0 vfull 0 dfirst 0}
     array set o $args
     set p [expr {$l + 0.38}]
     set x0 [expr {$x + $nf*$p/2.0}]
@@ -67,6 +69,8 @@ proc mos {name t x nf w l S D G args} {
     # drain vias over half the finger (less drain metal beside the sources; clear of the gate bar of
     # long gates); option vfull 1 keeps them whole where drain straps sit off the middle
     set cov [expr {$o(vfull) ? ($l < 0.5 ? {viadrn 0} : {viasrc 80 viadrn 0}) : {viasrc 50 viadrn 0}}]
+    # the generator's viadrn strips are the even ones: with dfirst the via coverage swaps sides
+    if {$o(dfirst)} { set cov [string map {viasrc viadrn viadrn viasrc} $cov] }
     # narrow fingers: the drain strap away from the gate (less gate-drain metal)
     set dyd [expr {$w < 1.5 ? ($t eq "n" ? -0.45 : 0.45) : 0.0}]
     if {$t eq "n"} {
@@ -84,9 +88,10 @@ proc mos {name t x nf w l S D G args} {
     array set st {}
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x + $k*$p}]
-        if {$k % 2 == 0} { set n $S } elseif {[llength $o(dnets)]} { set n [lindex $o(dnets) [expr {$k/2}]] } else { set n $D }
+        set odd [expr {($k + $o(dfirst)) % 2}]
+        if {!$odd} { set n $S } elseif {[llength $o(dnets)]} { set n [lindex $o(dnets) [expr {$k/2}]] } else { set n $D }
         if {$o(dummy)} { set n $sup }
-        lappend st([expr {$k % 2}],$n) $xk
+        lappend st($odd,$n) $xk
     }
     foreach key [array names st] {
         lassign [split $key ,] odd n
@@ -221,9 +226,9 @@ proc mim {name x w l nx top bot topx botx} {
 }
 
 # ============================ placement ============================
-# NMOS row, left to right. The input mirror M3:M4 = 1:5 is one row of 24 fingers (4 um), its drains
-# in the order B B B B B A A B B B B B (A = M3 on AIN, B = M4 on D4): common-centroid, with a dummy
-# finger (gate on VSSA) at each end.
+# NMOS row, left to right. The input mirror M3:M4 = 1:5 is one row of 12 fingers (8 um), its drain
+# strips in the order B B B A B B B (A = M3 on AIN, B = M4 on D4; the end strips serve one finger):
+# common-centroid, with a dummy finger (gate on VSSA) at each end.
 # The pre-amp's bias filters at the left end, so that its bias lines (M1's PBF, M2's VB2, M5's NBF
 # above all) run nowhere near V2 and X: RF1-RF4 as 25 um rppd segments between the straps, RF5
 # (96 um) as 8 x 12 um, then the gate capacitors, 16 to 18 um fingers between the straps (no
@@ -244,12 +249,19 @@ pmos MCF1 23 15.65 0.5 VDDA VDDA PBF
 pmos MCF5 23 15.65 0.5 VDDA VDDA P6F
 set xm0 [expr {$cur(p) + 2.0}]
 
-at n $xm0
-nmos DM3a 1 4 0.13 VSSA VSSA VSSA dummy 1
+# one micron clear of the gate capacitors' n-well, whose foot (8 um up) the 8 um fingers reach
+at n [expr {$xm0 + 1.0}]
+# M3:M4 (1:5): twelve 8 um fingers (the schematic's finger width; 4 um fingers raised G by 16 mV,
+# design notes), drains first: M3 is the middle drain strip (two fingers), M4 the six around it
+# (ten fingers, the two end strips one finger each), one common centroid; a dummy at each end.
+nmos DM3a 1 8 0.13 VSSA VSSA VSSA dummy 1
 set xcc $cur(n)
-set xccr [nmos M34 24 4 0.13 VSSA - G dnets {D4 D4 D4 D4 D4 AIN AIN D4 D4 D4 D4 D4} \
-    vfull 1 dy,AIN 1.0 dy,D4 -1.0 dx,AIN [expr {$xcc + 12*0.51}] dx,G [expr {$xcc + 12*0.51 + 2.0}]]
-nmos DM3b 1 4 0.13 VSSA VSSA VSSA dummy 1
+set xccr [nmos M34 12 8 0.13 VSSA - G dfirst 1 dnets {D4 D4 D4 AIN D4 D4 D4} \
+    vfull 1 dy,AIN 1.0 dy,D4 -1.0 dx,AIN [expr {$xcc + 6*0.51}] dx,G [expr {$xcc + 6*0.51 + 2.0}]]
+nmos DM3b 1 8 0.13 VSSA VSSA VSSA dummy 1
+# the row goes on where the earlier 24-finger mirror ended: the drops of M5 and the shield are
+# placed against the PMOS row above (M1, M2), which keeps its length
+skip n 5.12
 nmos M5 5 4 2 VSSA G NBF
 set xsh [expr {$cur(n) + 0.5}]
 skip n 3.0

@@ -363,7 +363,8 @@ kit's generators (sg13_lv_nmos/pmos, rppd, cap_cmim); `make layout` writes build
 and .gds. Floor plan, bottom to top: MIM capacitors, VSSA strap (Metal1-3 over a ptap), NMOS row,
 27 M5 tracks (one a net, index from a table in the script), PMOS row, VDDA strap (over an ntap).
 Left to right: the pre-amp's bias filters and gate capacitors, the input group (M3:M4 as one row of
-24 fingers, drains B B B B B A A B B B B B with a dummy at each end, M5, M1, M2), a grounded shield (a
+12 fingers of 8 um, drain strips B B B A B B B with a dummy at each end, M5, M1, M2; first drawn
+as 24 fingers of 4 um, see Integration of the drawn core), a grounded shield (a
 VSSA M4 wall over a ptap column), the rest of the pre-amp, the Cherry-Hooper stage (RX and the tee
 between MG1 and MG2), then its resistor block (25 um rppd segments, a dummy at each end) and gate
 capacitors. Bounding box 529.7 x 62.0 um = 32,827 um2 (`signoff run signoff/core.toml --only
@@ -520,7 +521,12 @@ notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five 
 - **Headroom of the pre-amp's M2 fell from 56 to 39.7 mV** at ss_hot_lowrc, code 1111 (headroom bench
   on the extraction). Cause: the layout draws M3:M4 with 4 um fingers where the schematic has 8 um
   (ng = 2 on 16 um); the narrower fingers raise M3's Vgs and node G by 16.5 mV (the schematic with
-  ng = 4 gives 40.5 mV). Not fixed yet; listed in the pending list.
+  ng = 4 gives 40.5 mV). Fix: M3:M4 drawn as the schematic sizes it, twelve 8 um fingers with the
+  drains first (strips B B B A B B B: M3 the middle strip and its two fingers, M4 the six around it,
+  the two end strips one finger each), one common centroid, 8 um dummies at both ends, moved 1 um
+  clear of the gate capacitors' n-well (the taller fingers reached it: LVS saw VDDA shorted to VSSA).
+  Headroom at ss_hot_lowrc 53.2 mV (`signoff sim signoff/tia.toml headroom --corner ss_hot_lowrc
+  --samples 0`, on the working tree after commit ee6daef); the bounding box is unchanged.
 - **The chain's phase lagged 3-4 deg more on the extraction** (-21.7 deg at ss_cold_highrc). Fix: the
   buffer's RH from 7 to 6 um (more lead): -19.1 to 0.0 deg over the corners, for 0.6 dB at
   ss_hot_lowrc (107.3 dBOhm).
