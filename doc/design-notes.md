@@ -443,6 +443,50 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
 - **The loops bench's own decks must not restate the supplies:** the fixture's `.param vdd=1.2
   vddo=1.2` would follow the header's corner values; the bench drops it and inlines the fixture.
 
+## Crossings
+
+`make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
+core-min; the drawn core extracted, the other leaves with their wire loads): the benches preamp, zt,
+rin, headroom, testmode, loops and startup at eight cases the locked corners leave out, each a locked
+corner with its temperature and both supplies set. Every bench printed both supplies, and every case
+ran to its end. Figures (zt dBOhm and deg at 149.3 MHz; Re{Zin} and its least value over 1 MHz-10
+GHz in Ohm; test conversion dB; least loop margin deg; settle us; headroom mV; pre-amp Zin Ohm):
+
+| Case | Corner, temp, VDDA/VDDO | zt | phase | rin | least rin | test | pm | settle | headroom | pre-amp Zin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | ff_cold_lowrc, 85 C, 1.08/1.08 | 107.61 | -1.5 | 87.0 | 16.2 | -0.11 | 64.1 | 3.9 | **10.6** | 40.9 |
+| ss_cold_high | ss_cold_highrc, -40 C, 1.32/1.32 | 117.56 | -19.6 | 123.1 | **-4.65** (794 MHz) | -0.10 | 62.7 | 5.7 | 93.0 | 30.7 |
+| tt_cold | tt, -40 C, 1.2/1.2 | 113.54 | -10.3 | 105.4 | 13.0 | -0.12 | 66.6 | 4.9 | 90.0 | 33.3 |
+| tt_hot | tt, 85 C, 1.2/1.2 | 111.65 | -11.8 | 93.7 | 16.2 | -0.09 | 59.4 | 4.7 | 63.2 | 38.1 |
+| ff_wcs_hot | ff_cold_highrc, 85 C, 1.32/1.32 | 114.35 | -18.6 | 97.9 | 15.7 | -0.10 | 64.0 | 4.9 | **8.3** | 38.1 |
+| ss_bcs_cold | ss_hot_lowrc, -40 C, 1.08/1.08 | 109.51 | -2.0 | 107.5 | 19.5 | -0.12 | 66.5 | 4.7 | 72.2 | 37.7 |
+| tt_vdda_low | tt, 27 C, 1.08/1.32 | 112.22 | -11.3 | 104.8 | 18.0 | -0.10 | 66.1 | 5.2 | 81.6 | 37.7 |
+| tt_vddo_low | tt, 27 C, 1.32/1.08 | 112.97 | -10.1 | 93.2 | 16.6 | -0.10 | 55.6 | 4.4 | 100.7 | 32.9 |
+
+Every binding row held at every case (zt at least 107.61 dBOhm, phase within -19.65 deg, Re{Zin}
+at most 123 Ohm, test conversion within 0.12 dB, loops at least 55.6 deg, settled by 5.7 us); the
+feedthrough row missed everywhere, as at the locked corners (1.35-3.66). Three project rows missed,
+each kept as a row at its crossing in signoff/tia.toml and listed in the pending list:
+- **Headroom at ff, 85 C, 1.08 V (headroom_ff_hot_low): 10.6 mV**, the cascode MC at code 1111 (M5
+  27 mV). Cause: VCAS is set by MNC over the triode MT4 so that D4 follows M3's Vds (the mirror's
+  ratio), and at low supply and high current V1 sits low; M4 keeps 321 mV there, so VCAS could give
+  up about 80 mV, but that moves D4 away from AIN and the mirror's ratio (and Z_T at ss_hot_lowrc,
+  0.66 dB over its floor under mismatch) with it. Not attempted.
+- **Headroom at ff with wcs passives, 85 C, 1.32 V (headroom_ff_hot_high): 8.3 mV**, the booster's
+  load M5 at code 1111. First attempt (recorded): M5, its unit MNB and the stack's sink MNS from 4/2
+  to 8/2 um (same ratios, Vdsat down by about 1/sqrt 2), in the schematic and the core alike (LVS
+  matched): 100.9 mV at this crossing, but 36.5 mV at ss_hot_lowrc (M2 at code 1111, from 53.2) and
+  a mirror pole still met (1133 MHz): at the wider MNS, VB2 no longer sits where the booster's M2
+  needs it at the slow hot corner. With MNS kept at 4/2 instead, every corner went negative
+  (-27 to -8 mV) and the mirror pole fell to 847 MHz. Both reverted (`signoff sim signoff/tia.toml
+  headroom preamp --corner ...` on the working tree after commit 8481e88).
+- **Least Re{Zin} at ss with wcs passives, -40 C, 1.32 V (rin_positive_ss_cold_high): -4.65 Ohm at
+  794 MHz.** At the locked ss_cold_highrc (1.08 V) it is 9.6 Ohm. The booster's regulation is
+  fastest there (its loop gain 41.9 at DC), and the input's reactance is C0's; the pre-amp alone keeps
+  4.1 Ohm. Not attempted, and no bench has looked for an oscillation through it: a series
+  resonance at 794 MHz with C0's 200 fF would need about 200 nH, far above a bond wire's, but the
+  finding stands until a bench shows it harmless.
+
 ## Attempts at missed limits
 
 ### Feedthrough loop with 2 fF (project row feedthrough, at most 0.5)
@@ -527,6 +571,13 @@ notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five 
   clear of the gate capacitors' n-well (the taller fingers reached it: LVS saw VDDA shorted to VSSA).
   Headroom at ss_hot_lowrc 53.2 mV (`signoff sim signoff/tia.toml headroom --corner ss_hot_lowrc
   --samples 0`, on the working tree after commit ee6daef); the bounding box is unchanged.
+- **The shield's M4 wall could not be shown by the coupling row.** A planted cut of the wall's ground
+  (its via3 stack left out, so the wall floats while LVS still matches) left the V2-to-AIN coupling at
+  48.66 aF at tt, the same figure as the grounded wall (`signoff sim signoff/tia.toml coupling
+  --corner tt --samples 0` on a copy with the line removed and on commit 8481e88, 2026-12-23). So on
+  the capacitance-only extraction the wall carries none of the coupling: the figure is set by the
+  paths that do not cross it (the cause was not looked into further). No shield fault is entered,
+  since none of the checks can see it; the layout fault that is entered is one LVS catches.
 - **The chain's phase lagged 3-4 deg more on the extraction** (-21.7 deg at ss_cold_highrc). Fix: the
   buffer's RH from 7 to 6 um (more lead): -19.1 to 0.0 deg over the corners, for 0.6 dB at
   ss_hot_lowrc (107.3 dBOhm).
