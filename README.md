@@ -115,11 +115,11 @@ make test       # the whole sign-off (every bench at the five corners, mismatch 
 | rtl/ | tia_ctrl.sv, the trim decoder and mode logic |
 | flow/ | the Yosys script for tia_ctrl and the converter that writes its SPICE in the kit's port order |
 | netlist/ | hand-written SPICE above the leaves: tia_core (pre-amp + Cherry-Hooper), tia_top (the IP) |
-| benches/ | plain ngspice decks, one a bench, and the shared fixture (package, IREF, trim code, electrode loads) |
+| benches/ | plain ngspice decks, one a bench, and the shared fixture (package, IREF, trim code, electrode loads); logic/, the Icarus testbench and reference model of tia_ctrl (command bench logic.py) |
 | signoff/ | tia.toml (cells, benches, the project's rows), tia.limits.toml (an equal copy of the locked limits), pending |
 | doc/ | design notes (each failure met, its cause and fix), the review table (design_review.rst), the layout PNG |
 | layout/ | tia_core.tcl, the one Magic script that draws the core |
 | tests/ | the loops bench's known-answer test; faults/ the planted faults |
 
 Not built yet (each stands in the pending list): the drawn and extracted core, the Python model and its
-known-answer tests, the logic's own bench and OpenROAD flow, the datasheet.
+known-answer tests, the logic's OpenROAD flow, the datasheet.

@@ -325,6 +325,50 @@ servo's tail, five decades under its 0.01.
 - **Outputs equal to an input or to each other (TST = NRMB = TEST, NRM = TSTB) became bare wires,**
   which a SPICE subcircuit cannot hold without an ideal element. Fix: insbuf with sg13g2_buf_1.
 
+### The logic bench (benches/logic.py, benches/logic/)
+
+The bench compiles one SystemVerilog testbench twice in Icarus 13: on rtl/tia_ctrl.sv, and on the
+gate netlist build/logic/tia_ctrl.v (the one converted into the SPICE subcircuit that the analog
+benches simulate; its path is named once, in the bench's command in signoff/tia.toml) with the
+kit's sg13g2 cell models. The reference model is a table of the 16 thermometer words and of TEST's
+two mode words, written from the outputs' specification; the testbench checks the table's outputs in
+the sweep a second way (count of ones equal to the code, ones contiguous from bit 0, the mode
+outputs' relations), and a reference error voids the run. Counting: one failure for each output
+vector (CTH, FTH, NRM, NRMB, TST, TSTB) that differs from the reference, by !==, in one of the 512
+combinations (at most 3072 a view); unknowns are the output bits that are X or Z 10 ns after time
+zero, every input driven at time zero (code 1000/1000, normal mode).
+
+- **With cell = "tia_ctrl" the bench gave no figures** (`signoff sim`: "the command of bench logic
+  never read $SIGNOFF_NETLIST, so its figures are not this circuit's"). Cause: a command bench that
+  names a cell must simulate it through the SPICE netlist the sign-off hands it; this bench reads the
+  gate-level Verilog. Fix: no cell, and no_corners; the bench checks itself that the netlist it is
+  given holds module tia_ctrl and kit cells (cells_gates), and fails otherwise.
+- **Icarus prints 68 "sorry: ifnone with an edge-sensitive path is not supported"** on the kit's
+  cell models. Only the specify blocks are skipped, whose delays are all 0.0 in the kit's models: the
+  gate view is a zero-delay functional simulation, sampled 10 ns after each input change. Not a
+  failure; the messages stay in gates.compile.log.
+- **The planted fault's netlist holds a tie cell.** With CTH[k] = (TC >= k), CTH[0] is constant 1;
+  the flow's hilomap put an sg13g2_tiehi on it (51 cells in place of 47), and its Icarus model drives
+  1, so the gate view caught the fault as the RTL did.
+- The bench's own checks, run by hand on copies in /tmp (not committed): a reference table with one
+  wrong word (code 0111) voided the run with 62 reference errors and exit status 1; NRM tied to Z in the
+  RTL gave unknowns_rtl = 1 and failures_rtl = 512; a missing netlist, the RTL given as the netlist, a
+  testbench that printed no summary and one that did not compile each ended the bench with exit status
+  1 and no figures.
+
+Figures: `signoff sim signoff/tia.toml logic --corner tt --samples 0 --out build/sim_logic` after
+`make netlists`, commit 8f3445b, 2026-12-23: failures_rtl = 0, failures_gates = 0, failures = 0,
+unknowns_rtl = 0, unknowns_gates = 0, unknowns = 0, combinations_rtl = combinations_gates = 512,
+cells_gates = 47; rows logic_bench and logic_unknowns met. CPU time: 0.21 s user and 0.09 s system
+for benches/logic.py alone, 1.70 s user and 0.11 s system for the whole `signoff sim` call.
+
+Planted fault (tests/faults/coarse_boundary_ge.patch, CTH[k] = (TC >= k)), checked by hand on the
+tracked files of commit 8f3445b copied to /tmp (git archive), patched with patch -p1, then
+`make netlists` and the same `signoff sim` call, 2026-12-23: failures_rtl = 480, failures_gates = 480,
+failures = 960 (15 coarse codes 0000 to 1110, each in 32 combinations of TF and TEST), unknowns = 0;
+row logic_bench missed, exit status 1. The unpatched copy met both rows. The sign-off's faults check
+itself was not run (the lead runs the whole sign-off).
+
 ## Test path (tia_testpath)
 
 - **A plain transmission gate with stiffly driven gates cost too much capacitance:** 269 ohm per
