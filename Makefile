@@ -1,12 +1,14 @@
 # limber-disc: sustaining TIA for a 149.3 MHz MEMS disc resonator, IHP SG13G2.
 #   make            deps, netlists, logic, then every bench at tt: the results table
-#   make netlists   leaf schematics and the synthesised logic into build/ (nothing else)
+#   make netlists   leaf schematics and the logic (synthesised, and routed by make flow) into build/
+#   make flow       the logic placed and routed by the kit's stock OpenROAD flow (ORFS) in build/flow
 #   make layout     the drawn core: build/layout/tia_core.gds (and .mag), and its LVS schematic
 #   make test       the known-answer tests (pytest), the drawn core's sign-off (signoff/core.toml), the
 #                   whole sign-off (signoff run signoff/tia.toml),
 #                   then the pending list
 #   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
-# Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff. PDK_ROOT holds ihp-sg13g2.
+# Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff, openroad, sta, klayout.
+# PDK_ROOT holds ihp-sg13g2; FLOW_HOME is ORFS's flow folder.
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -17,10 +19,10 @@ PYTHON_EXE ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
-NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice
-BENCHES    := zt rin noise testmode power kick startup loops headroom preamp coupling
+NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice build/logic/tia_ctrl.v
+BENCHES    := zt rin noise testmode power kick startup loops headroom preamp coupling flow
 
-.PHONY: all deps netlists layout table test crossings clean
+.PHONY: all deps netlists layout flow table test crossings clean
 all: deps netlists table
 
 deps: build/.deps
@@ -37,12 +39,43 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $*.spice $< >/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* into $@"; rm -f $@; exit 1; }
 
-# The trim and mode logic: Yosys maps the SystemVerilog onto the kit's cells, then the
-# converter writes a SPICE subcircuit in the kit's port order (a generated file, never committed).
-build/logic/tia_ctrl.spice: rtl/tia_ctrl.sv flow/tia_ctrl.tcl flow/vlog2spice.py
+# The trim and mode logic. Yosys maps the SystemVerilog onto the kit's cells: build/logic/tia_ctrl.v,
+# the synthesis netlist, is the logic bench's gate-level view.
+build/logic/tia_ctrl.v: rtl/tia_ctrl.sv flow/tia_ctrl.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/tia_ctrl.yosys.log -c flow/tia_ctrl.tcl
-	$(PYTHON) flow/vlog2spice.py build/logic/tia_ctrl.v $(KITCELLS) $@
+
+# The kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) places and routes the same RTL from
+# flow/orfs/config.mk, with every result, log and report under build/flow (WORK_HOME). It runs
+# from its own synthesis to the final report, then ORFS's KLayout DRC (target drc); one folder
+# is cleared first so that nothing of an older run survives. Two cores; the run's times go to
+# build/flow/time.log. The stamp lists the inputs' hashes: the flow bench refuses results whose
+# inputs changed since. The routed netlist (6_final.v, fill cells already dropped by ORFS) is
+# copied to build/logic/tia_ctrl_routed.v.
+FLOW_DIR    := build/flow
+FLOW_RES    := $(FLOW_DIR)/results/ihp-sg13g2/tia_ctrl/base
+FLOW_INPUTS := rtl/tia_ctrl.sv flow/orfs/config.mk flow/orfs/constraint.sdc flow/orfs/make_tracks.tcl flow/orfs/fastroute.tcl
+flow: build/logic/tia_ctrl_routed.v
+
+$(FLOW_DIR)/inputs.sha256: $(FLOW_INPUTS)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME ($(FLOW_HOME)) holds no ORFS Makefile"; exit 1; }
+	rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
+	TIMEFORMAT='ORFS wall %R s, user %U s, system %S s'; \
+	{ time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(FLOW_DIR) NUM_CORES=2 \
+	    finish drc > $(FLOW_DIR)/orfs.log 2>&1 || { tail -30 $(FLOW_DIR)/orfs.log; exit 1; }; } 2> $(FLOW_DIR)/time.log
+	@cat $(FLOW_DIR)/time.log
+	sha256sum $(FLOW_INPUTS) > $@
+
+build/logic/tia_ctrl_routed.v: $(FLOW_DIR)/inputs.sha256
+	@mkdir -p $(@D)
+	cp $(FLOW_RES)/6_final.v $@
+
+# The SPICE subcircuit that every analog bench simulates: the converter writes the routed netlist
+# with the kit's port order of each cell and the RTL's port order of the block (a generated file,
+# never committed).
+build/logic/tia_ctrl.spice: build/logic/tia_ctrl_routed.v rtl/tia_ctrl.sv flow/vlog2spice.py
+	$(PYTHON) flow/vlog2spice.py $< $(KITCELLS) $@ --ports rtl/tia_ctrl.sv
 
 # The drawn core. Magic draws it from the one script into .mag files, and a fresh Magic writes
 # the GDS from them (written in the drawing session, the rppd lost its pSD). Magic writes rppd
