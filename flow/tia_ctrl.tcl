@@ -1,11 +1,9 @@
 # Synthesis of rtl/tia_ctrl.sv onto the IHP sg13g2 standard cells (typical Liberty).
 # Run from the repository root with PDK_ROOT set:
 #   yosys -q -l build/logic/tia_ctrl.yosys.log -c flow/tia_ctrl.tcl
-#   python3 flow/vlog2spice.py build/logic/tia_ctrl.v \
-#       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-#       build/logic/tia_ctrl.spice
-# Output: build/logic/tia_ctrl.v (gate-level Verilog, scalar ports); the converter turns
-# it into the SPICE subcircuit with the kit's port order and VDD/VSS on every instance.
+# Output: build/logic/tia_ctrl.v (gate-level Verilog, scalar ports), the logic bench's
+# gate-level view. The analog benches simulate the routed netlist of the OpenROAD flow
+# instead (flow/orfs, `make flow`), which flow/vlog2spice.py turns into SPICE.
 # The logic is combinational: no dfflibmap.
 
 yosys -import

@@ -41,6 +41,13 @@ pA/rtHz; test conversion -0.15 to -0.09 dB; power 7.99 mW at tt, settled; settle
 (row 100 aF). Unmet, in the pending list: headroom 39.7 mV at ss_hot_lowrc code 1111, feedthrough
 1.32-2.80. The table below is run S2 of the previous landing, on the bare schematic, superseded.
 
+**The logic's OpenROAD flow, run F1:** `make deps netlists` then `signoff sim signoff/tia.toml flow
+--corner tt` on a fresh clone of commit dc216e6 (2026-12-23): tia_ctrl placed and routed by the kit's
+stock ORFS flow, 94 cells in a 96.0 x 94.5 um die, 0 router DRC violations, 0 local violations of the
+kit's KLayout deck; worst slack with a 10 ns virtual clock and a 5 % derate 0.376 ns at the slow
+corner and 0.159 ns at the fast one (both hold; setup 5.10 and 5.63 ns); about 70 s of CPU. Every
+analog bench now simulates this routed netlist (design notes, Logic, OpenROAD flow).
+
 All figures below come from one run, **run S2**: `signoff run signoff/tia.toml`, as `.ci/run` calls it on a fresh clone (the whole sign-off:
 every bench at the five locked corners, 50 mismatch samples at tt for the locked row and 50 each at
 ss_hot_lowrc and ss_cold_highrc), 2026-12-23 07:00 UTC, on commit bf8bf75, schematic netlists (the core
@@ -94,14 +101,17 @@ the pair (design notes, pre-amplifier). Both are printed, named.
   Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that failed stands in the pending list (`signoff/pending`), which `make test` prints after it.
 - ngspice 45 with the kit's OSDI models, xschem (netlists the leaf schematics), Yosys with read_slang
-  (synthesises the logic onto the kit's sg13g2 cells), Python 3 with the packages of requirements.txt.
+  (synthesises the logic onto the kit's sg13g2 cells), OpenROAD-flow-scripts at `$FLOW_HOME` with
+  OpenROAD, OpenSTA (`sta`) and KLayout (places and routes the logic), Python 3 with the packages of
+  requirements.txt.
 - The kit: IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Commands
 
 ```
 make            # Python packages, netlists, logic, then every bench at tt: one table of figures
-make netlists   # only the netlists: build/netlists/*.spice from xschem/*.sch, build/logic/tia_ctrl.spice from rtl/
+make netlists   # only the netlists: build/netlists/*.spice from xschem/*.sch, build/logic/tia_ctrl.spice from rtl/ (through make flow)
+make flow       # the logic placed and routed by ORFS into build/flow; build/logic/tia_ctrl_routed.v
 make test       # the whole sign-off (every bench at the five corners, mismatch runs, the lock), then the pending list
 ```
 
@@ -113,13 +123,13 @@ make test       # the whole sign-off (every bench at the five corners, mismatch 
 |---|---|
 | xschem/ | leaf schematics: tia_preamp, tia_ch, tia_buf, tia_bias, tia_testpath |
 | rtl/ | tia_ctrl.sv, the trim decoder and mode logic |
-| flow/ | the Yosys script for tia_ctrl and the converter that writes its SPICE in the kit's port order |
+| flow/ | the Yosys script for tia_ctrl, its ORFS configuration and constraints (flow/orfs/), and the converter that writes the routed netlist's SPICE in the kit's port order |
 | netlist/ | hand-written SPICE above the leaves: tia_core (pre-amp + Cherry-Hooper), tia_top (the IP) |
 | benches/ | plain ngspice decks, one a bench, and the shared fixture (package, IREF, trim code, electrode loads) |
 | signoff/ | tia.toml (cells, benches, the project's rows), tia.limits.toml (an equal copy of the locked limits), pending |
-| doc/ | design notes (each failure met, its cause and fix), the review table (design_review.rst), the layout PNG |
+| doc/ | design notes (each failure met, its cause and fix), the review table (design_review.rst), the layout PNGs of the core and the routed logic |
 | layout/ | tia_core.tcl, the one Magic script that draws the core |
 | tests/ | the loops bench's known-answer test; faults/ the planted faults |
 
 Not built yet (each stands in the pending list): the drawn and extracted core, the Python model and its
-known-answer tests, the logic's own bench and OpenROAD flow, the datasheet.
+known-answer tests, the logic's own bench, the datasheet.

@@ -325,6 +325,69 @@ servo's tail, five decades under its 0.01.
 - **Outputs equal to an input or to each other (TST = NRMB = TEST, NRM = TSTB) became bare wires,**
   which a SPICE subcircuit cannot hold without an ideal element. Fix: insbuf with sg13g2_buf_1.
 
+### OpenROAD flow
+
+`make flow` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, `$FLOW_HOME`) on
+rtl/tia_ctrl.sv from flow/orfs/config.mk: ORFS's own synthesis (slang front end), floorplan, place,
+route, fill, final report, then ORFS's KLayout DRC, all under build/flow (WORK_HOME). `make
+netlists` depends on it: build/logic/tia_ctrl.spice, the netlist every analog bench simulates, is now
+flow/vlog2spice.py's conversion of the routed 6_final.v (copied to build/logic/tia_ctrl_routed.v for
+the logic bench); build/logic/tia_ctrl.v, the Yosys netlist of flow/tia_ctrl.tcl, stays for the logic
+bench's gate-level run. The command bench `flow` (benches/flow.py, no corners) reads what `make flow`
+built, so `make test` builds it through its netlists prerequisite; the bench refuses results whose
+inputs changed since (a stamp of their hashes) and fails on any missing report or unread line.
+
+Constraints (flow/orfs/constraint.sdc, reasons in its comments): a virtual clock of 10 ns, the
+register clock that launches TC, TF and TEST, so that the mode outputs settle within one cycle of a
+100 MHz register clock after the write that changes TEST (the trim code is static in operation);
+input and output delays of 20 % of the period each (early delays 0), a sg13g2_buf_1 driving each
+input, 10 fF on each thermometer bit and 50 fF on each mode output (gate and wire estimates from
+tia_bias and tia_testpath), and set_timing_derate 0.95 early, 1.05 late. The flow repairs both
+Liberty corners of the kit (CORNERS = slow fast, 1.08 V 125 C and 1.32 V -40 C) with 50 ps setup and
+hold margins; the bench's final STA loads one corner's Liberty at a time in OpenSTA, with the routed
+netlist, the flow's OpenRCX parasitics and the same SDC.
+
+Figures (`signoff sim signoff/tia.toml flow --corner tt` after `make deps netlists` on a fresh clone
+of commit dc216e6, 2026-12-23; the same in the worktree): 94 cells (47 logic, 43 port buffers, 4
+fanout buffers) on a 61.4 x 56.7 um core in a 96.0 x 94.5 um die, 13.5 % utilisation; router DRC 0
+(13 violations at its first iteration, 0 after the fourth); KLayout minimal deck 0 local violations,
+15 chip-level density and coverage items (below); slow corner setup 5.0975 ns, hold 0.3762 ns;
+fast corner setup 5.6251 ns, hold 0.1587 ns; no slew, capacitance or fanout violation at either
+corner. ORFS's own final report gives the same worst setup slack (5.10 ns). The longest path, TC[1]
+to CTH[14] at the slow corner, is 0.90 ns after its input delay. The flow took 60-64 s of wall time
+and 69-72 s of CPU (user and system; build/flow/time.log), its steps 17 s of that. The testmode
+bench at tt on the routed netlist gave test_error_db -0.1039 against -0.1048 on the synthesis
+netlist (`signoff sim signoff/tia.toml testmode --corner tt --samples 0`, same day).
+doc/tia_ctrl_layout.png is the routed layout (flow/layout_png.py on 6_final.gds, reduced to 640 px
+with ImageMagick).
+
+- **The stock power grid did not fit a 40 um core** (PDN-0185: insufficient width for the TopMetal1
+  straps at 40.32 um; the platform's strap pitch is 75.6 um at an offset of 13.6 um). Fix: a
+  61.44 um wide core; the platform's grid is kept as it is.
+- **The core's lower edge moved from 17.01 to 18.90 um** (IFP-0028): rows start on the 3.78 um row
+  grid counted from the die's origin. Fix: core edges on that grid (18.90, 75.60).
+- **OpenROAD writes the module's ports in an order of its own** (NRM, NRMB, TEST, TST, TSTB, CTH,
+  FTH, TC, TF) and keeps buses (TC[3]); the converter took the order from the netlist, so the
+  subcircuit would have met tia_top's instance with its pins shifted. Fix: vlog2spice.py --ports
+  takes the order from the RTL's module header and checks that the netlist has the same port bits;
+  the subcircuit line equals the synthesis netlist's. The converter now also stops on any statement
+  it does not understand (it used to skip an instance with no connections, such as a fill cell's,
+  in silence) and keeps cells with supply pins only on VDD and VSS (ORFS drops fill cells from
+  6_final.v, so none appear).
+- **The kit's minimal KLayout deck reports 15 violations on the routed block, all global density or
+  800 x 800 um coverage rules** (Activ, GatPoly, Metal1-5, TopMetal1-2), which the chip's fill meets,
+  not a block of 96 um. The bench counts rules whose description names a density or a coverage ratio
+  apart (klayout_drc_density, printed) and gates the rest (project row flow_klayout_drc, 0): fill
+  cells are placed after the router's own check, so only this deck sees them.
+- **The bench's first STA read printed 0 slack at both corners:** OpenSTA's sta::worst_slack_cmd
+  returns seconds, which the script formatted in ns. Fix: the worst slacks are the least of each
+  output's slack_max and slack_min properties (ns), every one of the 34 outputs must have both, and
+  report_worst_slack prints the cross-check in the log. A period cut to 1 ns gives -0.30 ns at the
+  slow corner (a scratch run), so the check does see a miss.
+- **The detailed router's 5_route_drc.rpt is empty when it is clean.** An empty file alone could as
+  well be a router that never wrote it; the bench reads the route log's last violation count before
+  'Complete detail routing' and requires the report's entries to equal it.
+
 ## Test path (tia_testpath)
 
 - **A plain transmission gate with stiffly driven gates cost too much capacitance:** 269 ohm per
