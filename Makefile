@@ -14,6 +14,7 @@ SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME  ?= /opt/orfs/flow
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
