@@ -76,24 +76,27 @@ def devices(found, leaf, model, drain, gate):
     return names, path
 
 
-def top_deck(root, header, cells_file, found, control):
+def top_deck(root, header, cells_file, found, control, lines="", klu=True):
     """A whole-IP deck: the corner's header, the cells, the shared fixture inlined (its own includes
     and default supplies dropped: the corner's .param vdd and vddo come from the header), the
     hand-written levels (tia_core only where the cells do not define it, as an extracted core does),
-    and a control block."""
+    the caller's own netlist lines (sources, loads, node sets), and a control block. klu=False keeps
+    ngspice's default solver, for a deck that runs .noise (KLU breaks it)."""
     read = lambda name: open(os.path.join(root, name)).read()
     strip = lambda s: "\n".join(l for l in s.splitlines() if not re.match(r"(?i)\.include|\.param\s+vdd\s*=", l))
     core = "" if "tia_core" in found else read("netlist/tia_core.spice")
+    solver = ("* KLU: some 20 times faster than Sparse 1.3 on the extracted core (no .noise in this deck)\n.options klu"
+              if klu else "* Sparse 1.3, ngspice's default solver: this deck runs .noise, which KLU breaks")
     return f"""* a whole-IP deck of a command bench
 .include {header}
 .include {cells_file}
 .param code_c=8 code_f=8 test=0 ramp=0
-* KLU: some 20 times faster than Sparse 1.3 on the extracted core (these benches run no .noise)
-.options klu
+{solver}
 {strip(read("benches/fixtures/tia_fixture.inc"))}
 {strip(read("benches/fixtures/pads_idle.inc"))}
 {strip(core)}
 {strip(read("netlist/tia_top.spice"))}
+{lines}
 .control
 set num_threads=1
 {control}
