@@ -530,3 +530,90 @@ notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five 
 - **The chain's phase lagged 3-4 deg more on the extraction** (-21.7 deg at ss_cold_highrc). Fix: the
   buffer's RH from 7 to 6 um (more lead): -19.1 to 0.0 deg over the corners, for 0.6 dB at
   ss_hot_lowrc (107.3 dBOhm).
+
+## Model
+
+model/ (Python, numpy and scipy) fits each corner's Z_T(s) and i_n^2(f) from the extracted core's AC
+and .noise runs, closes the loop with the resonator and holds the test-mode conversion; `model` is its
+command bench (model/bench.py, the same cells as loops). Methods: Z_T(s) = s * sum r_i/(s - p_i) by
+vector fitting (the Sanathanan-Koerner iteration in a partial-fraction basis, weighted to relative
+error), 40 points a decade from 1 MHz to 3.16 GHz, 130-170 MHz left out; i_n^2(f) as a ratio of
+polynomials in f^2, 20 points a decade, fitted the same way; the order of each fit is the lowest whose
+rms residual on both sides of the gap is within 0.01 dB (Z_T) or 0.1 dB (noise), so it is chosen by
+the data beside the gap alone. Zin, Zout and the reverse transmission come from the transistors at
+149.3 MHz (they only enter Rtot). Loop, pulling and Leeson form as in the plan (architecture, Model)
+and the thesis "Design and Implementation of a Transimpedance Amplifier for Disc-Like MEMS
+Oscillators", section 2.2; F of the Leeson form is read as i_n^2 Rx/(4kT), the TIA's noise over the
+motional resistance's own, so that 1 + F is the TIA's noise factor with Rx as its source (the thesis
+does not say what its F is referred to). The amplitude is where the fundamental Re{Z_T,1} of a
+transient falls to Rtot: a sine through 140 kOhm (Rx) and a DC block into ELIN, growing 12.5 % a
+cycle for 40 cycles. It assumes the TIA limits the loop; if the disc's own nonlinearity limits it
+first, the amplitude and P_o are smaller and the phase noise higher. The phase noise is an estimate
+from .noise: white noise at f0, no flicker noise turned up to the carrier.
+
+Figures (`signoff sim signoff/tia.toml model --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+--samples 0 -j 2`, commit 9e2606f, 2026-12-23; extracted core):
+
+| Figure | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc |
+|---|---|---|---|---|---|
+| startup_margin (>= 1.3) | 3.138 | 1.664 | 3.732 | 4.757 | 2.734 |
+| re_margin | 3.081 | 1.660 | 3.529 | 4.531 | 2.734 |
+| startup_margin_400k (stretch >= 1.4 at tt) | 1.102 | 0.584 | 1.311 | 1.670 | 0.960 |
+| model_error_db (+-0.5) | -0.004 | +0.001 | -0.008 | -0.003 | +0.002 |
+| zt_spice_db | 112.90 | 107.38 | 114.42 | 116.51 | 111.69 |
+| fit poles; rms residual below / above the gap, dB | 13; 0.0026 / 0.0064 | 13; 0.0021 / 0.0075 | 13; 0.0025 / 0.0073 | 13; 0.0024 / 0.0034 | 14; 0.0006 / 0.0031 |
+| rin_ohm, rout_ohm (Re, with C0) | 98.0, 541.7 | 99.9, 581.9 | 130.0, 591.0 | 113.2, 483.8 | 86.0, 509.5 |
+| pulling_ppm (Rx 140 k) | -12.75 | -4.44 | -22.70 | -21.09 | +0.08 |
+| in_pa (noise fit at 149.3 MHz) | 13.40 | 13.84 | 12.21 | 12.53 | 12.53 |
+| noise_f (F) | 1516 | 1355 | 1622 | 1706 | 1706 |
+| amplitude_ua (i_o), vout_amp_v | 3.644, 0.519 | 2.759, 0.388 | 3.151, 0.485 | 3.981, 0.591 | 3.988, 0.561 |
+| pn_1k_dbc, pn_1m_dbc (estimates) | -88.8, -108.7 | -86.1, -106.0 | -88.3, -108.2 | -90.1, -110.0 | -90.1, -110.1 |
+
+The start-up margin holds at every corner (least 1.66, ss_hot_lowrc); the stretch row with the
+fitted 400 kOhm resonator is missed at tt (1.10 against 1.4), as the plan foresaw (it needs about
+115 dBOhm). The model predicts the transistors' |Z_T| at 149.3 MHz within 0.01 dB and its phase within
+0.06 deg, from data that stop at 125.9 and resume at 177.8 MHz. The noise fit at 149.3 MHz reads
+13.40 pA/rtHz at tt against 13.34 from the noise bench (0.4 %). CPU time of the bench at tt: 58.3 s
+user for the whole `signoff sim ... model --corner tt --samples 0` (about 52 s of it the bench and its
+three ngspice runs: ac 10 s, noise 4 s, drive about 30 s, the fits 1 s); the five corners took 283 s,
+and the planted fault reruns them once more.
+
+Planted fault (tests/faults/preamp_load_half.patch, R1 at 3.75 um in place of 7.5 um in the schematic
+and layout/tia_core.tcl): by hand in a copy of the tracked tree at commit 9e2606f, `patch -p1`, `make netlists layout`
+(extraction and LVS pass), `signoff sim signoff/tia.toml model --corner ss_hot_lowrc --samples 0`:
+Z_T 103.03 dBOhm (107.38 without the fault), startup_margin 1.008, row startup_margin missed; the
+model still agrees with its transistors (+0.003 dB). The faulted copy was run at ss_hot_lowrc only.
+
+- **The plan's "about 3 zeros and 5 poles" cannot describe the extracted chain from 1 MHz to 3 GHz.**
+  With 5 poles the fit left 10.7 dB rms above the gap and predicted 107.0 dBOhm at 149.3 MHz against
+  112.9 (tt, first AC run, 20 points a decade); 9 to 12 poles left 0.1-0.2 dB rms and up to +0.23 dB
+  of error at 149.3 MHz. Cause: the couplings and servos put three poles and zeros below 50 MHz, and
+  the upper skirt carries the buffer, the gates and the package as well as the chain's own poles
+  (its phase turns through more than 360 deg by 3 GHz). Fix: the order is chosen by the residual
+  beside the gap (the lowest within 0.01 dB rms): 13 or 14 poles at the five corners.
+- **A .noise deck spent 37 s in its operating point** (Sparse 1.3 with dynamic gmin stepping on the
+  extracted core; the noise points themselves take about 0.1 s each). Fix: the noise deck starts from
+  the ac deck's KLU operating point by node sets (`print all` of the op plot, 873 node voltages): 1 s,
+  and in_pa equal to 1e-8 (13.342001744 against 13.342001841 pA/rtHz at tt).
+- **KLU refuses node sets** ("KLU mode cannot create a new element ... for .nodeset", then "out of
+  memory"): the drive deck, which needs KLU, solves its own operating point (3.7 s).
+- **The AC and noise sweeps did not share their points:** ngspice's .ac spreads a decade sweep so that
+  it ends on the stop frequency (a ratio of 1.0592909 for 40 a decade to 3 GHz), .noise steps by
+  exactly 10^(1/N). Fix: both stop at 10^9.5 Hz, on both grids; the bench converts e_out/|Z_T| at the
+  shared points and fails if that differs from ngspice's own inoise by more than 0.1 %.
+- **A drive that grows each cycle is a complex frequency.** A sine growing 12.5 % a cycle is s =
+  theta + jw with theta/w = 1.9 %, and the chain answered with Z_T(theta + jw): the first cycle read
+  112.64 dBOhm and -12.3 deg against 112.90 and -10.9 from the AC run (tt; the group delay is near
+  1.6 ns). Fix: each cycle's gain is multiplied by Z_T(jw)/Z_T(theta + jw) from the fit (it continues
+  off the jw axis exactly); the first cycle then reads 112.900 dBOhm. About 1 deg of phase remains,
+  the integration's (32 steps a cycle against 64 moved it 0.8 deg): it changes Re{Z_T,1} by 0.3 %.
+- **Transients on the extracted core are dear** (about 20 ms a step): a staircase of 8 amplitudes, 8
+  cycles each, took 77 s at tt; the exponential drive over 40 cycles takes about 30 s. ngspice's
+  truncation tolerance trtol 20 in the drive deck alone took 1,311 steps for 1,563 and moved i_o by
+  0.08 % (3.644 against 3.647 uA at tt); reltol 1e-3 saved a little more and was not taken.
+- **A known-answer test passed a factor-2 bug.** np.allclose adds an absolute tolerance of 1e-8, and
+  noise densities are near 1e-23 A^2/Hz, so the 4kT/R test accepted e_out^2/|Z_T|^2 doubled. Fix:
+  atol = 0. Each of eleven planted slips in the model's functions (a factor 2 in the conversion, in
+  4kT/R, in F, in the Leeson form, in P_o, in the integral, in the fundamental, in the test-mode
+  input term; the sign of the conversion and of the pulling; the growth correction inverted) then
+  fails at least one test.
