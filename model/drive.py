@@ -10,7 +10,7 @@ fundamental gives Z_T,1 = V_1(ELOUT)/I_1(ELIN) at that cycle's drive.
 
 A drive that grows as exp(theta t) is a signal at the complex frequency s = theta + jw, and in the
 linear range the TIA answers it with Z_T(theta + jw), not Z_T(jw): with 12.5 % a cycle that reads
-about 0.25 dB low and 1.4 deg late at 149.3 MHz (the chain's group delay is near 1.6 ns). Each cycle's
+about 0.26 dB low and 0.3 deg late at 149.3 MHz (the chain's group delay is near 1.6 ns). Each cycle's
 gain is therefore corrected by Z_T(jw)/Z_T(theta + jw) from the fitted model (growth_correction); the
 first cycle, still linear, must then agree with the AC run, which the bench prints (drive_small_db).
 
