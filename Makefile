@@ -18,7 +18,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice
-BENCHES    := zt rin noise testmode power kick startup loops headroom preamp coupling
+BENCHES    := zt sweep rin noise testmode power kick startup loops headroom preamp coupling
 
 .PHONY: all deps netlists layout table test crossings clean
 all: deps netlists table

@@ -1,5 +1,5 @@
 * kick: supply- and bias-loop stability of tia_top with no resonator (review R4)
-* Run 1 (the plan's figure): a 1 uA, 1 ns current pulse into ELIN at 100 ns; ring_ratio is
+* Run 1 (the plan's figure): a 1 uA, 1 ns current pulse into ELIN at 20 ns; ring_ratio is
 *   |v(ELOUT) - its DC| 100 ns after the peak of the response, over that peak.
 * Run 2 (second review of the plan, case 2: a mode that grows slowly can pass one instant's ratio):
 *   a 10 uA, 0.1 ns pulse (its spectrum is flat to several GHz, with no null at 1 GHz), run to 2.5 us;
@@ -10,7 +10,7 @@
 .param code_c=8 code_f=8 test=0 ramp=0
 .include fixtures/tia_fixture.inc
 .include fixtures/pads_idle.inc
-iin 0 ELIN dc 0 pulse(0 1u 100n 10p 10p 1n 1)
+iin 0 ELIN dc 0 pulse(0 1u 20n 10p 10p 1n 1)
 
 * KLU solves the extracted core's matrix (about 3,000 equations, 3,000 wiring capacitors) some 20
 * times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
@@ -18,8 +18,10 @@ iin 0 ELIN dc 0 pulse(0 1u 100n 10p 10p 1n 1)
 .options klu
 .control
 set num_threads=1
-tran 20p 400n 0 20p
-meas tran vdc find v(ELOUT) at=99n
+* steps of at most 50 ps (40 a 2 ns cycle of the booster's 570 MHz loop) to 300 ns after the pulse;
+* the pulse at 20 ns: the operating point needs no settling time before it
+tran 50p 320n 0 50p
+meas tran vdc find v(ELOUT) at=19n
 let dv = abs(v(ELOUT) - vdc)
 * the peak and its time, found by walking the run from the pulse on (a 'when' at a maximum
 * touches and need not cross, and an equality test against a measured maximum can miss)
@@ -28,7 +30,7 @@ let i = 0
 let tpk = 0
 let pk = 0
 while i < length(tt)
-  if (tt[i] ge 100n) and (dv[i] gt pk)
+  if (tt[i] ge 20n) and (dv[i] gt pk)
     let pk = dv[i]
     let tpk = tt[i]
   end
@@ -43,11 +45,14 @@ if tpk eq 0
 else
   print ring_ratio
 end
-alter @iin[pulse] = [ 0 10u 100n 10p 10p 100p 1 ]
-tran 100p 2.5u 0 100p
-meas tran vdc2 find v(ELOUT) at=99n
+alter @iin[pulse] = [ 0 10u 20n 10p 10p 100p 1 ]
+* run 2 looks for slow growth in the late windows: the servos' loops, whose unity-gain frequencies
+* are 43 MHz at most (loops bench), at 500 ps steps (47 a cycle at 43 MHz; the error control takes
+* shorter ones while the kick rings); the fast loops' margins are the loops bench's
+tran 500p 2.5u 0 500p
+meas tran vdc2 find v(ELOUT) at=19n
 let dv2 = abs(v(ELOUT) - vdc2)
-meas tran pk2 max dv2 from=100n to=500n
+meas tran pk2 max dv2 from=20n to=500n
 meas tran pp1 pp v(ELOUT) from=0.5u to=0.9u
 meas tran pp5 pp v(ELOUT) from=2.1u to=2.5u
 let pfloor = 1e-6*pk2

@@ -47,7 +47,9 @@ while k < 3
 * the start-up: both supplies from 0 over 1 us
   alterparam ramp = 1
   reset
-  tran 40n 80u 0 40n
+* steps of at most 100 ns (the settle time is read to 0.1 us against a 50 us row; the servos'
+* time constants are microseconds, the ramp's corners are breakpoints)
+  tran 100n 80u 0 100n
 * each node's last time out of its 10 mV band, or the run's length if it still moves 1 mV or more
 * over the last 20 us (meas max and min over a window always succeed)
   let t1 = vecmax((abs(v(xdut.xcore.v1) - $op1) gt 0.01)*time)

@@ -1,11 +1,8 @@
-* zt: transimpedance Z_T = V(ELOUT)/I(ELIN) of tia_top, mid code 1000/1000, normal mode
-* Figures (architecture, Benches and figures): zt_db and zt_phase_deg at exactly 149.3 MHz;
-* peak_db, how far |Z_T| rises above its 149.3 MHz value anywhere from 1 MHz to 10 GHz;
-* f_3db_mhz, the first frequency above 149.3 MHz where |Z_T| is 3 dB below that value;
-* feedthrough_loop, the largest |Z_T * j*w * 2 fF| where arg Z_T is within 30 deg of -90 deg
-* (review R9: a 2 fF ELOUT-to-ELIN coupling closes a loop there), and the frequency of it;
-* coupling_allowed_af, the ELOUT-to-ELIN coupling that would give that loop a gain of 0.5:
-* 2 fF * 0.5 / feedthrough_loop, in aF, for the datasheet's integration rules.
+* zt: transimpedance Z_T = V(ELOUT)/I(ELIN) of tia_top at exactly 149.3 MHz, mid code 1000/1000,
+* normal mode. Figures (architecture, Benches and figures): zt_db and zt_phase_deg, and both
+* supplies as the run sets them. The wideband figures of the plan's zt bench (peak_db, f_3db_mhz,
+* feedthrough_loop, coupling_allowed_af) are the sweep bench's: the 150 mismatch samples of this
+* bench then cost one operating point and one frequency each (design notes, Benches).
 .param code_c=8 code_f=8 test=0 ramp=0
 .include fixtures/tia_fixture.inc
 .include fixtures/pads_idle.inc
@@ -18,10 +15,9 @@ iin 0 ELIN dc 0 ac 1
 .options klu
 .control
 set num_threads=1
-* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
-op
-let vdda_v = v(vdda_b)
-let vddo_v = v(vddo_b)
+* the supplies as this run sets them: the sources' values (a crossing may set VDDA and VDDO apart)
+let vdda_v = @vsa[dc]
+let vddo_v = @vso[dc]
 print vdda_v
 print vddo_v
 ac lin 1 149.3e6 149.3e6
@@ -29,39 +25,5 @@ let zt_db = vdb(ELOUT)
 let zt_phase_deg = vp(ELOUT)*180/pi
 print zt_db
 print zt_phase_deg
-set zt0 = $&zt_db
-ac dec 100 1e6 1e10
-let f = mag(frequency)
-let zdb = vdb(ELOUT)
-let peak_db = vecmax(zdb) - $zt0
-print peak_db
-let f3 = 0
-let i = 0
-let n = length(f)
-while i < n
-  if (f[i] > 149.3e6) and (zdb[i] < $zt0 - 3) and (f3 eq 0)
-    let f3 = f[i]
-  end
-  let i = i + 1
-end
-let f_3db_mhz = f3/1e6
-print f_3db_mhz
-let ph = vp(ELOUT)*180/pi
-let near = abs(ph + 90) le 30
-let loop2ff = mag(v(ELOUT))*2*pi*f*2e-15*near
-let feedthrough_loop = vecmax(loop2ff)
-let i = 0
-let ff = 0
-while i < n
-  if loop2ff[i] eq feedthrough_loop
-    let ff = f[i]
-  end
-  let i = i + 1
-end
-let feedthrough_f_mhz = ff/1e6
-print feedthrough_loop
-print feedthrough_f_mhz
-let coupling_allowed_af = 2000*0.5/feedthrough_loop
-print coupling_allowed_af
 .endc
 .end

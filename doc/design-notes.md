@@ -443,6 +443,25 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
 - **The loops bench's own decks must not restate the supplies:** the fixture's `.param vdd=1.2
   vddo=1.2` would follow the header's corner values; the bench drops it and inlines the fixture.
 
+- **The whole sign-off took 160 core-minutes** (user time of `make test`, run S5: `.ci/run` on a fresh
+  clone of commit f806158, 2026-12-23 16:40-17:07 UTC), against a budget of 60. Per bench, from the
+  run folders' times: kick 88 min of the runs' summed wall time, zt 69 (155 runs, 150 of them
+  mismatch samples), startup 15, the rest 26. On the extracted core every analysis solves an
+  operating point by gmin stepping (716 iterations, about 3 s; the direct solve fails even with 400
+  iterations), and ngspice reads the models for about 2 s. Fixes: the zt bench reads 149.3 MHz alone
+  (one analysis: the supplies come from the sources' values, not from an operating point of their
+  own), and the wideband figures (peak_db, f_3db_mhz, feedthrough_loop, coupling_allowed_af) move to
+  a new bench, sweep, run once a corner, whose one sweep of 100 points a decade starts at 1.0329 MHz
+  so that a point falls on 149.3 MHz (the 216th); the kick's pulses come at 20 ns in place of 100 ns,
+  its first run at steps of at most 50 ps (40 a cycle of the booster's 570 MHz loop) in place of 20 ps,
+  its second (the late windows, for the servos' slow modes, 43 MHz at most) at 500 ps in place of 100
+  ps; the start-up transient at 100 ns steps in place of 40 ns. At tt: zt 112.90 dBOhm and -10.89 deg
+  unchanged; peak 0.50 dB and feedthrough 2.28 unchanged in the sweep (at 50 points a decade the
+  feedthrough read 2.21, a coarser sampling of its maximum, so 100 stay); kick ring ratio 2.95e-5
+  (2.96e-5 before), late ratio 8.7e-8, trend 0.12 (0.06 before; both windows at the numerical floor);
+  settle 4.67 us (4.74 before). `signoff sim signoff/tia.toml zt sweep kick startup --corner tt
+  --samples 0` on the working tree after commit f806158.
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
