@@ -21,7 +21,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice build/logic/tia_ctrl.v
-BENCHES    := zt rin noise testmode power kick startup loops headroom preamp coupling logic flow model
+BENCHES    := zt sweep rin noise testmode power kick startup loops headroom preamp coupling logic flow model
 
 .PHONY: all deps netlists layout flow table test crossings clean
 all: deps netlists table
