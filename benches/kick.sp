@@ -18,9 +18,10 @@ iin 0 ELIN dc 0 pulse(0 1u 20n 10p 10p 1n 1)
 .options klu
 .control
 set num_threads=1
-* steps of at most 50 ps (40 a 2 ns cycle of the booster's 570 MHz loop) to 300 ns after the pulse;
-* the pulse at 20 ns: the operating point needs no settling time before it
-tran 50p 320n 0 50p
+* steps of at most 50 ps (40 a 2 ns cycle of the booster's 570 MHz loop) to 180 ns after the pulse
+* (the ring is read 100 ns after the peak; a later peak leaves no figure, and the row fails); the
+* pulse at 20 ns: the operating point needs no settling time before it
+tran 50p 200n 0 50p
 meas tran vdc find v(ELOUT) at=19n
 let dv = abs(v(ELOUT) - vdc)
 * the peak and its time, found by walking the run from the pulse on (a 'when' at a maximum

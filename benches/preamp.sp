@@ -4,7 +4,8 @@
 * does at mid code. The Cherry-Hooper stage inside the core loads V1, and the buffer loads V2, as in
 * the IP. G and V1 are probed inside the core: the extracted netlist names the pre-amp's node xpa/G
 * xpa_G, and V1 (between the two stages) V1. The extracted netlist renumbers its devices, so no
-* device operating point is printed here (benches/headroom.sp has the margins).
+* device operating point is printed here (the headroom bench has the margins). Its noise is the
+* noise bench's (on the whole IP).
 * V1's DC is servoed to the replica level VR (pair MSA/MSB steering I_B into MP6R); the servo is a
 * high-pass at V1 near 3 MHz, so peaking is taken against the 149.3 MHz value, as in benches/zt.sp.
 .param vdd=1.2 vddo=1.2
@@ -22,6 +23,9 @@ Iin 0 AIN dc 0 ac 1
 X1 AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
 X2 V2 AOUT IBF1 IBF2 VDDO 0 tia_buf
 .include ../netlist/tia_core.spice
+* KLU (as every bench but noise): the pre-amp's own noise figure, which needed Sparse 1.3 (KLU breaks
+* .noise) and took most of this bench's time, is left to the noise bench's row on the whole IP
+.options klu
 
 .control
 set num_threads=1
@@ -60,10 +64,5 @@ meas ac fg_hz when ag = ag_0/sqrt(2) fall=1
 let fg_mhz = fg_hz/1e6
 print peak_db servo_hp_db rin_min_ohm fg_mhz
 
-* input-referred noise at the point
-noise v(x1.V1) Iin lin 3 149.2e6 149.4e6
-setplot previous
-let in_pa = inoise_spectrum[1]*1e12
-print in_pa
 .endc
 .end

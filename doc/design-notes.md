@@ -460,7 +460,13 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   feedthrough read 2.21, a coarser sampling of its maximum, so 100 stay); kick ring ratio 2.95e-5
   (2.96e-5 before), late ratio 8.7e-8, trend 0.12 (0.06 before; both windows at the numerical floor);
   settle 4.67 us (4.74 before). `signoff sim signoff/tia.toml zt sweep kick startup --corner tt
-  --samples 0` on the working tree after commit f806158.
+  --samples 0` on the working tree after commit f806158. Run S6 (`.ci/run` on a fresh clone of commit
+  a681504, 2026-12-23 18:16-18:29 UTC, exit 0, SIGNOFF OPEN) then took 73.7 core-minutes: kick 22
+  min of summed run time (263 s a run), zt 17.5 (6.8 s a run), start-up 8.5, loops 7.1, preamp 5.9,
+  noise 4.7. Then: the pre-amp bench's own noise point, which alone kept it on Sparse 1.3 (70 s a run;
+  the planted booster fault runs it five times more), is dropped (the noise row is the noise bench's)
+  and the bench runs on KLU (2.5 s at tt, the same Zin and pole); the kick's first run stops 180 ns
+  after the pulse (the ring is read 100 ns after the peak).
 
 ## Crossings
 
