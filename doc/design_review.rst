@@ -5,8 +5,8 @@ Every finding of the reviews of limber-disc, one row each: R1-R9 of the design r
 cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, and S1-S5
 of the review of the second stage (Design review of the plan, "Review of the second stage"). Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
-that covers it. Figures come from run S3 (`.ci/run` on a fresh clone of commit f55fef5; limber-disc, Results),
-on the extracted core, unless another run is named. Severity: high, a binding row or the
+that covers it. Figures come from run S6 (`.ci/run` on a fresh clone of commit a681504, 2026-12-23
+18:16-18:29 UTC, exit 0, SIGNOFF OPEN), on the extracted core, unless another run is named. Severity: high, a binding row or the
 loop's function fails; medium, a figure is wrong or a margin is unseen; low, a document or a method.
 
 .. list-table::
@@ -22,17 +22,17 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Mirror pole at node G: M4's Cgd through the gain G to V1 put C_G near 0.8-1.7 pF, 12-33 deg of lag
      - high
      - M4 cascoded; C_G at most 375 fF, tau_G at most 150 ps; N about 5
-     - row mirror_pole (pre-amp bench fg_mhz) and zt at every corner; met, mirror pole 1167-1219 MHz on the extracted core
+     - row mirror_pole (pre-amp bench fg_mhz) and zt at every corner; met, mirror pole 1191-1243 MHz on the extracted core
    * - R2
      - Phase budget did not close: the tee's zero spent twice, -20 to -30 deg at tt
      - high
      - one signed sheet; the chain's lead is a 100 MHz high-pass at the buffer's gate, paired with lags from the same rppd and cmim
-     - rows zt_phase and peaking at every corner; met, phase -19.1 to 0.0 deg, peaking 1.11 dB at most
+     - rows zt_phase and peaking at every corner; met, phase -18.97 to 0.10 deg, peaking 1.12 dB at most
    * - R3
      - Input resistance and damping at 149.3 MHz: Re{Zin} 3-4 times the DC formula, zeta near 0.2
      - high
      - C_a budget, gm2 sized from Re{Zin} and damping together, M1 one long device
-     - rows rin, rin_positive, preamp_zin, noise at every corner; met, Re{Zin} 86-130 ohm, least 9.9 ohm, pre-amp Zin 31-44 ohm, noise 13.9 pA/rtHz at most
+     - rows rin, rin_positive, preamp_zin, noise at every corner; met, Re{Zin} 86-130 ohm, least 7.9 ohm, pre-amp Zin 30-42 ohm, noise 13.9 pA/rtHz at most; at the crossing ss, -40 C, 1.32 V the least Re{Zin} is -4.65 ohm (row rin_positive_ss_cold_high, unmet, pending)
    * - R4
      - Loop through supply and bias lines (loop gain up to 20 through a bias line)
      - high
@@ -42,12 +42,12 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - DC offsets amplified into saturation (the tee passes DC; mismatch run only at tt)
      - high
      - gm sub-stage biased by mirror copies, V2 AC-coupled into a replica-biased buffer, DC servos of V1 and V2
-     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; met, headroom unmet on the drawn core (39.7 mV, pending); mismatch rows met, least 106.66 dBOhm (ss_hot_lowrc)
+     - rows headroom (codes 0000, 1000, 1111), zt_mismatch, zt_mismatch_extremes; headroom met, 53.2 mV at ss_hot_lowrc once M3:M4 was drawn with the schematic's 8 um fingers (39.7 mV with 4 um fingers); at the ff hot crossings 10.6 and 8.3 mV (rows headroom_ff_hot_low and _high, unmet, pending); mismatch rows met, least 106.02 dBOhm (ss_hot_lowrc sample 47: 0.02 dB over the floor, short of the 1.5 dB aim)
    * - R6
      - Corner set hid the phase extremes (R*C leads against C/gm lags)
      - medium
      - the five corners of the locked limits
-     - every row at the five corners; the crossings (design notes, Crossings)
+     - every row at the five corners; eight crossings by `make crossings` (design notes, Crossings), three misses kept as rows
    * - R7
      - Test conversion rested on loads a tester changes
      - high
@@ -57,12 +57,12 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The model's form could not fit the circuit
      - high
      - N(s)/D(s) with a zero at DC and complex pairs, 130-170 MHz left out of the fit
-     - rows startup_margin, model_agreement: the model is not built (pending)
+     - rows startup_margin, model_agreement (model bench, fitted outside 130-170 MHz): the architecture's 3 zeros and 5 poles do not fit the extracted chain (107.0 against 112.9 dBOhm at tt), 13 to 14 poles do; planted fault preamp_load_half moves startup_margin
    * - R9
      - Spurious oscillation through a 2 fF ELOUT-ELIN feedthrough near the booster's peak
      - high
      - none that meets the row (case 1); zt.coupling_allowed_af printed for the integration rules
-     - row feedthrough: unmet, 1.37-2.94 (pending)
+     - row feedthrough (sweep bench): unmet, 1.32-2.86 (pending)
    * - C1
      - The wideband chain cannot meet the 2 fF feedthrough figure (gain-phase relation)
      - high
@@ -72,7 +72,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The kick bench can pass an unstable amplifier (one instant, a 1 ns pulse's null at 1 GHz)
      - high
      - a 0.1 ns kick followed to 2.5 us with two late windows
-     - rows kick_late, kick_decays; met, 1.2e-7 and 0.19 at worst
+     - rows kick_late, kick_decays; met, 1.4e-7 and 0.27 at worst
    * - L1
      - Schematics were device grids joined by labels, two of them written by Python writers
      - medium
@@ -87,12 +87,12 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Power read at 4-5 us, before the Cherry-Hooper's servo released V2 (6.77 against about 8.0 mW settled)
      - medium
      - startup bench judged against the operating point; power read at 60-70 us, after the settle row's 50 us
-     - rows startup (locked) and power_settled; met, settle 3.6-6.6 us on the extracted core; power 7.98-8.0 mW at tt, settled
+     - rows startup (locked) and power_settled; met, settle 3.6-6.6 us on the extracted core; power 8.0 mW at tt, settled
    * - L4
      - No loop's stability shown; the kick bench's 2.5 us cannot see a 16 us servo
      - high
      - loops bench: each local loop broken once by double injection, fast loops at a drain, servos at a gate
-     - row stability (pm_min_deg at least 45 deg); least margin 60.4 deg (booster, tt) on the extracted core; the buffer servo raised from 38 deg by a larger dominant capacitor
+     - row stability (pm_min_deg at least 45 deg); least margin 60.7 deg (tt) on the extracted core, 55.6 deg at the crossing VDDA 1.32 V, VDDO 1.08 V; the buffer servo raised from 38 deg by a larger dominant capacitor
    * - L5
      - Feedthrough: allowed coupling not printed, no attempt at the row
      - medium
@@ -112,7 +112,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - No budget for V2-to-AIN coupling; a cut shield strap is invisible to LVS
      - high
      - the coupling figure on the extracted core, project row at most 100 aF, and the layout fault aimed at it
-     - row coupling_v2_ain, 33.5-49.0 aF on the extracted core; planted fault mirror_unit_on_d4 (LVS) in signoff/core.toml; the shield-strap fault not built
+     - row coupling_v2_ain, 35.4-51.8 aF on the extracted core; planted layout fault mirror_end_strip_on_ain (LVS) in signoff/core.toml, which make test runs; a cut of the shield wall's ground was tried and left the coupling at 48.66 aF at tt, unchanged, so no check sees the shield and no shield fault is entered (design notes, Integration of the drawn core)
    * - S3
      - A forced MOS gate is no exact break of the Cherry-Hooper loop
      - medium
@@ -122,9 +122,9 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The pre-amp rows would run on a bare schematic once the core is drawn
      - medium
      - the pre-amp bench on the core
-     - rows preamp_zin, mirror_pole; the pre-amp bench runs on the extracted tia_core (probes xpa_G, V1)
+     - rows preamp_zin, mirror_pole; the pre-amp bench runs on the extracted tia_core (probes xpa_G, V1); planted circuit fault booster_load_diode (schematic and core alike) fails preamp_zin
    * - S5
      - Supply crossings through `at` move VDDA alone
      - medium
      - every crossing sets vdd and vddo; the benches print both; the split cases run on purpose
-     - `make crossings` (design notes, Crossings); `make crossings` written, not run in this session
+     - `make crossings` on commit 8481e88 (design notes, Crossings): all eight cases ran, the two split supplies among them; three project rows missed and are kept as rows at their crossings
