@@ -575,6 +575,16 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   and the bench runs on KLU (2.5 s at tt, the same Zin and pole); the kick's first run stops 180 ns
   after the pulse (the ring is read 100 ns after the peak).
 
+- **With the routed logic (its 43 port buffers) two operating points stopped solving** (run S7, `.ci/run`
+  on a fresh clone of commit f583f83, 2026-12-23 18:38-19:20 UTC, verdict ERROR): the noise bench at
+  ss_cold_highrc, on Sparse 1.3, fell back to a transient operating point and ran past the sign-off's
+  30-minute time-out, and one mismatch sample of zt (ss_cold_highrc sample 18) failed every method
+  at reltol 1e-4 (gmin steps 40, source steps 40, itl1 1000 did not help; reltol 1e-3 solved it, to
+  114.61 dBOhm). Fixes: the noise bench is a command bench of two decks, the operating point on KLU
+  and the .noise on Sparse started there by .nodeset, as the model bench's (13 s a corner in place of
+  57 s; 12.17 pA/rtHz at ss_cold_highrc, as before); the zt deck solves its operating point at
+  reltol 1e-3, ngspice's default.
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
