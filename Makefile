@@ -7,6 +7,7 @@
 #                   whole sign-off (signoff run signoff/tia.toml),
 #                   then the pending list
 #   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
+#   make datasheet RUN=build/signoff/tia   doc/datasheet.md and its PNGs from that run (not in CI)
 # Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff, openroad, sta, klayout.
 # PDK_ROOT holds ihp-sg13g2; FLOW_HOME is ORFS's flow folder.
 
@@ -23,7 +24,7 @@ LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice build/logic/tia_ctrl.v
 BENCHES    := zt rin noise testmode power kick startup loops headroom preamp coupling logic flow model
 
-.PHONY: all deps netlists layout flow table test crossings clean
+.PHONY: all deps netlists layout flow table test crossings datasheet clean
 all: deps netlists table
 
 deps: build/.deps
@@ -142,6 +143,16 @@ test: deps netlists layout
 	signoff run signoff/core.toml
 	signoff run signoff/tia.toml
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
+
+# The datasheet: doc/datasheet.md and its PNGs, written by the model from one named sign-off run
+# (RUN: build/signoff/tia after `make test`, or a `signoff sim ... --out DIR` folder while working) and
+# the model's records in it. Its own runs go to build/datasheet/: the trim sweep (zt and power at tt,
+# five coarse codes) always, and 50 mismatch samples at tt only for a folder that holds none
+# (DATASHEET_FLAGS=--partial). Not part of `make test`: it is run after the sign-off, on that run.
+RUN ?= build/signoff/tia
+DATASHEET_FLAGS ?=
+datasheet: deps netlists layout
+	$(PYTHON) -m model.datasheet $(RUN) -j 2 $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build
