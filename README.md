@@ -113,6 +113,7 @@ make            # Python packages, netlists, logic, then every bench at tt: one 
 make netlists   # only the netlists: build/netlists/*.spice from xschem/*.sch, build/logic/tia_ctrl.spice from rtl/ (through make flow)
 make flow       # the logic placed and routed by ORFS into build/flow; build/logic/tia_ctrl_routed.v
 make test       # the whole sign-off (every bench at the five corners, mismatch runs, the lock), then the pending list
+make datasheet RUN=build/signoff/tia   # doc/datasheet.md and its PNGs from that sign-off run and the model (not in make test)
 ```
 
 `.ci/run` installs what the project uses and calls `make test` on a clean clone.
@@ -128,6 +129,7 @@ make test       # the whole sign-off (every bench at the five corners, mismatch 
 | benches/ | plain ngspice decks, one a bench, and the shared fixture (package, IREF, trim code, electrode loads); logic/, the Icarus testbench and reference model of tia_ctrl (command bench logic.py) |
 | signoff/ | tia.toml (cells, benches, the project's rows), tia.limits.toml (an equal copy of the locked limits), pending |
 | doc/ | design notes (each failure met, its cause and fix), the review table (design_review.rst), the layout PNGs of the core and the routed logic |
+| model/ | the Python model (fit, loop, noise, drive, test-mode conversion, its command bench) and the datasheet generator (datasheet.py, runfolder.py, plots.py) |
 | layout/ | tia_core.tcl, the one Magic script that draws the core |
 | tests/ | the loops bench's known-answer test; faults/ the planted faults |
 

@@ -775,3 +775,57 @@ model still agrees with its transistors (+0.003 dB). The faulted copy was run at
   4kT/R, in F, in the Leeson form, in P_o, in the integral, in the fundamental, in the test-mode
   input term; the sign of the conversion and of the pulling; the growth correction inverted) then
   fails at least one test.
+
+## Datasheet
+
+`python3 -m model.datasheet RUN` (model/datasheet.py, with model/runfolder.py reading the run and
+model/plots.py drawing; `make datasheet RUN=build/signoff/tia`) writes doc/datasheet.md and five PNGs
+from one run folder and the model's records in it. It needs in RUN: spec/values.csv holding every row of
+signoff/tia.toml at each of its own corners (and each of the 50 samples of the two mismatch rows),
+report.json (a signoff run) or spec/table.md (a signoff sim folder) for each row's status, the zt (or,
+once the wideband figures leave it, sweep) and testmode logs at the five corners, the power log at tt,
+the model bench's model_CORNER.json, ac_in.txt and noise.txt at the five corners, and netlists/. Its own
+runs, through `signoff sim` on the working tree into build/datasheet/: the trim sweep (zt and power at
+tt, coarse codes 0000, 0100, 1000, 1100, 1111, fine 1000: 10 runs, 586 s of CPU) always, and 50
+mismatch samples of zt at tt (51 runs, 1,245 s of CPU) only when RUN holds none, which --partial alone
+allows. First cut made from a working run: `signoff sim signoff/tia.toml zt rin noise testmode power
+kick startup loops headroom preamp coupling logic flow model --corner
+tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0 -j 2 --out build/sim_ds` on
+commit 38c773a (2026-12-23, 16:50-18:10 UTC, 4,840 s wall, 9,524 s of CPU), then `python3 -m
+model.datasheet build/sim_ds --partial -j 1` (1,833 s wall, nearly all of it the two own runs). PNGs:
+Z_T 56.8 kB, noise 47.2 kB, mismatch 16.2 kB, trim 31.9 kB, start-up margin 52.2 kB (600 x 400 px).
+That datasheet is not committed: the committed one comes from a whole sign-off run.
+
+- **signoff sim judges every row at every corner and parameter set it is given.** zt_typical came
+  back at ss_hot_lowrc, the three crossing rows at all five corners, the logic and flow rows (whose
+  benches have no corners) five times, and values.csv holds them all. Fix: the generator takes each row
+  at its own corners, parameters and samples from the configuration and leaves the rest out; a row
+  short of a corner or a sample stops it.
+- **The first reading of spec/table.md mapped its lines to values.csv's rows in order** and stopped:
+  "33 rows, but values.csv names 32" (the noise row stood in the table as not measured, with no
+  values). The table names rows by their about text (zt_typical and zt_stretch share one), in the
+  configuration's order, and leaves out a sampled row of a run with no samples. Fix: each line is
+  matched to the next row of the configuration's order with its text; a line that matches none stops
+  it (tests/test_datasheet.py).
+- **report.json holds no commit and no date**, and its stretch rows are not items of the spec check
+  (only notes: "stretch row NAME, missed ..."). Fix: the commit is the one checked out in the repository
+  that holds the folder, with every tracked input of report.json's list hashed against that commit's
+  file (a difference is printed); the date is report.json's; the stretch rows' status is read from the
+  notes. A signoff sim folder records neither, and the datasheet says so.
+- **A command bench logs to command.log, a deck to run.log**, and the run's copy of tia_ctrl keeps no
+  comments: the generator reads either log, and tells the routed netlist from the synthesised one by
+  comparing its instance lines with the tree's build/logic/tia_ctrl.spice.
+- **signoff sim refuses --samples 1** ("--samples 0, or 2 or more"), and a sampled sim samples every
+  bench it is given (rin ran tt_sample_1 and 2 beside zt): the generator's mismatch run is zt alone.
+- **Open: the noise bench's operating point at ss_cold_highrc fails on this tree** (commit 38c773a, the
+  routed logic): Sparse 1.3 gave up dynamic gmin, true gmin and source stepping, ngspice fell back to a
+  transient operating point, and signoff's 30-minute time-out left the row noise unmeasured in
+  build/sim_ds. That corner alone again failed dynamic gmin stepping and was stopped after 15 minutes
+  (`signoff sim signoff/tia.toml noise --corner ss_cold_highrc --samples 0`). The CI run of commit f806158
+  (the synthesised logic, same extraction) solved it by dynamic gmin. Not fixed here; the model's noise
+  deck avoids the same trap by starting from the ac deck's KLU operating point (design notes, Model).
+- **Seen, not acted on: the crossing rows at the other corners** (build/sim_ds, the same run): headroom
+  -6.12 mV at ff_cold_highrc with 85 C and 1.08 V, 7.89 mV at ff_cold_lowrc with 85 C and 1.32 V,
+  39.3 mV at tt with 85 C and 1.08 V, 35.4 mV at ss_cold_highrc with 85 C and 1.08 V; least Re{Zin}
+  -2.54 Ohm at ss_hot_lowrc with -40 C and 1.32 V. None of these is a row of the sign-off, and the list of
+  crossings (Crossings, above) holds none of these cases.
