@@ -5,8 +5,9 @@
 RUN is a run folder: build/signoff/tia after `signoff run signoff/tia.toml`, or the --out folder of a
 `signoff sim signoff/tia.toml ...` while working. It must hold spec/values.csv (every row of the
 configuration at each of its corners, and each mismatch sample of the sampled rows), spec/table.md or
-report.json (the run's own judgement of each row), the zt and testmode benches' logs at the five
-corners (the allowed coupling, the test conversion), the power bench's log at tt, the model bench's
+report.json (the run's own judgement of each row), the logs of the feedthrough row's bench (zt, or
+sweep) and of testmode at the five corners (the allowed coupling, the test conversion), the power
+bench's log at tt, the zt deck at tt (the conditions), the test path's netlist, the model bench's
 model_CORNER.json, ac_in.txt and noise.txt at the five corners (the curves, the start-up margin
 against Rx) and netlists/ (which cells were extracted).
 
