@@ -585,6 +585,12 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   57 s; 12.17 pA/rtHz at ss_cold_highrc, as before); the zt deck solves its operating point at
   reltol 1e-3, ngspice's default.
 
+- **Run S8 (`.ci/run` on a fresh clone of commit 143930a, 2026-12-23 19:17-19:32 UTC, exit 0) took
+  83.0 core-minutes**, over the 60 of the plan, with the model bench and its fault (ten runs), the
+  logic and the flow added, and the routed logic in every deck: open, in the pending list. Next
+  candidates: the operating point itself (716 gmin-stepping iterations of 3 ms each; a direct solve
+  fails), which every one of zt's 155 runs pays, and the kick's second transient.
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
