@@ -258,33 +258,31 @@ def _choose(candidates, target_db, limit_db, what):
     return n, model
 
 
-def choose_zt(f, z, orders=range(4, 21), target_db=0.01, limit_db=0.1, gap=GAP):
-    """fit_zt at each order: the lowest whose rms residual on either side of the gap is within target_db
-    (else the best, which must be within limit_db)."""
+def _candidates(fit_at, residual, orders, f, data, gap):
+    """(order, model, worst rms residual beside the gap) for each order whose fit succeeds and whose
+    residual on both sides of the gap is finite."""
     below, above = (f.min(), gap[0]), (gap[1], f.max())
     candidates = []
     for n in orders:
         try:
-            model = fit_zt(f, z, poles=n, gap=gap)
+            model = fit_at(n)
         except (ModelError, np.linalg.LinAlgError):
             continue
-        worst = max(residual_db(model, f, z, below)[0], residual_db(model, f, z, above)[0])
+        worst = max(residual(model, f, data, below)[0], residual(model, f, data, above)[0])
         if math.isfinite(worst):
             candidates.append((n, model, worst))
+    return candidates
+
+
+def choose_zt(f, z, orders=range(4, 21), target_db=0.01, limit_db=0.1, gap=GAP):
+    """fit_zt at each order: the lowest whose rms residual on either side of the gap is within target_db
+    (else the best, which must be within limit_db)."""
+    candidates = _candidates(lambda n: fit_zt(f, z, poles=n, gap=gap), residual_db, orders, f, z, gap)
     return _choose(candidates, target_db, limit_db, "fit_zt")
 
 
 def choose_density(f, density, orders=range(1, 11), target_db=0.1, limit_db=0.3, gap=GAP):
     """fit_density at each order, chosen as choose_zt chooses."""
-    below, above = (f.min(), gap[0]), (gap[1], f.max())
-    candidates = []
-    for n in orders:
-        try:
-            model = fit_density(f, density, poles=n, gap=gap)
-        except (ModelError, np.linalg.LinAlgError):
-            continue
-        worst = max(density_residual_db(model, f, density, below)[0],
-                    density_residual_db(model, f, density, above)[0])
-        if math.isfinite(worst):
-            candidates.append((n, model, worst))
+    candidates = _candidates(lambda n: fit_density(f, density, poles=n, gap=gap), density_residual_db,
+                             orders, f, density, gap)
     return _choose(candidates, target_db, limit_db, "fit_density")
