@@ -719,6 +719,15 @@ notes, Cherry-Hooper stage); after the fix all three kick rows hold at the five 
   clear of the gate capacitors' n-well (the taller fingers reached it: LVS saw VDDA shorted to VSSA).
   Headroom at ss_hot_lowrc 53.2 mV (`signoff sim signoff/tia.toml headroom --corner ss_hot_lowrc
   --samples 0`, on the working tree after commit ee6daef); the bounding box is unchanged.
+- **The planted layout fault's build failed instead of being caught** (run S5's core sign-off, commit
+  e39cabd: "the fault's build failed, which is no catch"). Cause: its build was `make layout`, which
+  goes on to the extraction, and the extraction matches the layout against the schematic and stops
+  there. Fix: the fault builds the GDS and the LVS schematic only, and the lvs check meets it.
+- **A circuit fault in the schematic alone no longer reaches the pre-amp bench** once the core is
+  drawn: the bench simulates the extraction, and a schematic-only change fails the extraction's LVS
+  match first. The first written fault (M2's gate on AIN, schematic only) was replaced by one drawn
+  in both views (M5's gate on G); M2's gate on AIN in the layout script was refused by the script's
+  own conflict check (its drop crosses VB2's).
 - **The shield's M4 wall could not be shown by the coupling row.** A planted cut of the wall's ground
   (its via3 stack left out, so the wall floats while LVS still matches) left the V2-to-AIN coupling at
   48.66 aF at tt, the same figure as the grounded wall (`signoff sim signoff/tia.toml coupling
