@@ -16,12 +16,15 @@ iin 0 ELIN dc 0 pulse(0 1u 20n 10p 10p 1n 1)
 * times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
 * breaks .noise).
 .options klu
+* v(ELOUT) alone is read: the run keeps no other node (a whole-circuit save is some 300 MB)
+.save v(ELOUT)
 .control
 set num_threads=1
-* steps of at most 50 ps (40 a 2 ns cycle of the booster's 570 MHz loop) to 180 ns after the pulse
-* (the ring is read 100 ns after the peak; a later peak leaves no figure, and the row fails); the
-* pulse at 20 ns: the operating point needs no settling time before it
-tran 50p 200n 0 50p
+* steps of at most 100 ps (17 a 1.75 ns cycle of the booster's 570 MHz loop; 50 ps moved ring_ratio
+* by 0.2 %, design notes, Benches) to 110 ns after the pulse: the ring is read 100 ns after the
+* peak, so a peak later than 30 ns leaves no figure and the row fails. The pulse at 20 ns: the
+* operating point needs no settling time before it
+tran 100p 130n 0 100p
 meas tran vdc find v(ELOUT) at=19n
 let dv = abs(v(ELOUT) - vdc)
 * the peak and its time, found by walking the run from the pulse on (a 'when' at a maximum
@@ -48,9 +51,9 @@ else
 end
 alter @iin[pulse] = [ 0 10u 20n 10p 10p 100p 1 ]
 * run 2 looks for slow growth in the late windows: the servos' loops, whose unity-gain frequencies
-* are 43 MHz at most (loops bench), at 500 ps steps (47 a cycle at 43 MHz; the error control takes
+* are 43 MHz at most (loops bench), at 1 ns steps (23 a cycle at 43 MHz; the error control takes
 * shorter ones while the kick rings); the fast loops' margins are the loops bench's
-tran 500p 2.5u 0 500p
+tran 1n 2.5u 0 1n
 meas tran vdc2 find v(ELOUT) at=19n
 let dv2 = abs(v(ELOUT) - vdc2)
 meas tran pk2 max dv2 from=20n to=500n

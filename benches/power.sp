@@ -16,16 +16,16 @@
 .options klu
 .control
 set num_threads=1
-alterparam ramp = 0
-reset
+* ramp = 1 throughout: an operating point takes the supplies' DC values, the transient their
+* ramps from 0, so the netlist is parsed once (alterparam would need a reset, a second parse)
 op
 let idda_op_ma = -i(vsa)*1e3
 let iddo_op_ma = -i(vso)*1e3
 set ia_op = $&idda_op_ma
 set io_op = $&iddo_op_ma
-alterparam ramp = 1
-reset
-tran 20n 70u 0 20n
+* steps of at most 200 ns: the settled circuit draws DC; 20 ns steps moved power_mw by less than
+* 0.01 % (design notes, Benches)
+tran 200n 70u 0 200n
 let pa = -v(vdda_b)*i(vsa)
 let po = -v(vddo_b)*i(vso)
 let ptot = pa + po

@@ -1,8 +1,8 @@
 * startup: start-up of tia_top from a 1 us supply ramp, at trim codes 0000, 1000 and 1111
 * (architecture, Benches and figures: startup; second review of the stage, S1).
-* For each code the deck first solves the operating point that the AC benches use (supplies at
-* their DC values), keeps V1, V2 and AOUT from it, then ramps both supplies from 0 over 1 us and
-* follows the circuit to tstop. A node has settled at the last time it was more than 10 mV away
+* For each code the deck first solves the operating point that the AC benches use (an operating
+* point takes the supplies' DC values, the transient their ramps from 0), keeps V1, V2 and AOUT
+* from it, then ramps both supplies from 0 over 1 us and follows the circuit to tstop, 60 us. A node has settled at the last time it was more than 10 mV away
 * from its operating-point value, provided it also moves less than 1 mV over the last 20 us; a
 * node that is outside the band at the end, or still moving, is given the run's length. The end
 * is judged against the operating point, never against the run's own last value, since a latched
@@ -19,8 +19,9 @@
 .options klu
 .control
 set num_threads=1
-let tstop = 80u
-let twin = 60u
+* 60 us: a node that never settles prints 60, over the row's 50 us; the drift window is the last
+* 20 us, 40 to 60 us
+let tstop = 60u
 let settle_us = 0
 let settle_c0_us = 0
 let settle_c8_us = 0
@@ -29,14 +30,24 @@ let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 8
 let codes[2] = 15
+* the code pins are driven at VDDO's DC value; the codes are set on the sources themselves, so the
+* netlist is parsed once (alterparam would need a reset, a second parse, for each code)
+let vo = @vso[dc]
 let k = 0
 while k < 3
   let code = codes[k]
-  alterparam code_c = $&code
-  alterparam code_f = $&code
-* the operating point of the AC benches: supplies at their DC values (no ramp)
-  alterparam ramp = 0
-  reset
+  let b3 = vo*(floor(code/8) - 2*floor(code/16))
+  let b2 = vo*(floor(code/4) - 2*floor(code/8))
+  let b1 = vo*(floor(code/2) - 2*floor(code/4))
+  let b0 = vo*(floor(code) - 2*floor(code/2))
+  alter vtc3 dc = $&b3
+  alter vtc2 dc = $&b2
+  alter vtc1 dc = $&b1
+  alter vtc0 dc = $&b0
+  alter vtf3 dc = $&b3
+  alter vtf2 dc = $&b2
+  alter vtf1 dc = $&b1
+  alter vtf0 dc = $&b0
   op
   let x = v(xdut.xcore.v1)
   set op1 = $&x
@@ -44,23 +55,17 @@ while k < 3
   set op2 = $&x
   let x = v(xdut.aout)
   set op3 = $&x
-* the start-up: both supplies from 0 over 1 us
-  alterparam ramp = 1
-  reset
-* steps of at most 100 ns (the settle time is read to 0.1 us against a 50 us row; the servos'
-* time constants are microseconds, the ramp's corners are breakpoints)
-  tran 100n 80u 0 100n
-* each node's last time out of its 10 mV band, or the run's length if it still moves 1 mV or more
-* over the last 20 us (meas max and min over a window always succeed)
+* steps of at most 200 ns: 100 ns moved no settle time by more than 0.1 us (design notes, Benches)
+  tran 200n 60u 0 200n
   let t1 = vecmax((abs(v(xdut.xcore.v1) - $op1) gt 0.01)*time)
   let t2 = vecmax((abs(v(xdut.v2) - $op2) gt 0.01)*time)
   let t3 = vecmax((abs(v(xdut.aout) - $op3) gt 0.01)*time)
-  meas tran v1max max v(xdut.xcore.v1) from=60u to=80u
-  meas tran v1min min v(xdut.xcore.v1) from=60u to=80u
-  meas tran v2max max v(xdut.v2) from=60u to=80u
-  meas tran v2min min v(xdut.v2) from=60u to=80u
-  meas tran v3max max v(xdut.aout) from=60u to=80u
-  meas tran v3min min v(xdut.aout) from=60u to=80u
+  meas tran v1max max v(xdut.xcore.v1) from=40u to=60u
+  meas tran v1min min v(xdut.xcore.v1) from=40u to=60u
+  meas tran v2max max v(xdut.v2) from=40u to=60u
+  meas tran v2min min v(xdut.v2) from=40u to=60u
+  meas tran v3max max v(xdut.aout) from=40u to=60u
+  meas tran v3min min v(xdut.aout) from=40u to=60u
   if (v1max - v1min) ge 1m
     let t1 = tstop
   end
@@ -92,8 +97,8 @@ while k < 3
   let k = k + 1
 end
 let settle_us = settle_us*1e6
-meas tran vdda_v find v(vdda_b) at=80u
-meas tran vddo_v find v(vddo_b) at=80u
+meas tran vdda_v find v(vdda_b) at=60u
+meas tran vddo_v find v(vddo_b) at=60u
 print settle_c0_us
 print settle_c8_us
 print settle_c15_us

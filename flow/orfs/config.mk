@@ -31,11 +31,24 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Floorplan: 47 logic cells and a buffer on each of the 39 ports (ORFS's buffer_ports), about
-# 470 um2. The platform's power ring needs its CORE_MARGIN (17.5 um) around the core, and its
-# TopMetal1 strap (pitch 75.6 um, offset 13.6 um) a core wider than 40.3 um (PDN-0185 at 40.32).
-# A 61.4 x 56.7 um core (15 rows of 3.78 um) holds the cells at 13.5 % and gives the 39 pins
-# 380 um of edge. Values on the site grid (0.48 x 3.78 um).
+# No port buffers (ORFS's buffer_ports put a buf_1 on every port: 43 of the block's 94 cells, 172
+# of its 414 transistors): the inputs come from register outputs and the outputs hold static
+# levels on gate loads of 10 to 50 fF (constraint.sdc), which the decoding gates drive within the
+# 10 ns budget. Every analog bench simulates the routed logic at transistor level, so those
+# transistors cost every run of the sign-off (design notes, Benches).
+export DONT_BUFFER_PORTS = 1
+# Synthesis puts a buffer on each output that equals an input or another output (SYNTH_INSBUF:
+# CTH[7] = TC[3], FTH[7] = TF[3], NRMB = TST = TEST, TSTB = NRM), so that each such output has a
+# driver of its own and is no bare wire from pin to pin. Timing-driven placement would first
+# remove every buffer of synthesis, these among them; a block of 58 cells with a 10 ns budget
+# needs no timing-driven placement.
+export GPL_TIMING_DRIVEN = 0
+
+# Floorplan: 58 cells (270 transistors), 511 um2 after placement, synthesis's two buf_8 kept. The
+# platform's power ring needs its CORE_MARGIN (17.5 um) around the core, and its TopMetal1 strap
+# (pitch 75.6 um, offset 13.6 um) a core wider than 40.3 um (PDN-0185 at 40.32). A 61.4 x 56.7 um
+# core (15 rows of 3.78 um) holds the cells at 15 % and gives the 39 pins 380 um of edge. Values
+# on the site grid (0.48 x 3.78 um).
 export DIE_AREA  = 0 0 96.00 94.50
 export CORE_AREA = 17.28 18.90 78.72 75.60
 export PLACE_DENSITY = 0.60

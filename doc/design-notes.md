@@ -591,6 +591,49 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   candidates: the operating point itself (716 gmin-stepping iterations of 3 ms each; a direct solve
   fails), which every one of zt's 155 runs pays, and the kick's second transient.
 
+- **Runs S9 and S10 took 97.8 and 104.2 core-minutes** (S10: `.ci/run` on a fresh clone of commit
+  f6d798f, 2026-12-23 20:17-20:36 UTC, exit 0). From the run folders' times (summed wall seconds of
+  runs that share eight cores, so each about 1.9 times its time alone): zt 24.5 min (155 runs, 9.5 s
+  each), kick 22.6 (270 s a corner), startup 11.2, the model bench 9.1 and its planted fault 9.2
+  more, loops 9.0, headroom 4.2, testmode 3.2, rin 2.7, power 1.9. Measured alone at tt on that
+  build: a zt run is 5.0 s of CPU, of it 1.9 s reading the netlist and 3.1 s the operating point (624
+  gmin-stepping iterations at 4.3 ms, 2.7 s of it loading the devices); kick 162 s (9,124 time
+  points at up to 50 ps and 500 ps, 18,482 iterations). Causes and fixes:
+  - *The routed logic was two thirds of the transistors simulated.* tia_ctrl's 94 cells held 414
+    of the 637 MOS devices of tia_top, 172 of them in the 43 buffers that ORFS's buffer_ports puts on
+    every port; every analysis of every bench loads them. The ports need no buffers (inputs from
+    register outputs, outputs static levels on 10-50 fF of gate): the flow now runs with
+    DONT_BUFFER_PORTS = 1. Synthesis then keeps its own buffers on the five outputs that equal an
+    input or another output (CTH[7] = TC[3], FTH[7] = TF[3], NRMB = TST = TEST, TSTB = NRM), which
+    timing-driven placement would remove first (they then became bare wires between pins, which
+    flow/vlog2spice.py refuses); placement is no longer timing-driven (GPL_TIMING_DRIVEN = 0), which
+    a 58-cell block with a 10 ns budget does not need. 58 cells, 270 transistors. Flow (`signoff sim
+    signoff/tia.toml flow logic zt --corner tt --samples 0` on the working tree, 2026-12-23): DRC 0,
+    KLayout local 0, slack 0.191 ns slow and 0.080 ns fast (hold, the shortest paths now unbuffered;
+    0.376 and 0.159 before); logic bench 0 failures, 0 unknowns. At tt zt 112.9002 dBOhm and
+    -10.894 deg (112.8992, -10.905 before), test_error_db -0.1048 (-0.1039), rin 98.02 Ohm, peak
+    0.498 dB, feedthrough 2.272 (2.269), noise 13.342 pA/rtHz (13.342). Side by side with the old
+    build on the same machine, a zt run took about a fifth less CPU. A first cut with no synthesis
+    buffers either wired TST and NRMB straight to the TEST pin; Z_T at tt then read 0.33 dB lower and
+    0.9 deg earlier, because the ideal source that drives the bench's TEST pin then held the
+    test-path switches' gates: every output keeps a driver of its own.
+  - *The kick bench stored every node and stepped finely.* It now keeps v(ELOUT) alone, runs its
+    first transient to 130 ns (a peak later than 30 ns leaves no figure) at steps of at most 100 ps,
+    and its second at 1 ns (23 a cycle of the servos' 43 MHz); 3,940 time points in place of 9,124.
+    At tt on the old build: ring_ratio 2.944e-5 (2.951e-5), kick_late_ratio 1.07e-7 (8.6e-8, both
+    windows at the numerical floor), kick_trend 0.1161 (0.1162).
+  - *The startup and power benches parsed the netlist twice for each transient.* Each set the ramp
+    with alterparam and reset (a whole parse) before its operating point and again before its
+    transient. An operating point takes a source's DC value and a transient its pwl, so the ramp
+    stays on throughout, and the start-up bench sets each code on the code pins' sources with alter:
+    one parse a run. The start-up transient runs to 60 us (a node that never settles prints 60, over
+    the row's 50; the drift window is 40-60 us) at steps of at most 200 ns, the power transient at
+    200 ns in place of 20 ns. At tt on the old build: settle 4.49, 4.52, 4.66 us at codes 0000,
+    1000, 1111 (4.53, 4.61, 4.71 before; the 200 ns steps move a settle time by less than 0.1 us);
+    power 7.995 mW, change 0 % (the same). Power, startup and kick together took 121 s of CPU at tt
+    (`signoff sim signoff/tia.toml power startup kick --corner tt --samples 0 -j 3`), against about
+    420 s alone before.
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
