@@ -631,8 +631,8 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
     200 ns in place of 20 ns. At tt on the old build: settle 4.49, 4.52, 4.66 us at codes 0000,
     1000, 1111 (4.53, 4.61, 4.71 before; the 200 ns steps move a settle time by less than 0.1 us);
     power 7.995 mW, change 0 % (the same). Power, startup and kick together took 121 s of CPU at tt
-    (`signoff sim signoff/tia.toml power startup kick --corner tt --samples 0 -j 3`), against about
-    420 s alone before.
+    (`signoff sim signoff/tia.toml power startup kick --corner tt --samples 0 -j 3`); before, kick
+    alone took 162 s and startup 109 s (power was not timed alone).
 
 ## Crossings
 
