@@ -3,18 +3,21 @@
 
 Run by the sign-off once per corner, in the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_TEMP set. It simulates the whole IP (the shared fixture: package model,
-IREF, mid code, normal mode, C0 = 200 fF on both electrodes) in three decks, all written into
-$SIGNOFF_DIR with their logs:
+IREF, mid code, normal mode, C0 = 200 fF on both electrodes) in four decks, all written into
+$SIGNOFF_DIR with their logs. Every ngspice analysis solves its operating point afresh, and the
+circuit's takes some 600 iterations of dynamic gmin stepping (about 4 s) from nothing: the op deck
+finds it once, and the other three start from it by node sets, which take it in a few iterations.
 
-  ac     (KLU) the operating point; Z_T = V(ELOUT) and Zin = V(ELIN) with 1 A of AC into ELIN, from
-         1 MHz to 3.16 GHz, 40 points a decade, and at exactly 149.3 MHz; Zout = V(ELOUT) and the reverse
-         transmission Z12 = V(ELIN) with 1 A into ELOUT, at 149.3 MHz
-  noise  (Sparse: KLU breaks .noise) .noise on V(ELOUT) over the input source, 20 points a decade,
-         started from the ac deck's operating point by node sets (the same solution, found in a
-         second instead of some forty)
+  op     (KLU) the operating point alone, its node voltages listed for the node sets
+  ac     (KLU) Z_T = V(ELOUT) and Zin = V(ELIN) with 1 A of AC into ELIN, from 1 MHz to 3.16 GHz,
+         40 points a decade, and at exactly 149.3 MHz; Zout = V(ELOUT) and the reverse transmission
+         Z12 = V(ELIN) with 1 A into ELOUT, at 149.3 MHz
+  noise  (Sparse: KLU breaks .noise) .noise on V(ELOUT) over the input source, 20 points a decade
   drive  (KLU) only if the loop starts: a sine through a resistor Rx and a DC block into ELIN, its
-         amplitude growing 12.5 % a cycle over 40 cycles, at most 0.21 ns a step: the drive at which the
-         fundamental Re{Z_T,1} falls to Rtot is the oscillation's amplitude i_o
+         amplitude growing 12.5 % a cycle for up to 40 cycles, at most 0.21 ns a step (trapezoidal
+         integration): the drive at which the fundamental Re{Z_T,1} falls to Rtot is the oscillation's
+         amplitude i_o. The run stops at the end of the first cycle whose Re{Z_T,1} (as the bench
+         reckons it, growth-corrected) lies below 0.95 Rtot: the cycles after it do not enter i_o
 
 Then (model/fit.py, loop.py, noise.py, drive.py): Z_T(s) and i_n^2(f) are fitted outside 130-170 MHz,
 the loop is closed with the resonator at Rx = 140 kOhm and 400 kOhm, and the figures are printed as
@@ -38,10 +41,14 @@ import os
 import resource
 import sys
 
-import numpy as np
+# One BLAS thread: the fits are small, and a pool of threads only burns CPU time waiting (on import
+# alone some 1.7 s). Set before numpy is first imported; a value already in the environment stands.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from . import C0, F_SPEC, FIT_BAND, GAP, RX_DESIGN, RX_FITTED, ModelError
-from . import drive, fit, loop, noise, spice
+import numpy as np  # noqa: E402
+
+from . import C0, F_SPEC, FIT_BAND, GAP, RX_DESIGN, RX_FITTED, ModelError  # noqa: E402
+from . import drive, fit, loop, noise, spice  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import netlist  # noqa: E402  (benches/netlist.py: the whole-IP deck and the ngspice runner)
@@ -50,11 +57,15 @@ AC_PER_DECADE = 40
 NOISE_PER_DECADE = 20
 DRIVE_START_V = 0.05      # first cycle's drive times the small-signal |Z_T|: well inside the linear range
 DRIVE_GROWTH = 1.125      # drive ratio from one cycle to the next (theta = 1.9 % of w; corrected by the fit)
-DRIVE_CYCLES = 40         # 1.125^37 = 78: the last cycle would give 3.9 V if the TIA stayed linear
-STEPS_PER_CYCLE = 32      # the largest step, 0.21 ns (the error control takes about 35 a cycle)
-# The drive's own truncation tolerance (ngspice's default is 7): at tt, trtol 20 took 1,311 steps
-# for 1,563 and moved i_o by 0.08 % (design notes, Model).
-DRIVE_OPTIONS = ".options trtol=20"
+DRIVE_CYCLES = 40         # at most; 1.125^37 = 78: the last cycle would give 3.9 V if the TIA stayed linear
+STEPS_PER_CYCLE = 32      # the largest step, 0.21 ns (the error control takes 32 to 35 a cycle)
+# The drive's own truncation tolerance (ngspice's default is 7) and integration: trtol 20 (design
+# notes, Model), and the trapezoidal rule in place of the corners' gear, whose damping cost the
+# first cycle about 0.9 deg of phase at 32 steps a cycle; trap at 32 reads as gear at 64 (design
+# notes, Model).
+DRIVE_OPTIONS = ".options trtol=20 method=trap"
+DRIVE_CHECK_FROM = 4      # the first cycle the stop test reads is cycle 3 (cycle_gains skips 0 and 1)
+DRIVE_STOP = 0.95         # stop after the first cycle whose Re{Z_T,1} is below 0.95 Rtot
 OFFSETS = {"1k": 1e3, "1m": 1e6}
 
 
@@ -62,11 +73,15 @@ def sources():
     return "iin 0 ELIN dc 0 ac 1\niout 0 ELOUT dc 0 ac 0"
 
 
+def op_control(folder):
+    return f"""op
+set numdgt=12
+print all > {os.path.join(folder, 'op_nodes.txt')}"""
+
+
 def ac_control(folder):
     p = lambda name: os.path.join(folder, name)
-    return f"""op
-print all > {p('op_nodes.txt')}
-ac dec {AC_PER_DECADE} {FIT_BAND[0]:.12g} {FIT_BAND[1]:.12g}
+    return f"""ac dec {AC_PER_DECADE} {FIT_BAND[0]:.12g} {FIT_BAND[1]:.12g}
 wrdata {p('ac_in.txt')} v(ELOUT) v(ELIN)
 ac lin 1 {F_SPEC:g} {F_SPEC:g}
 wrdata {p('spot_in.txt')} v(ELOUT) v(ELIN)
@@ -82,12 +97,20 @@ setplot noise1
 wrdata {os.path.join(folder, 'noise.txt')} onoise_spectrum inoise_spectrum"""
 
 
-def drive_deck(folder, f_osc, rx, zt_small):
+def drive_deck(folder, f_osc, rx, zt_small, rtot, correction):
     """Netlist lines and control of the drive: amplitude a0 * exp(theta t) in current, a0 set so that
-    the first cycle's output would be DRIVE_START_V if the TIA stayed linear."""
+    the first cycle's output would be DRIVE_START_V if the TIA stayed linear.
+
+    The run is stopped at each cycle's end from DRIVE_CHECK_FROM on (ngspice's stop and resume); there
+    the control block takes the cycle's fundamentals by integrals over it, V_1 and I_1, and ends the run
+    once Re{(V_1/I_1) correction} < DRIVE_STOP * rtot (correction: growth_correction's factor). The
+    bench then reads the cycles itself (cycle_gains), so this test only chooses where the run ends; a
+    run that stopped too soon finds no cycle below Rtot and fails. The stops are set before the saves,
+    so that they are the debug entries 1, 2, ... that the loop deletes one by one."""
     period = 1 / f_osc
     theta = math.log(DRIVE_GROWTH) / period
     a0 = DRIVE_START_V / zt_small
+    c = complex(correction)
     lines = f"""* drive: a sine through Rx (the motional branch at series resonance) and a DC block into ELIN
 vdrive vd_p 0 dc 0 sin(0 {a0 * rx:.9g} {f_osc:.12g} 0 {-theta:.9g})
 rdrive vd_p vd_m {rx:g}
@@ -95,8 +118,38 @@ vdm vd_m vd_c dc 0
 cdrive vd_c ELIN 10p
 {DRIVE_OPTIONS}"""
     step = period / STEPS_PER_CYCLE
-    control = f"""save v(ELOUT) i(vdm)
+    stops = "\n".join(f"stop when time > {k * period:.9g}" for k in range(DRIVE_CHECK_FROM, DRIVE_CYCLES))
+    w = 2 * math.pi * f_osc
+    control = f"""{stops}
+save v(ELOUT) i(vdm)
 tran {step:.6g} {DRIVE_CYCLES * period:.9g} 0 {step:.6g}
+* at each stop, cycle k-1: a = int x cos(wt), b = int x sin(wt), so that X_1 ~ a - jb
+let drv_k = {DRIVE_CHECK_FROM}
+let drv_n = 1
+while drv_k < {DRIVE_CYCLES}
+  let drv_t0 = (drv_k - 1) * {period:.12g}
+  let drv_t1 = drv_k * {period:.12g}
+  let drv_c = cos({w:.12g} * time)
+  let drv_s = sin({w:.12g} * time)
+  let drv_vc = v(ELOUT) * drv_c
+  let drv_vs = v(ELOUT) * drv_s
+  let drv_ic = i(vdm) * drv_c
+  let drv_is = i(vdm) * drv_s
+  meas tran drv_av integ drv_vc from=$&drv_t0 to=$&drv_t1
+  meas tran drv_bv integ drv_vs from=$&drv_t0 to=$&drv_t1
+  meas tran drv_ai integ drv_ic from=$&drv_t0 to=$&drv_t1
+  meas tran drv_bi integ drv_is from=$&drv_t0 to=$&drv_t1
+  let drv_nr = drv_av * {c.real:.12g} + drv_bv * {c.imag:.12g}
+  let drv_ni = drv_av * {c.imag:.12g} - drv_bv * {c.real:.12g}
+  let drv_re = (drv_nr * drv_ai - drv_ni * drv_bi) / (drv_ai * drv_ai + drv_bi * drv_bi)
+  if drv_re < {DRIVE_STOP * rtot:.9g}
+    break
+  end
+  delete $&drv_n
+  let drv_n = drv_n + 1
+  let drv_k = drv_k + 1
+  resume
+end
 wrdata {os.path.join(folder, 'drive.txt')} v(ELOUT) i(vdm)"""
     return lines, control
 
@@ -137,30 +190,36 @@ def main():
     open(cells_file, "w").write(text)
     p = lambda name: os.path.join(folder, name)
 
-    # 1. AC runs and the operating point
+    # 1. the operating point, once; the later decks start from it by node sets (KLU's leave out the
+    # nodes that a source ties to ground)
+    op_deck = netlist.top_deck(root, header, cells_file, found, op_control(folder), lines=sources())
+    netlist.run_ngspice(folder, "op", op_deck)
+    nodes = spice.operating_point(p("op_nodes.txt"))
+    held = spice.source_nodes(op_deck)
+    start = lambda leave: "\n* the op deck's operating point, so that the solver starts at it\n" + spice.nodesets(nodes, leave)
+
+    # 2. AC runs
     netlist.run_ngspice(folder, "ac", netlist.top_deck(root, header, cells_file, found, ac_control(folder),
-                                                       lines=sources()))
+                                                       lines=sources() + start(held)))
     f, (zt, zin_sweep) = spice.complex_table(p("ac_in.txt"), 2)
     _, (zt_spot, zin_spot) = spice.complex_table(p("spot_in.txt"), 2)
     _, (zout_spot, z12_spot) = spice.complex_table(p("spot_out.txt"), 2)
     zt_spice, zin, zout, z12 = zt_spot[0], zin_spot[0], zout_spot[0], z12_spot[0]
-    nodes = spice.operating_point(p("op_nodes.txt"))
 
-    # 2. Z_T(s), never told 130-170 MHz
+    # 3. Z_T(s), never told 130-170 MHz
     order, model = fit.choose_zt(f, zt)
     below, above = (f.min(), GAP[0]), (GAP[1], f.max())
     res_low, res_high = fit.residual_db(model, f, zt, below), fit.residual_db(model, f, zt, above)
     z_model = model(F_SPEC)
 
-    # 3. the loop at Rx 140 kOhm and 400 kOhm
+    # 4. the loop at Rx 140 kOhm and 400 kOhm
     design = closed_loop(model, RX_DESIGN, zin, zout, z12)
     fitted = closed_loop(model, RX_FITTED, zin, zout, z12)
     oscillates = design["re_margin"] > 1
 
-    # 4. noise, from the same operating point
-    lines = sources() + "\n* the ac deck's operating point, so that Sparse starts at it\n" + spice.nodesets(nodes)
+    # 5. noise, from the same operating point (Sparse takes a node set on every node)
     netlist.run_ngspice(folder, "noise", netlist.top_deck(root, header, cells_file, found, noise_control(folder),
-                                                          lines=lines, klu=False))
+                                                          lines=sources() + start(()), klu=False))
     fn, (e_out, i_ngspice) = spice.real_table(p("noise.txt"), 2)
     i_n2 = noise.input_referred(e_out, at_frequencies(f, zt, fn))
     # the conversion against ngspice's own input-referred density: the two runs solved one circuit
@@ -175,15 +234,16 @@ def main():
         raise ModelError("the noise fit is not positive at the oscillation frequency")
     excess = noise.excess_noise(in2_osc, RX_DESIGN, t_k)
 
-    # 5. the amplitude and the phase noise, if the loop starts
+    # 6. the amplitude and the phase noise, if the loop starts
     figures = {}
     if oscillates:
-        dlines, dcontrol = drive_deck(folder, design["f_osc"], RX_DESIGN, abs(design["z"]))
-        # no node sets here: KLU cannot add the matrix entries a node set needs
-        netlist.run_ngspice(folder, "drive", netlist.top_deck(root, header, cells_file, found, dcontrol, lines=dlines))
+        correction = drive.growth_correction(model, design["f_osc"], DRIVE_GROWTH)
+        dlines, dcontrol = drive_deck(folder, design["f_osc"], RX_DESIGN, abs(design["z"]), design["rtot"], correction)
+        netlist.run_ngspice(folder, "drive", netlist.top_deck(root, header, cells_file, found, dcontrol,
+                                                              lines=dlines + start(held)))
         t, (v_out, i_in) = spice.real_table(p("drive.txt"), 2)
         amps, gains = drive.cycle_gains(t, v_out, i_in, design["f_osc"])
-        gains = gains * drive.growth_correction(model, design["f_osc"], DRIVE_GROWTH)
+        gains = gains * correction
         i_o, z_o = drive.settled_amplitude(amps, gains, design["rtot"])
         p_o = loop.output_power(i_o, design["rtot"])
         figures.update({"drive_small_db": 20 * math.log10(abs(gains[0])),

@@ -71,6 +71,26 @@ def operating_point(path):
     return nodes
 
 
-def nodesets(nodes):
-    """.nodeset lines that start a later solve at an operating point already found."""
-    return "\n".join(f".nodeset v({name})={volts:.12g}" for name, volts in sorted(nodes.items()))
+def nodesets(nodes, leave=()):
+    """.nodeset lines that start a later solve at an operating point already found, but none on the
+    nodes named in leave (lower case)."""
+    return "\n".join(f".nodeset v({name})={volts:.12g}" for name, volts in sorted(nodes.items())
+                     if name.lower() not in leave)
+
+
+def source_nodes(deck):
+    """The top-level nodes of a deck that a voltage source ties to ground (V<name> <node> 0 ...), in
+    lower case. Such a node needs no node set, and KLU refuses one on a node that only sources and
+    inductors touch, since no matrix entry of its own exists there (the fixture's supply nodes)."""
+    held, depth = set(), 0
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            depth += 1
+        elif words[0].lower() == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0][0] in "vV" and len(words) > 2 and words[2] == "0":
+            held.add(words[1].lower())
+    return held

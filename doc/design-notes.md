@@ -804,7 +804,20 @@ model still agrees with its transistors (+0.003 dB). The faulted copy was run at
   the ac deck's KLU operating point by node sets (`print all` of the op plot, 873 node voltages): 1 s,
   and in_pa equal to 1e-8 (13.342001744 against 13.342001841 pA/rtHz at tt).
 - **KLU refuses node sets** ("KLU mode cannot create a new element ... for .nodeset", then "out of
-  memory"): the drive deck, which needs KLU, solves its own operating point (3.7 s).
+  memory") only on the fixture's supply nodes vdda_b and vddo_b, which only a source and an inductor
+  touch, so that no matrix entry of their own exists. Node sets on every other node (a source holds
+  those two anyway) are taken: KLU reaches the operating point in 6 iterations for 631.
+- **The model bench spent its CPU time on operating points and on the drive's tail** (tt: 75.6 s of
+  its own, 84 s for the whole `signoff sim`): ngspice solves a fresh operating point for every
+  analysis, some 600 iterations of dynamic gmin stepping (about 4 s) each time, five times a corner;
+  and the drive ran all 40 cycles, though i_o lies near cycle 29 at tt. Fix: an op deck solves it
+  once, and the ac, noise and drive decks start from it by node sets; the drive stops at the end of
+  the first cycle whose growth-corrected Re{Z_T,1} is below 0.95 Rtot (ngspice's stop and resume,
+  the fundamentals taken in its control block), 31 cycles at tt; and it integrates by the trapezoidal
+  rule, which at 32 steps a cycle reads the first cycle at -11.13 deg as gear does at 64 steps
+  (gear at 32: -12.00 deg; the AC run: -10.93), in 1,365 steps for 1,528 over 40 cycles. i_o moved
+  from 3.644 to 3.642 uA (gear at 64 steps: 3.649). NumPy's BLAS runs one thread (its idle pool
+  took 1.7 s of CPU on import). The bench at tt: 43.3 s, the whole `signoff sim` 50.2 s.
 - **The AC and noise sweeps did not share their points:** ngspice's .ac spreads a decade sweep so that
   it ends on the stop frequency (a ratio of 1.0592909 for 40 a decade to 3 GHz), .noise steps by
   exactly 10^(1/N). Fix: both stop at 10^9.5 Hz, on both grids; the bench converts e_out/|Z_T| at the
