@@ -403,7 +403,8 @@ and 69-72 s of CPU (user and system; build/flow/time.log), its steps 17 s of tha
 bench at tt on the routed netlist gave test_error_db -0.1039 against -0.1048 on the synthesis
 netlist (`signoff sim signoff/tia.toml testmode --corner tt --samples 0`, same day).
 doc/tia_ctrl_layout.png is the routed layout (flow/layout_png.py on 6_final.gds, reduced to 640 px
-with ImageMagick).
+with ImageMagick). Since commit daa6bd0 the flow buffers no port (58 cells, 270 transistors; slack
+0.191 ns slow, 0.080 ns fast), and the PNG shows that layout (Benches, "Runs S9 and S10").
 
 - **The stock power grid did not fit a 40 um core** (PDN-0185: insufficient width for the TopMetal1
   straps at 40.32 um; the platform's strap pitch is 75.6 um at an offset of 13.6 um). Fix: a
