@@ -16,6 +16,9 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 FLOW_HOME  ?= /opt/orfs/flow
+# One BLAS thread for every Python step (pytest, the command benches): their fits are small, and
+# OpenBLAS's idle thread pool only burns CPU time (about 1.7 s a process on import alone).
+export OPENBLAS_NUM_THREADS ?= 1
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
