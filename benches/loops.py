@@ -2,8 +2,8 @@
 """loops: the stability of every local feedback loop of tia_top (second review of the stage, S3).
 
 A command bench of the sign-off: it reads the cells' netlist ($SIGNOFF_NETLIST) and the corner's
-header ($SIGNOFF_HEADER), breaks one loop at a time in a copy of that netlist, and simulates the
-whole IP (the shared fixture: package model, IREF, mid code, C0 on both electrodes, normal mode).
+header ($SIGNOFF_HEADER), breaks every loop in a copy of that netlist, and simulates the whole IP
+(the shared fixture: package model, IREF, mid code, C0 on both electrodes, normal mode).
 
 Each loop is broken once, at one terminal of the device that closes it, by Middlebrook's double
 injection as Tian et al. implement it: that terminal is moved to a new node b, and a 0 V source
@@ -17,6 +17,12 @@ a side, i2 the rest, into the device), the loop's return ratio is T = (Tv*Ti - 1
 exact for any loading on either side of the break. At a drain the device drives b and the loop runs
 from a round to b, so both ratios are taken the other way round (1/Tv and 1/Ti).
 
+All five probes sit in one netlist; at 0 V, 0 A and 0 AC they change nothing at DC or in AC. Two
+decks: op solves the operating point once (gmin stepping, some 600 iterations on the extracted core)
+and writes every node; ac, started there by .nodeset, runs the ten analyses in one ngspice process,
+each with one injection's AC magnitude set by alter and every other at 0, so that each run sees its
+own loop broken alone (each analysis still solves its operating point, in a few iterations).
+
 For each loop it prints t_dc_<loop> (T at the sweep's lowest frequency: positive for a negative
 feedback loop), ugf_<loop>_mhz (the highest frequency at which |T| falls through 1) and
 pm_<loop>_deg, the least of 180 - |arg T| at every crossing of |T| = 1; then pm_min_deg, the least
@@ -29,6 +35,9 @@ import sys
 import numpy as np
 
 import netlist
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import spice  # noqa: E402  (the model's strict readers and .nodeset writer)
 
 # The loops: (name, the leaf that closes it, the closing device's model, the nets its drain and
 # gate sit on, the terminal broken, what the loop is). The two fast loops are
@@ -49,30 +58,56 @@ LOOPS = [
 ]
 
 
-def broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac):
-    """The netlist with the broken terminal of every matching device moved to node lp_b, and the
-    probe inserted between lp_b and the node that terminal sat on."""
-    cell, _path, prefix = netlist.place(found, leaf)
-    node, out, inside, moved = None, [], None, 0
+def broken_netlist(text, found):
+    """The netlist with every loop of LOOPS broken at once: the broken terminal of each matching
+    device moved to a node lp_<loop>, and that loop's probe inserted between lp_<loop> and the node
+    the terminal sat on (a 0 V source vlp_<loop> and a 0 A source ilp_<loop>, both at 0 AC)."""
+    places = {name: netlist.place(found, leaf) for name, leaf, *_rest in LOOPS}
+    nodes, moved, out, inside = {}, {name: 0 for name in places}, [], None
     for line in netlist.lines_of(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1].lower()
         elif words and words[0].lower() == ".ends":
-            if inside == cell:
-                if not moved:
-                    raise SystemExit(f"loops: no {model} of {leaf} has its drain on {drain} and its gate on {gate}")
-                out.append(f"vlp_tian lp_b {node} dc 0 ac {v_ac}")
-                out.append(f"ilp_tian 0 lp_b dc 0 ac {i_ac}")
+            for name, *_rest in LOOPS:
+                if places[name][0] == inside:
+                    out.append(f"vlp_{name} lp_{name} {nodes[name]} dc 0 ac 0")
+                    out.append(f"ilp_{name} 0 lp_{name} dc 0 ac 0")
             inside = None
-        elif inside == cell and (at := netlist.mos(line, model, drain, gate, prefix)):
-            index = at if terminal == "d" else 2
-            node = words[index]
-            words[index] = "lp_b"
-            line = " ".join(words)
-            moved += 1
+        else:
+            hits = [(name, at, terminal) for name, _leaf, model, drain, gate, terminal, _about in LOOPS
+                    if places[name][0] == inside
+                    and (at := netlist.mos(line, model, drain, gate, places[name][2]))]
+            if len(hits) > 1:
+                raise SystemExit(f"loops: one device closes two loops: {line}")
+            if hits:
+                name, at, terminal = hits[0]
+                index = at if terminal == "d" else 2
+                nodes[name] = words[index]
+                words[index] = f"lp_{name}"
+                line = " ".join(words)
+                moved[name] += 1
         out.append(line)
+    for name, leaf, model, drain, gate, _terminal, _about in LOOPS:
+        if not moved[name]:
+            raise SystemExit(f"loops: no {model} of {leaf} has its drain on {drain} and its gate on {gate}")
     return "\n".join(out) + "\n"
+
+
+def held_nodes(deck):
+    """The nodes that a top-level voltage source of the deck holds (the fixture's supplies, codes
+    and mode): no .nodeset is put there. Their sources fix them anyway, and at a supply's own node,
+    which only the source and the package's inductor touch, KLU has no matrix element to hold it."""
+    held, inside = set(), False
+    for line in netlist.lines_of(deck):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif not inside and len(words) > 2 and words[0][0].lower() == "v":
+            held.update(node.lower() for node in words[1:3])
+    return held - {"0"}
 
 
 def complex_columns(path, count):
@@ -120,21 +155,39 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     found = netlist.subckts(text)
-    worst = None
-    for name, leaf, model, drain, gate, terminal, _about in LOOPS:
+    cells_file = os.path.join(folder, "cells_loops.spice")
+    open(cells_file, "w").write(broken_netlist(text, found))
+
+    # deck op: the operating point of the broken netlist (every probe at 0 V and 0 A: the circuit's
+    # own), every node written out
+    op_file = os.path.join(folder, "op_nodes.txt")
+    netlist.run_ngspice(folder, "op", netlist.top_deck(root, header, cells_file, found, f"op\nprint all > {op_file}"))
+    deck = netlist.top_deck(root, header, cells_file, found, "")
+    held = held_nodes(deck)
+    nodes = {node: volts for node, volts in spice.operating_point(op_file).items() if node not in held}
+
+    # deck ac: the ten analyses, each with one probe's AC magnitude at 1 and every other at 0 (a
+    # 0 V source is a short and a 0 A source an open: each run sees its own loop broken alone);
+    # every analysis solves its operating point again, started at the op deck's by .nodeset
+    control, runs = [], []
+    for name, leaf, *_rest in LOOPS:
         _cell, path, _prefix = netlist.place(found, leaf)
-        probes = f"v({path}.lp_b) i(v.{path}.vlp_tian)"
-        results = []
+        source, injector = f"v.{path}.vlp_{name}", f"i.{path}.ilp_{name}"
+        probes = f"v({path}.lp_{name}) i({source})"
         for run_name, v_ac, i_ac in (("v", 1, 0), ("i", 0, 1)):
-            cells_file = os.path.join(folder, f"cells_{name}_{run_name}.spice")
-            open(cells_file, "w").write(broken_netlist(text, found, leaf, model, drain, gate, terminal, v_ac, i_ac))
             out_file = os.path.join(folder, f"{name}_{run_name}.txt")
             # the a side is the probe's other terminal: v(a) = v(b) - v(source) = v(b) - v_ac
-            control = f"ac dec 40 10 20e9\nwrdata {out_file} {probes}"
-            netlist.run_ngspice(folder, f"{name}_{run_name}", netlist.top_deck(root, header, cells_file, found, control))
-            results.append(complex_columns(out_file, 2))
-        f, (vb1, _) = results[0]
-        _, (_, il2) = results[1]
+            control += [f"alter {source} acmag={v_ac}", f"alter {injector} acmag={i_ac}",
+                        "ac dec 40 10 20e9", f"wrdata {out_file} {probes}"]
+            runs.append(out_file)
+        control += [f"alter {source} acmag=0", f"alter {injector} acmag=0"]
+    lines = "* the op deck's operating point, so that each analysis starts at it\n" + spice.nodesets(nodes)
+    netlist.run_ngspice(folder, "ac", netlist.top_deck(root, header, cells_file, found, "\n".join(control),
+                                                        lines=lines))
+    worst = None
+    for k, (name, _leaf, _model, _drain, _gate, terminal, _about) in enumerate(LOOPS):
+        f, (vb1, _) = complex_columns(runs[2 * k], 2)
+        _, (_, il2) = complex_columns(runs[2 * k + 1], 2)
         t = return_ratio(vb1, il2, terminal == "d")
         pm, ugf = margins(f, t)
         print(f"t_dc_{name} = {t[0].real:.6g}")
