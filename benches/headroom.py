@@ -3,7 +3,8 @@
 
 A command bench of the sign-off. At trim codes 0000/0000, 1000/1000 and 1111/1111 (the master
 current at 0.64, 1.00 and 1.315 of nominal) it solves one operating point each and reads every
-signal-path device's |Vds| - |Vdsat| (PSP's vds and vdss). The devices are found in the cells'
+signal-path device's |Vds| - |Vdsat| (PSP's vds and vdss). The codes are set by alter on the
+fixture's code sources, so ngspice reads the netlist once; the supplies are the sources' values. The devices are found in the cells'
 netlist ($SIGNOFF_NETLIST) by the nets their drain and gate sit on, so that the same search serves
 the schematics and an extracted core, whose devices are renumbered. Signal-path devices: the
 pre-amp's M1, M2, M3, M4, its cascode MC, M5 and M6; the Cherry-Hooper's MG1, MP1, MG2 and MP2; the
@@ -36,10 +37,21 @@ DEVICES = [
 CODES = (0, 8, 15)
 
 
+# the fixture's code sources, and the bit of the code that each one drives
+CODE_SOURCES = [(f"vt{kind}{bit}", bit) for kind in "cf" for bit in (3, 2, 1, 0)]
+
+
 def control(found):
-    lines = ["op", "let vdda_v = v(vdda_b)", "let vddo_v = v(vddo_b)", "print vdda_v", "print vddo_v"]
+    # the supplies as this run sets them: the sources' values (a crossing may set VDDA and VDDO apart)
+    lines = ["let vdda_v = @vsa[dc]", "let vddo_v = @vso[dc]", "print vdda_v", "print vddo_v",
+             "set code_hi = $&vddo_v"]
     for code in CODES:
-        lines += [f"alterparam code_c = {code}", f"alterparam code_f = {code}", "reset", "op", "let worst = 10"]
+        # the code's levels set on the fixture's sources (logic levels on VDDO, as the fixture sets
+        # them from code_c and code_f), so that the netlist is read once
+        for source, bit in CODE_SOURCES:
+            level = "$code_hi" if (code >> bit) & 1 else "0"
+            lines.append(f"alter {source} dc = {level}")
+        lines += ["op", "let worst = 10"]
         for label, leaf, model, drain, gate in DEVICES:
             names, path = netlist.devices(found, leaf, model, drain, gate)
             for name in names:
