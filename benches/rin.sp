@@ -12,10 +12,12 @@ iin 0 ELIN dc 0 ac 1
 .options klu
 .control
 set num_threads=1
-* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
-op
-let vdda_v = v(vdda_b)
-let vddo_v = v(vddo_b)
+* both supplies as this run sets them: the sources' values (a crossing may set VDDA and VDDO apart),
+* so that no operating point is solved for them alone (each analysis solves its own, about 3 s on
+* the extracted core). The point stays an analysis of its own: no sweep of 100 points a decade can
+* hold both 149.3 MHz and the grid from 1 MHz on which rin_min_ohm and its frequency are read.
+let vdda_v = @vsa[dc]
+let vddo_v = @vso[dc]
 print vdda_v
 print vddo_v
 ac lin 1 149.3e6 149.3e6
