@@ -22,29 +22,26 @@ rprobe TAP 0 1e9
 .options klu
 .control
 set num_threads=1
-* both supplies as this run sets them (a crossing may set VDDA and VDDO apart)
-op
-let vdda_v = v(vdda_b)
-let vddo_v = v(vddo_b)
+* both supplies as this run sets them: the sources' values (a crossing may set VDDA and VDDO apart),
+* so that no operating point is solved for them alone (about 3 s each on the extracted core)
+let vdda_v = @vsa[dc]
+let vddo_v = @vso[dc]
 print vdda_v
 print vddo_v
-* 1. DC sense of Rt: the 50 ohm source lifted, a current forced.
+* 1. DC sense of Rt: the 50 ohm source lifted, a current forced. One DC sweep of the forced current
+*    over -5, 0 and +5 uA: its first point solves the operating point, the next two start at the one
+*    before (three operating points in one).
 alter rts resistance=1e12
-alter ift dc=5e-6
-op
-let vp5 = v(TIN) - v(TSNS)
-set vp5 = $&vp5
-alter ift dc=-5e-6
-op
-let vm5 = v(TIN) - v(TSNS)
-let rt_dc = ($vp5 - vm5)/10e-6
+dc ift -5e-6 5e-6 5e-6
+let vm5 = v(TIN)[0] - v(TSNS)[0]
+let vp5 = v(TIN)[2] - v(TSNS)[2]
+let rt_dc = (vp5 - vm5)/10e-6
 set rtdc = $&rt_dc
 let rt_dc_kohm = rt_dc/1e3
 print rt_dc_kohm
-* 2. TIN's DC set to the sensed level, then 1 V AC through 50 ohm.
-alter ift dc=0
-op
-let vsense = v(TSNS)
+* 2. TIN's DC set to the sensed level (the sweep's middle point, no current forced), then 1 V AC
+*    through 50 ohm.
+let vsense = v(TSNS)[1]
 alter vt dc=$&vsense
 alter vt acmag=1
 alter rts resistance=50
