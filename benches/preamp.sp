@@ -29,17 +29,17 @@ X2 V2 AOUT IBF1 IBF2 VDDO 0 tia_buf
 
 .control
 set num_threads=1
-op
-let ain_dc_v = v(AIN)
-let v1_dc_v = v(x1.V1)
-let g_dc_v = v(x1.xpa_G)
-let vr_dc_v = v(x1.xpa_VR)
-let v1_minus_vr_mv = 1e3*(v(x1.V1) - v(x1.xpa_VR))
-let i_vdda_ma = -i(Vdd)*1e3
-print ain_dc_v v1_dc_v g_dc_v vr_dc_v v1_minus_vr_mv i_vdda_ma
-
-* the point itself
+* the point itself. Its analysis solves the operating point, which keepopinfo keeps as the plot op1:
+* the DC values are read there, with no operating point of their own.
+option keepopinfo
 ac lin 1 149.3e6 149.3e6
+let ain_dc_v = op1.v(AIN)
+let v1_dc_v = op1.v(x1.V1)
+let g_dc_v = op1.v(x1.xpa_G)
+let vr_dc_v = op1.v(x1.xpa_VR)
+let v1_minus_vr_mv = 1e3*(op1.v(x1.V1) - op1.v(x1.xpa_VR))
+let i_vdda_ma = -op1.i(Vdd)*1e3
+print ain_dc_v v1_dc_v g_dc_v vr_dc_v v1_minus_vr_mv i_vdda_ma
 let zin_ohm = real(v(AIN))
 let zin_im = imag(v(AIN))
 let zt_pre_db = db(v(x1.V1))
@@ -49,7 +49,9 @@ let pair_lag_deg = -180/pi*cph(v(x1.xpa_G))
 let v1_lag_deg = -180/pi*cph(-v(x1.V1)/v(x1.xpa_G))
 print zin_ohm zin_im zt_pre_db zt_pre_phase_deg pair_lag_deg v1_lag_deg
 
-* the sweep: peaking, the G pole, least Re{Zin}
+* the sweep: peaking, the G pole, least Re{Zin}. An analysis of its own: ngspice spreads a sweep's
+* points evenly from its start to its stop, so a sweep through 149.3 MHz must start and stop on that
+* point's grid, off 1 MHz and 10 GHz (run to 10.33 GHz, the least Re{Zin} fell from 3.59 to 3.36 ohm).
 ac dec 50 1e6 10e9
 let zv1 = mag(v(x1.V1))
 meas ac zv1_149 find zv1 at=149.3e6
