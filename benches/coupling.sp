@@ -25,11 +25,13 @@ X1 AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
 .options klu
 .control
 set num_threads=1
-op
-let ain_dc_v = v(AIN)
-let v2_dc_v = v(V2)
-print ain_dc_v v2_dc_v
+* the analysis solves the operating point, which keepopinfo keeps as the plot op1: the DC values
+* are read there, with no operating point of their own
+option keepopinfo
 ac lin 1 149.3e6 149.3e6
+let ain_dc_v = op1.v(AIN)
+let v2_dc_v = op1.v(V2)
+print ain_dc_v v2_dc_v
 let ceff = i(vmeas)/(2*pi*149.3e6*v(V2))
 let coupling_v2_ain_af = mag(ceff)*1e18
 let coupling_re_af = imag(ceff)*1e18
