@@ -25,15 +25,18 @@ let vdda_v = @vsa[dc]
 let vddo_v = @vso[dc]
 print vdda_v
 print vddo_v
-* one sweep (each analysis solves its own operating point, about 3 s on the extracted core): 100
-* points a decade from 1.03 MHz, started so that one point falls on 149.3 MHz (the 216th,
-* 149.3e6 / 10^(216/100) = 1.0329 MHz), whose value is the reference of peak_db and f_3db_mhz
-ac dec 100 1.0329036395819719e6 1e10
+* one sweep (each analysis solves its own operating point, about 3 s on the extracted core) of 100
+* points a decade. ngspice spreads a decade sweep's points evenly from its start to its stop, so
+* both ends sit on the grid through 149.3 MHz: 149.3e6 / 10^2.18 = 0.98642 MHz to
+* 149.3e6 * 10^1.83 = 10.094 GHz, 402 points, the 219th (index 218) on 149.3 MHz, whose value is
+* the reference of peak_db and f_3db_mhz. The maxima are taken from 1 MHz to 10 GHz alone.
+ac dec 100 986415.3178753405 10093918822.60229
 meas ac zt0db find vdb(ELOUT) at=149.3e6
 set zt0 = $&zt0db
 let f = mag(frequency)
 let zdb = vdb(ELOUT)
-let peak_db = vecmax(zdb) - $zt0
+let inband = (f ge 1e6) and (f le 1e10)
+let peak_db = vecmax(zdb*inband - 1000*(1 - inband)) - $zt0
 print peak_db
 let f3 = 0
 let i = 0
@@ -48,7 +51,7 @@ let f_3db_mhz = f3/1e6
 print f_3db_mhz
 let ph = vp(ELOUT)*180/pi
 let near = abs(ph + 90) le 30
-let loop2ff = mag(v(ELOUT))*2*pi*f*2e-15*near
+let loop2ff = mag(v(ELOUT))*2*pi*f*2e-15*near*inband
 let feedthrough_loop = vecmax(loop2ff)
 let i = 0
 let ff = 0

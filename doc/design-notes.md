@@ -635,6 +635,40 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
     (`signoff sim signoff/tia.toml power startup kick --corner tt --samples 0 -j 3`); before, kick
     alone took 162 s and startup 109 s (power was not timed alone).
 
+- **The sweep bench's 149.3 MHz point was not on its grid.** Its one sweep was started at 1.0329 MHz
+  so that the 216th point of 100 a decade would fall on 149.3 MHz (above, run S5), but ngspice 45
+  spreads a decade sweep's points evenly from start to stop: 399 points from 1.0329 MHz to 10 GHz,
+  the 216th at 150.41 MHz, and `meas ... at=149.3e6` interpolated. Found while cutting the other
+  benches' CPU, on reading each sweep's frequencies. Fix: both ends on the grid through 149.3 MHz,
+  0.98642 MHz to 10.094 GHz (402 points, index 218 within 1e-6 Hz of 149.3 MHz), and the maxima taken
+  from 1 MHz to 10 GHz alone. At tt (`signoff sim signoff/tia.toml sweep --corner tt --samples 0`,
+  2026-12-23): peak 0.495 dB, f_3db 529.7 MHz, feedthrough 2.307 (0.498, 534.7 and 2.272 on the old
+  grid; f_3db and the feedthrough's maximum are read on grid points 2.3 % apart).
+- **The other benches solved operating points that they did not use, and parsed the netlist more
+  than once** (user seconds at tt, old deck and new side by side on the build of commit f6d798f;
+  every printed figure the same at tt and at one or two more corners each, to 1e-6 or better):
+  - loops, 78.5 to 34.1 s (ss_cold_highrc 108 to 41): ten ngspice processes, each parsing the netlist
+    (3 s) and solving its operating point by gmin stepping (3-4 s). All five probes now sit in one
+    netlist (0 V and 0 A while their AC is zero); one deck writes every node's operating point, and
+    one AC deck starts from it by .nodeset (6 iterations in place of about 600) and runs the ten
+    analyses, setting each injection with alter. KLU takes node sets on every node but the two supply
+    nodes that a source holds, vdda_b and vddo_b (the model bench's finding, Model).
+  - headroom, 77.4 to 48.0 s: each code set by alterparam and reset (a whole parse), and the supplies
+    read from an operating point of their own. The codes are now set with alter on the code pins'
+    sources, and the supplies come from the sources' values: 3 operating points and 1 parse in
+    place of 4 and 4.
+  - rin, 40.9 to 37.4 s: the operating point read only for the supplies is dropped. Its 149.3 MHz
+    point stays an analysis of its own: no sweep of 100 a decade holds it and the 1 MHz-based grid on
+    which rin_min is read.
+  - testmode, 32.7 to 19.2 s: the supplies' operating point is dropped, and the +5, 0 and -5 uA
+    operating points of the DC sense of Rt are one DC sweep, each point started from the one before.
+  - preamp, deck 2.5 to 1.7 s; coupling, deck 0.8 to 0.7 s: the explicit `op` repeated the one that
+    the AC analysis solves; `option keepopinfo` keeps that one, and the DC values are read from it.
+  - noise is left as it was (two parses, a KLU operating point, a Sparse .noise started from it):
+    ngspice refuses .noise on KLU, and two noise points in place of three saved nothing.
+  - `option noopiter` (skip the direct solve that always fails) gave the same operating point in
+    528 iterations in place of 629, 4 % of headroom's time; not taken.
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
