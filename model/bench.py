@@ -66,6 +66,9 @@ STEPS_PER_CYCLE = 32      # the largest step, 0.21 ns (the error control takes 3
 DRIVE_OPTIONS = ".options trtol=20 method=trap"
 DRIVE_CHECK_FROM = 4      # the first cycle the stop test reads is cycle 3 (cycle_gains skips 0 and 1)
 DRIVE_STOP = 0.95         # stop after the first cycle whose Re{Z_T,1} is below 0.95 Rtot
+# How far the model's Re{Z_T}/Rtot may lie above 1 when the drive's first cycle already reads at or
+# below Rtot: within it the two agree that the loop sits at the edge of starting; beyond, the bench fails
+EDGE = 0.02
 OFFSETS = {"1k": 1e3, "1m": 1e6}
 
 
@@ -236,6 +239,7 @@ def main():
 
     # 6. the amplitude and the phase noise, if the loop starts
     figures = {}
+    edge_note = None
     if oscillates:
         correction = drive.growth_correction(model, design["f_osc"], DRIVE_GROWTH)
         dlines, dcontrol = drive_deck(folder, design["f_osc"], RX_DESIGN, abs(design["z"]), design["rtot"], correction)
@@ -244,6 +248,20 @@ def main():
         t, (v_out, i_in) = spice.real_table(p("drive.txt"), 2)
         amps, gains = drive.cycle_gains(t, v_out, i_in, design["f_osc"])
         gains = gains * correction
+        if gains[0].real <= design["rtot"]:
+            # the least drive already at or below Rtot: the loop builds no amplitude. The transient's
+            # first cycle and the fitted model agree to about 0.01 dB and 1 deg (drive_small_db and its
+            # phase against the AC run), a few tenths of a per cent of Re{Z_T}; beyond EDGE they
+            # disagree, and that is a failure of the bench, not a figure
+            if design["re_margin"] > 1 + EDGE:
+                raise ModelError(f"the drive's first cycle gives Re{{Z_T,1}} = {gains[0].real:.4g} ohm, at or below "
+                                 f"Rtot = {design['rtot']:.4g} ohm, where the model gives Re{{Z_T}}/Rtot = "
+                                 f"{design['re_margin']:.4g}")
+            oscillates = False
+            edge_note = (f"model: the drive's first cycle gives Re{{Z_T,1}} = {gains[0].real:.4g} ohm, at or below "
+                         f"Rtot = {design['rtot']:.4g} ohm (the model's Re{{Z_T}}/Rtot = {design['re_margin']:.4g}, "
+                         f"within {EDGE:.0%} of 1): the loop sits at the edge of starting and builds no amplitude")
+    if oscillates:
         i_o, z_o = drive.settled_amplitude(amps, gains, design["rtot"])
         p_o = loop.output_power(i_o, design["rtot"])
         figures.update({"drive_small_db": 20 * math.log10(abs(gains[0])),
@@ -280,6 +298,8 @@ def main():
     if oscillates:
         print("model: pn_1k_dbc and pn_1m_dbc are estimates from .noise (white noise at f0, Leeson's form, "
               "the amplitude where the TIA's fundamental gain falls to Rtot)", file=sys.stderr)
+    elif edge_note:
+        print(edge_note + ", so there is no amplitude and no phase noise", file=sys.stderr)
     else:
         print(f"model: Re{{Z_T}}/Rtot = {design['re_margin']:.4g}: the loop does not start, so there is no "
               "amplitude and no phase noise", file=sys.stderr)

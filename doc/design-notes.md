@@ -917,6 +917,20 @@ model still agrees with its transistors (+0.003 dB). The faulted copy was run at
   input term; the sign of the conversion and of the pulling; the growth correction inverted) then
   fails at least one test.
 
+- **The planted fault preamp_load_half stopped the model bench instead of failing its row** (run
+  S11: `.ci/run` on a fresh clone of commit 271d04b, 2026-12-23 22:24-22:34 UTC, faults 2 of 3).
+  With R1 at half length, startup_margin is 1.008 at ss_hot_lowrc and the model's Re{Z_T}/Rtot
+  1.004; the drive, now integrated by the trapezoidal rule, read its first cycle at Re{Z_T,1} =
+  140.3 kOhm against Rtot = 140.7 kOhm (gear had read 140.8 kOhm, just above), and
+  drive.settled_amplitude raised, so the run gave no value and the fault counted as not caught.
+  Cause: a loop at the edge of starting is a figure of the circuit, not a failure of the bench. Fix:
+  when the first cycle already lies at or below Rtot and the model's Re{Z_T}/Rtot is within 2 % of 1
+  (the first cycle and the AC run agree to about 0.01 dB and 1 deg), the bench prints its figures
+  with oscillates = 0 and says that there is no amplitude; beyond 2 % the two disagree and the bench
+  fails. In a patched copy (`make layout`, then `signoff sim signoff/tia.toml model --corner
+  ss_hot_lowrc --samples 0`): startup_margin 1.0078, missed. Unpatched, ss_hot_lowrc: 1.6637,
+  oscillates 1, amplitude 2.759 uA.
+
 ## Datasheet
 
 `python3 -m model.datasheet RUN` (model/datasheet.py, with model/runfolder.py reading the run and
