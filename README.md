@@ -28,40 +28,41 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
-All figures below come from **run S8**: `.ci/run` on a fresh clone of commit 143930a with an empty
-HOME (2026-12-23, 19:17-19:32 UTC, exit 0, 15.3 min wall, 83.0 core-minutes). Its verdicts are
-SIGNOFF PASS for the drawn core (signoff/core.toml) and SIGNOFF OPEN for the IP (signoff/tia.toml),
-with every miss in `signoff/pending`. Every analog bench simulates the core's capacitance-only
-extraction (**extracted** below) beside the other leaves' schematics with estimated wire loads and
-the routed logic's netlist; model rows come from the **model** fitted to those runs; logic rows from
-Icarus and the OpenROAD flow. Mid code 1000/1000, normal mode, C0 = 200 fF on both electrodes,
-package model on every supply pin. The whole table, with plots, is in doc/datasheet.md.
+All figures below come from **run S12**: `.ci/run` on a fresh clone of commit 8a11c87 with an empty
+HOME (2026-12-23, 22:38-22:48 UTC, exit 0, 9.4 min wall, 46.9 core-minutes of user time). Its verdicts
+are SIGNOFF PASS for the drawn core (signoff/core.toml) and SIGNOFF OPEN for the IP (signoff/tia.toml),
+with every miss in `signoff/pending` and the three planted faults caught. Every analog bench simulates
+the core's capacitance-only extraction (**extracted** below) beside the other leaves' schematics with
+estimated wire loads and the routed logic's netlist; model rows come from the **model** fitted to those
+runs; logic rows from Icarus and the OpenROAD flow. Mid code 1000/1000, normal mode, C0 = 200 fF on
+both electrodes, package model on every supply pin. The whole table, with plots, is in
+doc/datasheet.md.
 
 | Row (limit) | Worst figure (corner) | Range over the corners | Source | Status |
 |---|---|---|---|---|
 | Z_T at 149.3 MHz, dBOhm (>= 106) | 107.38 (ss_hot_lowrc) | 107.38 to 116.51; 112.90 at tt | extracted | met |
-| Z_T, 50 mismatch samples at tt (>= 106) | 112.20 (sample 47) | 112.20 to 113.57 | extracted | met |
+| Z_T, 50 mismatch samples at tt (>= 106) | 112.20 (sample 47) | 112.20 to 113.56 | extracted | met |
 | Z_T, 50 samples each at ss_hot_lowrc and ss_cold_highrc (>= 106, project) | 106.02 (ss_hot_lowrc, sample 47) | 106.02 to 115.19 | extracted | met, 0.02 dB over the floor |
-| Z_T phase at 149.3 MHz, deg (-20 to 20) | -18.99 (ss_cold_highrc) | -18.99 to 0.09 | extracted | met |
-| Re{Zin} at ELIN through TG_in, ohm (<= 150) | 129.95 (ss_cold_highrc) | 86.0 to 129.95 | extracted | met |
+| Z_T phase at 149.3 MHz, deg (-20 to 20) | -18.97 (ss_cold_highrc) | -18.97 to 0.10 | extracted | met |
+| Re{Zin} at ELIN through TG_in, ohm (<= 150) | 129.96 (ss_cold_highrc) | 86.0 to 129.96 | extracted | met |
 | Input noise at 149.3 MHz, pA/rtHz (<= 20) | 13.92 (ss_hot_lowrc) | 12.17 to 13.92 | extracted | met |
-| Test-mode conversion error, dB (-1 to 1) | -0.150 (ff_cold_lowrc) | -0.150 to -0.089 | extracted | met |
+| Test-mode conversion error, dB (-1 to 1) | -0.151 (ff_cold_lowrc) | -0.151 to -0.091 | extracted | met |
 | Start-up margin, Rx 140 kOhm (>= 1.3) | 1.66 (ss_hot_lowrc) | 1.66 to 4.76 | model | met |
 | Model against transistors at 149.3 MHz, dB (+-0.5) | -0.008 (ss_cold_highrc) | -0.008 to +0.002 | model | met |
 | Supply power at tt, mW (<= 20) | 8.00 (settled) | | extracted | met |
-| Least loop phase margin, deg (>= 45) | 60.6 (tt) | 60.6 to 72.2 | extracted | met |
-| Settle time after the supply ramp, us (<= 50) | 6.62 (ss_cold_highrc) | 3.56 to 6.62 | extracted | met |
+| Least loop phase margin, deg (>= 45) | 60.7 (tt) | 60.7 to 72.2 | extracted | met |
+| Settle time after the supply ramp, us (<= 50) | 6.58 (ss_cold_highrc) | 3.56 to 6.58 | extracted | met |
 | Logic: failures; unknowns over 512 inputs, RTL and gates (0) | 0; 0 | | Icarus | met |
-| Logic flow: DRC violations (0); slack slow, fast, ns (>= 0) | 0; 0.376; 0.159 | | OpenROAD | met |
+| Logic flow: DRC violations (0); slack slow, fast, ns (>= 0) | 0; 0.191; 0.080 | | OpenROAD | met |
 | Z_T at tt, stretch (>= 115 dBOhm) | 112.90 | | extracted | missed (printed only) |
 | Start-up margin with Rx 400 kOhm at tt, stretch (>= 1.4) | 1.10 | | model | missed (printed only) |
-| Peaking above the 149.3 MHz value, dB (<= 3, project) | 1.11 (ss_hot_lowrc) | 0.03 to 1.11 | extracted | met |
-| Feedthrough loop with 2 fF (<= 0.5, project) | 2.86 (ff_cold_highrc) | 1.32 to 2.86 | extracted | unmet, three attempts recorded |
-| Least Re{Zin} 1 MHz to 10 GHz, ohm (>= 0, project) | 7.70 (ff_cold_highrc) | 7.70 to 17.56 | extracted | met |
-| Kick ring; late ratio; trend (<= 0.01; 0.01; 1, project) | 1.4e-4; 1.5e-7; 0.27 | | extracted | met |
+| Peaking above the 149.3 MHz value, dB (<= 3, project) | 1.12 (ss_hot_lowrc) | 0.03 to 1.12 | extracted | met |
+| Feedthrough loop with 2 fF (<= 0.5, project) | 2.84 (ff_cold_highrc) | 1.34 to 2.84 | extracted | unmet, three attempts recorded |
+| Least Re{Zin} 1 MHz to 10 GHz, ohm (>= 0, project) | 7.86 (ff_cold_highrc) | 7.86 to 17.71 | extracted | met |
+| Kick ring; late ratio; trend (<= 0.01; 0.01; 1, project) | 1.4e-4; 1.9e-7; 0.27 | | extracted | met |
 | Least Vds - Vdsat at codes 0000/1000/1111, mV (>= 50, project) | 53.2 (ss_hot_lowrc) | 53.2 to 102.2 | extracted | met |
 | The same at ff, 85 C, 1.08 V and at ff (wcs), 85 C, 1.32 V (crossings) | 10.6; 8.3 | | extracted | unmet, pending |
-| Least Re{Zin} at ss, -40 C, 1.32 V (crossing) | -5.00 (794 MHz) | | extracted | unmet, pending |
+| Least Re{Zin} at ss, -40 C, 1.32 V (crossing) | -4.64 (794 MHz) | | extracted | unmet, pending |
 | Pre-amp Re{Zin} at AIN, ohm (<= 60); mirror pole, MHz (>= 1061) | 42.4 (ss_hot_lowrc); 1191 (ss_hot_lowrc) | 30.4 to 42.4; 1191 to 1243 | extracted | met |
 | V2-to-AIN coupling in the core, aF (<= 100) | 51.8 (ss_hot_lowrc) | 35.4 to 51.8 | extracted | met |
 | Core area, um2 (<= 34,000; core.toml) | 32,827 | | layout | met |
@@ -69,7 +70,8 @@ package model on every supply pin. The whole table, with plots, is in doc/datash
 From the model at the five corners (the same run): frequency pulling -22.7 to +0.1 ppm; phase noise,
 an estimate from .noise, -86.1 to -90.1 dBc/Hz at 1 kHz and -106.0 to -110.1 dBc/Hz at 1 MHz, at
 an oscillation amplitude of 2.8 to 4.0 uA taken from a transient.
-The sign-off's CPU time, 83.0 core-minutes, is above the 60 that the plan allows (pending list).
+The sign-off's CPU time, 46.9 core-minutes of user time for the whole `.ci/run`, is within the 60
+that the plan allows (83.0 in run S8; design notes, Benches).
 
 ## Tools the project needs
 

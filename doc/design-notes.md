@@ -669,6 +669,15 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   - `option noopiter` (skip the direct solve that always fails) gave the same operating point in
     528 iterations in place of 629, 4 % of headroom's time; not taken.
 
+- **Runs S11 and S12: the sign-off in 49.3 and 46.9 core-minutes.** S11 (`.ci/run` on a fresh clone of
+  commit 271d04b, 2026-12-23 22:24-22:34 UTC, 10.1 min wall, user 49.3 core-minutes) held every
+  change above; it failed on the planted fault preamp_load_half, which stopped the model bench (Model,
+  "The planted fault preamp_load_half ..."). S12 (`.ci/run` on a fresh clone of commit 8a11c87,
+  22:38-22:48 UTC, exit 0, 9.4 min wall, user 46.9 and system 1.3 core-minutes): core SIGNOFF PASS,
+  tia SIGNOFF OPEN with 29 of 33 rows met (the four misses pending, as before), faults 3 of 3. Its
+  spec check took 314 s of wall time in place of about 900 in run S10. The figures of every row are
+  those of run S10 within the changes named above (README, Results, from run S12).
+
 ## Crossings
 
 `make crossings CROSS_JOBS=4` on commit 8481e88 (2026-12-23, 16:08-16:22 UTC, 14.4 min wall, 32.3
