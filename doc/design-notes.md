@@ -675,8 +675,11 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
   "The planted fault preamp_load_half ..."). S12 (`.ci/run` on a fresh clone of commit 8a11c87,
   22:38-22:48 UTC, exit 0, 9.4 min wall, user 46.9 and system 1.3 core-minutes): core SIGNOFF PASS,
   tia SIGNOFF OPEN with 29 of 33 rows met (the four misses pending, as before), faults 3 of 3. Its
-  spec check took 314 s of wall time in place of about 900 in run S10. The figures of every row are
-  those of run S10 within the changes named above (README, Results, from run S12).
+  spec check took 314 s of wall time in place of about 900 in run S10. Against run S8 (the README's
+  table before this one), the rows moved little: the feedthrough 2.86 to 2.84 (the sweep's grid), the
+  least Re{Zin} from 1 MHz to 10 GHz 7.70 to 7.86 Ohm, the settle time 6.62 to 6.58 us, the crossing's
+  least Re{Zin} -5.00 to -4.64 Ohm; Z_T, its mismatch samples, noise, margins and headroom as they were
+  (README, Results, now from run S12).
 
 ## Crossings
 
