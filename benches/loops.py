@@ -94,22 +94,6 @@ def broken_netlist(text, found):
     return "\n".join(out) + "\n"
 
 
-def held_nodes(deck):
-    """The nodes that a top-level voltage source of the deck holds (the fixture's supplies, codes
-    and mode): no .nodeset is put there. Their sources fix them anyway, and at a supply's own node,
-    which only the source and the package's inductor touch, KLU has no matrix element to hold it."""
-    held, inside = set(), False
-    for line in netlist.lines_of(deck):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = True
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif not inside and len(words) > 2 and words[0][0].lower() == "v":
-            held.update(node.lower() for node in words[1:3])
-    return held - {"0"}
-
-
 def complex_columns(path, count):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 3 * count:
@@ -163,8 +147,8 @@ def main():
     op_file = os.path.join(folder, "op_nodes.txt")
     netlist.run_ngspice(folder, "op", netlist.top_deck(root, header, cells_file, found, f"op\nprint all > {op_file}"))
     deck = netlist.top_deck(root, header, cells_file, found, "")
-    held = held_nodes(deck)
-    nodes = {node: volts for node, volts in spice.operating_point(op_file).items() if node not in held}
+    held = spice.source_nodes(deck)
+    nodes = spice.operating_point(op_file)
 
     # deck ac: the ten analyses, each with one probe's AC magnitude at 1 and every other at 0 (a
     # 0 V source is a short and a 0 A source an open: each run sees its own loop broken alone);
@@ -181,7 +165,7 @@ def main():
                         "ac dec 40 10 20e9", f"wrdata {out_file} {probes}"]
             runs.append(out_file)
         control += [f"alter {source} acmag=0", f"alter {injector} acmag=0"]
-    lines = "* the op deck's operating point, so that each analysis starts at it\n" + spice.nodesets(nodes)
+    lines = "* the op deck's operating point, so that each analysis starts at it\n" + spice.nodesets(nodes, held)
     netlist.run_ngspice(folder, "ac", netlist.top_deck(root, header, cells_file, found, "\n".join(control),
                                                         lines=lines))
     worst = None
