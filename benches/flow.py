@@ -154,7 +154,7 @@ def sta(corner, pdk, folder):
         vals[key] = float(m.group(1))
     ends = re.findall(r"^STA endpoint (\S+) setup (-?[\d.]+) hold (-?[\d.]+)$", out, flags=re.M)
     ports = sum(len(p) for p in ([f"CTH{i}" for i in range(15)], [f"FTH{i}" for i in range(15)],
-                                 ["NRM", "NRMB", "TST", "TSTB"]))
+                                 ["NRM", "NRMB", "TST", "TSTB", "HOLD"]))
     if len(ends) != vals["endpoints"] or len(ends) != ports:
         fail(f"OpenSTA at {corner} timed {len(ends)} outputs, the block has {ports}")
     return vals

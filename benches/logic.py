@@ -5,15 +5,15 @@ A command bench of the sign-off with no corners. It compiles benches/logic/tb_ti
 reference model benches/logic/tia_ctrl_ref.sv twice: on the RTL (rtl/tia_ctrl.sv), and on the gate
 netlist named on the command line (the one the analog benches' SPICE subcircuit is converted from)
 with the kit's sg13g2 cell models. Each run holds a reset test (every input driven at time zero,
-unknown output bits counted after a settle time) and all 512 combinations of TC, TF and TEST
-against the reference (one failure for each output vector CTH, FTH, NRM, NRMB, TST, TSTB that
+unknown output bits counted after a settle time) and all 1024 combinations of TC, TF, TEST and ALCEN
+against the reference (one failure for each output vector CTH, FTH, NRM, NRMB, TST, TSTB, HOLD that
 differs in a combination); it ends in one summary line, which this script parses.
 
 Figures: failures_rtl, failures_gates and failures, their sum (locked row logic_bench: 0);
 unknowns_rtl, unknowns_gates and unknowns, their sum (locked row logic_unknowns: 0);
-combinations_rtl and combinations_gates (512 each) and cells_gates, the netlist's cell count.
+combinations_rtl and combinations_gates (1024 each) and cells_gates, the netlist's cell count.
 The run fails (non-zero exit, no figures) when a tool is missing, a compilation or simulation
-fails, the summary is missing, repeated or unparsed, fewer than 512 combinations were checked, the
+fails, the summary is missing, repeated or unparsed, fewer than 1024 combinations were checked, the
 reference model disagrees with its own count-of-ones check, or the netlist holds no kit cells.
 Logs: <view>.compile.log and <view>.sim.log in $SIGNOFF_DIR (build/logic/bench when run by hand).
 
@@ -28,7 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "logic")
 SOURCES = [os.path.join(BENCH, "tb_tia_ctrl.sv"), os.path.join(BENCH, "tia_ctrl_ref.sv")]
 RTL = os.path.join(ROOT, "rtl", "tia_ctrl.sv")
-COMBINATIONS = 512
+COMBINATIONS = 1024
 SUMMARY = re.compile(r"^LOGIC_SUMMARY view=(\w+) combinations=(\d+) failures=(\d+) "
                      r"unknowns=(\d+) reference_errors=(\d+)$")
 

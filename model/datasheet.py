@@ -63,6 +63,7 @@ PINS = [
     ("TAP", "analog out", "test mode: the amplifier's output, loaded like ELOUT"),
     ("IREF", "current in", "reference current, 50 uA sourced into the pin from the VDDA side"),
     ("TEST", "digital in", "0: normal mode (electrodes connected); 1: test mode (electrodes open, TIN/TAP path)"),
+    ("ALCEN", "digital in", "1: the amplitude loop regulates the drive; 0: VCTL held at maximum gain (the start state); test mode holds it too"),
     ("TC3", "digital in", "coarse trim, MSB (VDDO logic levels)"),
     ("TC2", "digital in", "coarse trim"),
     ("TC1", "digital in", "coarse trim"),

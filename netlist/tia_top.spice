@@ -6,28 +6,30 @@
 * tia_ctrl are supplied by the sign-off tool from their schematics; tia_core is included here.
 .include tia_core.spice
 
-.subckt tia_top VDDA VSSA VDDO VSSO ELIN ELOUT TIN TSNS TAP IREF TEST TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0
+.subckt tia_top VDDA VSSA VDDO VSSO ELIN ELOUT TIN TSNS TAP IREF TEST ALCEN TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0
 
 * Pre-amp and Cherry-Hooper: the drawn core. AIN is the amplifier's input behind TG_in.
 xcore AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
 
-* Common-source buffer on the output domain; V2 is AC-coupled inside it.
-xbuf V2 AOUT IBF1 IBF2 VDDO VSSO tia_buf
+* Common-source buffer on the output domain; V2 is AC-coupled inside it. VCTL sets its gain
+* (INTERIM: tied to VSSO, the start state, until tia_alc drives it).
+xbuf V2 AOUT IBF1 IBF2 VDDO VSSO VSSO tia_buf
 
-* Bias: IREF into a cascode diode, the trimmed master I_M, and six cascoded sinks,
-* two for each stage (every quiescent current is a mirror copy of I_M).
+* Bias: IREF into a cascode diode, the trimmed master I_M, and seven cascoded sinks,
+* two for each stage of the chain and one for the amplitude loop (every quiescent current is a
+* mirror copy of I_M).
 xbias IREF CTH14 CTH13 CTH12 CTH11 CTH10 CTH9 CTH8 CTH7 CTH6 CTH5 CTH4 CTH3 CTH2 CTH1 CTH0
 + FTH14 FTH13 FTH12 FTH11 FTH10 FTH9 FTH8 FTH7 FTH6 FTH5 FTH4 FTH3 FTH2 FTH1 FTH0
-+ IPA1 IPA2 ICH1 ICH2 IBF1 IBF2 VDDA VSSA tia_bias
++ IPA1 IPA2 ICH1 ICH2 IBF1 IBF2 IAL VDDA VSSA tia_bias
 
 * Production test path: electrode gates, Rt, the sense path and the tap.
 xtp ELIN ELOUT AIN AOUT TIN TSNS TAP NRM NRMB TST TSTB VDDA VSSA VDDO VSSO tia_testpath
 
 * Trim decoder and mode logic, kit standard cells on VDDO/VSSO.
-xctrl TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0 TEST
+xctrl TC3 TC2 TC1 TC0 TF3 TF2 TF1 TF0 TEST ALCEN
 + CTH14 CTH13 CTH12 CTH11 CTH10 CTH9 CTH8 CTH7 CTH6 CTH5 CTH4 CTH3 CTH2 CTH1 CTH0
 + FTH14 FTH13 FTH12 FTH11 FTH10 FTH9 FTH8 FTH7 FTH6 FTH5 FTH4 FTH3 FTH2 FTH1 FTH0
-+ NRM NRMB TST TSTB VDDO VSSO tia_ctrl
++ NRM NRMB TST TSTB HOLD VDDO VSSO tia_ctrl
 
 * The kit's 2 kV ESD pair on each of the five signal pads (about 52 fF a pair at 0.6 V, tt).
 * ELIN's pair sits on the quiet domain, the others on VDDO/VSSO (plan, Signal chain).

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {tia_bias: trimmed master current and six cascoded current sinks} -760 0 0 0 0.4 0.4 {}
+T {tia_bias: trimmed master current and seven cascoded current sinks} -760 0 0 0 0.4 0.4 {}
 T {Bias: IREF 50 uA into the NMOS cascode diode MRC over MR0. I_M = 50 uA x (0.64 + 0.04 C + 0.005 F) from
 a fixed leg and 15 + 15 thermometer unit legs, each leg with its own switch, summed through MCS
-into MPM; MPC turns I_M into the output reference MO0/MOC; six cascoded sinks IPA1..IBF2 copy it 1:1.
+into MPM; MPC turns I_M into the output reference MO0/MOC; seven cascoded sinks IPA1..IBF2 and IAL copy it 1:1.
 Trim legs are built of one 0.5 x 2 um unit; the output mirror is wide-swing, its cascodes biased by VCN from MB.
 MC[14:0], MSC[14:0], MF[14:0], MSF[14:0] are bus instances of 15 legs each (netlisted XMC[14] .. XMC[0]).} -760 50 0 0 0.2 0.2 {}
 T {cascode bias} -460 240 0 0 0.3 0.3 {}
 T {reference} 60 240 0 0 0.3 0.3 {}
 T {trim DAC: fixed, coarse and fine legs} 380 240 0 0 0.3 0.3 {}
 T {sum and output reference} 1300 240 0 0 0.3 0.3 {}
-T {cascoded sinks, 1:1 copies of I_M} 1760 240 0 0 0.3 0.3 {}
+T {cascoded sinks, 1:1 copies of I_M (IAL: the amplitude loop)} 1760 240 0 0 0.3 0.3 {}
 T {trim code from tia_ctrl
 (thermometer; CTH coarse,
 FTH fine)} -760 330 0 0 0.2 0.2 {}
@@ -55,6 +55,7 @@ C {devices/opin.sym} 2420 420 3 0 {name=p34 lab=ICH1}
 C {devices/opin.sym} 2720 420 3 0 {name=p35 lab=ICH2}
 C {devices/opin.sym} 3020 420 3 0 {name=p36 lab=IBF1}
 C {devices/opin.sym} 3320 420 3 0 {name=p37 lab=IBF2}
+C {devices/opin.sym} 3620 420 3 0 {name=p40 lab=IAL}
 C {devices/iopin.sym} -480 300 0 1 {name=p38 lab=VDDA}
 C {devices/iopin.sym} -480 700 0 1 {name=p39 lab=VSSA}
 N -480 300 3420 300 {}
@@ -312,6 +313,25 @@ N 3340 670 3340 700 {}
 T {MOC_IBF2 cascode: sink
 holds from 0.35 V to VDDA} 3390 575 0 0 0.15 0.15 {}
 T {MO_IBF2 1:1 copy of I_M} 3380 640 0 0 0.15 0.15 {}
+N 3280 470 3580 470 {}
+N 3280 610 3580 610 {}
+N 3420 700 3720 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 530 0 0 {name=MOC_IAL l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 670 0 0 {name=MO_IAL l=2u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3620 420 3620 500 {}
+N 3620 560 3620 640 {}
+C {devices/lab_wire.sym} 3620 590 0 0 {name=l40 lab=Y_IAL}
+N 3580 470 3580 530 {}
+N 3580 610 3580 670 {}
+N 3620 530 3640 530 {}
+N 3640 530 3640 670 {}
+N 3620 670 3640 670 {}
+N 3640 670 3640 700 {}
+T {MOC_IAL cascode: sink
+holds from 0.35 V to VDDO} 3690 575 0 0 0.15 0.15 {}
+T {MO_IAL 1:1 copy of I_M:
+the amplitude loop's bias
+(tia_alc, VDDO domain)} 3680 640 0 0 0.15 0.15 {}
 T {wire loads (estimated until the block is drawn)} -460 770 0 0 0.3 0.3 {}
 T {cap_cpara to VSSA on every net: C = 0.1 fF per um of planned route, the route being the half-perimeter of the box around the devices
 the net joins, 2 fF at least; a port gets its in-block part here (tia_top adds the routes between blocks). VSSA itself gets none.
@@ -321,7 +341,7 @@ their switches; unit 0.5/2 um = 2.5 x 1.5) x 0-60, y 15-47; switch row y 47-51; 
 N -480 700 -480 1000 {}
 N -480 1000 2300 1000 {}
 N -480 1000 -480 1250 {}
-N -480 1250 2300 1250 {}
+N -480 1250 2800 1250 {}
 C {sg13g2_pr/cap_cpara.sym} -400 970 0 0 {name=CW_IREF model=cparasitic C=2.6f spiceprefix=X}
 N -400 940 -400 920 {}
 C {devices/lab_pin.sym} -400 920 0 0 {name=lw1 lab=IREF}
@@ -426,3 +446,11 @@ C {sg13g2_pr/cap_cpara.sym} 2240 1220 0 0 {name=CW_VDDA model=cparasitic C=23.5f
 N 2240 1190 2240 1170 {}
 C {devices/lab_pin.sym} 2240 1170 0 0 {name=lw26 lab=VDDA}
 T {235 um} 2210 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2460 1220 0 0 {name=CW_Y_IAL model=cparasitic C=4f spiceprefix=X}
+N 2460 1190 2460 1170 {}
+C {devices/lab_pin.sym} 2460 1170 0 0 {name=lw40 lab=Y_IAL}
+T {40 um} 2430 1270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2680 1220 0 0 {name=CW_IAL model=cparasitic C=2.2f spiceprefix=X}
+N 2680 1190 2680 1170 {}
+C {devices/lab_pin.sym} 2680 1170 0 0 {name=lw41 lab=IAL}
+T {22 um in block} 2650 1270 0 0 0.15 0.15 {}

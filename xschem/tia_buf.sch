@@ -321,6 +321,36 @@ C {sg13g2_pr/cap_cmim.sym} 3260 620 0 0 {name=CS w=96e-6 l=96e-6 m=1 model=cap_c
 N 3260 650 3260 800 {}
 T {CS 13.8 pF: zero ~75 MHz, pole
 ~170 MHz, lead at 149.3 MHz} 3310 640 0 0 0.15 0.15 {}
+N 3040 500 3040 560 {}
+C {sg13g2_pr/cap_cmim.sym} 3040 590 0 0 {name=CSH w=55e-6 l=55e-6 m=1 model=cap_cmim spiceprefix=X}
+N 3040 620 3040 650 {}
+N 3040 650 3140 650 {}
+C {devices/lab_wire.sym} 3070 650 0 0 {name=l24 lab=K}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 680 0 0 {name=MCTL l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3040 710 3040 800 {}
+N 3040 680 3080 680 {}
+N 3080 680 3080 800 {}
+C {devices/ipin.sym} 2960 680 0 0 {name=p7 lab=VCTL}
+N 2960 680 3000 680 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 680 0 1 {name=MK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3140 650 3140 680 {}
+N 3100 710 3100 800 {}
+N 3100 680 3080 680 {}
+T {Gain control (set by VCTL from tia_alc): CSH 4.5 pF from G
+to K, MCTL a triode switch from K to VSSO. VCTL <= 0.3 V: MCTL
+off, G sees CSH only in series with K's ~10 fF (0.08 dB, 0.5 deg
+at tt): the start state. Rising VCTL shunts G through CSH and
+MCTL's channel: |Z_T| 112.8 -> 97.8 dBOhm at tt (0.3 -> 1.2 V),
+a 15 dB range for the largest cut (ff_cold_highrc, Rx 140k)} 2660 820 0 0 0.15 0.15 {}
+T {MCTL 6/0.13, two fingers:
+~150 ohm at VCTL 1.08 V against
+CSH's 237 ohm at 149.3 MHz; one
+inner drain strip on K (ng = 3
+cost 0.08 deg more at ss_cold)} 2870 720 0 0 0.15 0.15 {}
+T {MK weak diode 0.5/4: holds
+K at VSSO's DC with MCTL off
+(a resistor of tens of kOhm
+here cost 0.5 dB as a shunt)} 3150 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3160 30 0 0 {name=MP1 l=0.3u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3140 30 0 0 {name=l22 lab=VP}
 N 3180 30 3200 30 {}
@@ -338,21 +368,21 @@ C {devices/lab_pin.sym} 3400 380 0 1 {name=l23 lab=VR2}
 T {RL 3.15k to VR2: carries no DC at balance;
 with ro sets gain (10.9 dB ss_hot)} 3420 150 0 0 0.15 0.15 {}
 N 60 800 60 1000 {}
-N 60 1000 4000 1000 {}
+N 60 1000 4400 1000 {}
 T {wire loads (estimated until the block is drawn)} 40 1080 0 0 0.3 0.3 {}
 T {cap_cpara to VSSO on every net: C = 0.1 fF per um of planned route, the half-perimeter of the box around the devices the net joins, 2 fF at least;
 ports get their in-block part; a MIM cap is joined at its near edge. Planned floor plan (um, x right, y up, about 303 x 120): caps on the bottom row
-CS x 0-97 (top edge 97), CVR2 x 97-156 (59), CN1 x 156-230 (74), CGF x 230-288 (58), with CVP x 230-276 and CVREF x 276-303 above CGF from y 58;
+CS x 0-97 (top edge 97), CSH x 0-55 y 120-175 above the CS stage, CVR2 x 97-156 (59), CN1 x 156-230 (74), CGF x 230-288 (58), with CVP x 230-276 and CVREF x 276-303 above CGF from y 58;
 CS stage x 0-45, y 97-120 (M1, RS on CS's edge, C2, RH beside C2, MP1, MPB, RL); IB1 mirror x 45-97, y 97-103; IB2 references over CVR2 x 97-131,
 y 59-83; replica and loop over CN1 x 156-222, y 74-90 (MPR1, MR1, RSR, MA1, MA2, MT, MPL1, MPL2, MPY, MDD, MD, RX, RB).} 40 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 160 970 0 0 {name=CW_V2 model=cparasitic C=3f spiceprefix=X}
 N 160 940 160 920 {}
 C {devices/lab_pin.sym} 160 920 0 0 {name=lw1 lab=V2}
 T {30 um in block} 130 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 970 0 0 {name=CW_G model=cparasitic C=3.9f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 970 0 0 {name=CW_G model=cparasitic C=4.9f spiceprefix=X}
 N 360 940 360 920 {}
 C {devices/lab_pin.sym} 360 920 0 0 {name=lw2 lab=G}
-T {39 um} 330 1020 0 0 0.15 0.15 {}
+T {49 um (CSH's near edge)} 330 1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 560 970 0 0 {name=CW_S model=cparasitic C=2f spiceprefix=X}
 N 560 940 560 920 {}
 C {devices/lab_pin.sym} 560 920 0 0 {name=lw3 lab=S}
@@ -425,3 +455,11 @@ C {sg13g2_pr/cap_cpara.sym} 3960 970 0 0 {name=CW_VDDO model=cparasitic C=42.3f 
 N 3960 940 3960 920 {}
 C {devices/lab_pin.sym} 3960 920 0 0 {name=lw20 lab=VDDO}
 T {423 um} 3930 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4160 970 0 0 {name=CW_K model=cparasitic C=2f spiceprefix=X}
+N 4160 940 4160 920 {}
+C {devices/lab_pin.sym} 4160 920 0 0 {name=lw21 lab=K}
+T {16 um: 2 fF floor} 4130 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4360 970 0 0 {name=CW_VCTL model=cparasitic C=2f spiceprefix=X}
+N 4360 940 4360 920 {}
+C {devices/lab_pin.sym} 4360 920 0 0 {name=lw22 lab=VCTL}
+T {12 um in block: 2 fF floor} 4330 1020 0 0 0.15 0.15 {}

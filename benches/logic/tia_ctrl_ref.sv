@@ -5,6 +5,7 @@
 // outputs in a table of TEST's two values.
 //   CTH[k] = (TC > k), FTH[k] = (TF > k), k = 0..14
 //   NRM = !TEST, NRMB = TEST, TST = TEST, TSTB = !TEST
+//   HOLD = !ALCEN | TEST (a table of the four values of {TEST, ALCEN})
 // An input that is X or Z gives X on every output it drives (the table's default).
 // The bench checks the table itself at time zero, by a count of ones and a contiguity check.
 
@@ -14,12 +15,14 @@ module tia_ctrl_ref (
     input  logic [3:0]  TC,
     input  logic [3:0]  TF,
     input  logic        TEST,
+    input  logic        ALCEN,
     output logic [14:0] CTH,
     output logic [14:0] FTH,
     output logic        NRM,
     output logic        NRMB,
     output logic        TST,
-    output logic        TSTB
+    output logic        TSTB,
+    output logic        HOLD
 );
 
   function automatic logic [14:0] thermometer(input logic [3:0] code);
@@ -51,6 +54,13 @@ module tia_ctrl_ref (
       1'b0:    {NRM, NRMB, TST, TSTB} = 4'b1001;  // normal mode: TG_in, TG_out closed
       1'b1:    {NRM, NRMB, TST, TSTB} = 4'b0110;  // test mode: TG_t, TG_s, TG_tap closed
       default: {NRM, NRMB, TST, TSTB} = 4'bxxxx;
+    endcase
+    case ({TEST, ALCEN})
+      2'b00:   HOLD = 1'b1;   // loop disabled: held at maximum gain
+      2'b01:   HOLD = 1'b0;   // normal mode with the loop running
+      2'b10:   HOLD = 1'b1;   // test mode: held, whatever ALCEN
+      2'b11:   HOLD = 1'b1;
+      default: HOLD = 1'bx;
     endcase
   end
 

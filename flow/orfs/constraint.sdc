@@ -38,6 +38,9 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 # the test path: 50 fF.
 set_load 0.010 [get_ports {CTH[*] FTH[*]}]
 set_load 0.050 [get_ports {NRM NRMB TST TSTB}]
+# HOLD drives the amplitude loop's preset switch and its integrator reset in tia_alc (two small
+# gates and a local inverter, about 10 fF) on about 10 fF of wire: 20 fF.
+set_load 0.020 [get_ports HOLD]
 
 # A 5 % on-chip variation derate on cells and wires, late paths slower and early paths faster,
 # at each corner.
