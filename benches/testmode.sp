@@ -1,7 +1,8 @@
 * testmode: production test conversion of tia_top against its normal-mode transimpedance
 * The tester procedure of the plan (architecture, Benches and figures; review R7), with the tester modelled:
 *  1. test mode; force +5 uA and -5 uA of DC into TIN: Rt,DC = delta(V(TIN) - V(TSNS)) / delta(I);
-*  2. TIN's DC set to V(TSNS) (no DC current through Rt), 1 V AC at TIN through the tester's 50 ohm:
+*  2. TIN's DC set to V(TSNS) (no DC current through Rt), 6 mV of AC at TIN through the tester's 50 ohm
+*     (about 0.3 uA into TN through Rt: below the chain's linear limit, issue of the amplitude loop, N5):
 *     Z_T,test = V(TAP) * Rt,DC / V(TIN) at 149.3 MHz;
 *  3. normal mode, 1 A AC into ELIN: Z_T = V(ELOUT);  test_error_db = |Z_T,test| - |Z_T| in dB.
 * Tester loads: 50 ohm source on TIN, a 50 pF meter on TSNS, TAP probed like the electrode (200 fF).
@@ -39,11 +40,12 @@ let rt_dc = (vp5 - vm5)/10e-6
 set rtdc = $&rt_dc
 let rt_dc_kohm = rt_dc/1e3
 print rt_dc_kohm
-* 2. TIN's DC set to the sensed level (the sweep's middle point, no current forced), then 1 V AC
-*    through 50 ohm.
+* 2. TIN's DC set to the sensed level (the sweep's middle point, no current forced), then 6 mV of AC
+*    through 50 ohm (the procedure's drive; the small-signal analysis is linear, so the figure is the
+*    same at any level, and test mode holds the amplitude loop at maximum gain: HOLD = !ALCEN | TEST).
 let vsense = v(TSNS)[1]
 alter vt dc=$&vsense
-alter vt acmag=1
+alter vt acmag=6e-3
 alter rts resistance=50
 ac lin 1 149.3e6 149.3e6
 let ztest = v(TAP)*$rtdc/v(TIN)

@@ -769,8 +769,9 @@ def document(d):
         "",
         "1. Force +5 uA and -5 uA into TIN (its 50 Ohm source lifted) and read V(TIN) - V(TSNS) each time: "
         "Rt,DC = delta(V_TIN - V_TSNS) / delta(I).",
-        "2. Set TIN's DC to V(TSNS), so that no DC flows through Rt, and drive 1 V of AC at 149.3 MHz through "
-        "50 Ohm.",
+        "2. Set TIN's DC to V(TSNS), so that no DC flows through Rt, and drive 6 mV of AC at 149.3 MHz through "
+        "50 Ohm: about 0.3 uA into TN, below the chain's linear limit. Test mode holds the amplitude loop at "
+        "maximum gain (HOLD = !ALCEN | TEST), so the figure is the start state's small-signal Z_T whatever ALCEN.",
         "3. Z_T,test = V(TAP) Rt,DC / V(TIN): the input current is V(TIN)/Rt,DC.",
         "",
         "The model holds the conversion (model/testmode.py) and its error terms against the normal-mode Z_T: "
