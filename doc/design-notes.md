@@ -4,6 +4,166 @@ Each design failure met while building limber-disc, with its cause and fix, newe
 Figures name the bench and corner that gave them. Attempts at a missed limit are numbered under
 "Attempts at missed limits".
 
+## Failures met, one line each
+
+Every design failure in these notes, in the order of the sections that hold the detail: what failed; its
+cause; its fix (or "open"). Figures and runs are in the sections.
+
+Pre-amplifier (tia_preamp):
+- M3:M4 ratio 5.1 instead of 8; DIBL and channel-length modulation at L = 0.13 um; M4's drain raised by a cascode, N = 5.
+- Re{Zin} stuck at 60-65 ohm; booster gain 13-18 and Re{Zin} set by g_G/(gm2 gm3); M2 at 0.25 um, gm3 about 2.4 mS (partial).
+- AIN followed |Vth,p|, M1 left saturation at ss_cold_highrc; AIN set by VB2 + Vsg2; M2's replica on VR, AIN = VR.
+- The plan's damping formula disagreed with the simulated damping; it leaves out g_G and M4's Miller capacitance; the bench prints both.
+- AIN and V1 tracked the trim code, M1 and MC out of saturation at 1111; levels not following sqrt(I_M), I6 a fixed copy; replica stacks, I6 a filtered copy of I4.
+- M4's ratio collapsed with D4 at 0.2 V; DIBL; D4 raised to 0.3-0.4 V.
+- Replica width miscounted, V1 pinned near VDDA; w is the total over ng fingers; resized.
+- A wide M6 on V1 cost 6 dB; its output resistance and overlap capacitance at V1; M6 moved to D4.
+- A supply-bounce loop near 0.4-0.5 GHz (Re{Zin} -3.6 kOhm); VB2's filter referenced to VDDA; kept on VSSA.
+- Negative Re{Zin} at ff_cold_highrc; the chain's current in VSSA's package and the virtual ground on VSSA; open in the pre-amp (later met at the top level).
+- V1's DC spread with mismatch (sigma 63-77 mV); V1 a difference of two large currents; a small servo of V1 into M6's mirror.
+- A sense resistor at V1 rejected; rppd lumps 23 fF at its ends; not used.
+- The first V1 servo pair in triode; M6's replica node too low; 8u/0.25u units and a narrower pair.
+- The first V1 servo's loop gain about 3; too small a tail; 48 uA tail, 4 um pair.
+- 1.8 dB of pre-amp gain missing; current division at D4, M4/M3 at 3.4-3.7; D4 raised, R1 at 7.5 squares (partial).
+- The pre-amp bench's peak_db read 6-11 dB high; referenced to 1 MHz under the servo's high-pass; referenced to 149.3 MHz.
+- One mismatch operating point failed at ss_cold_highrc; the solver; converges with node sets.
+- MOS capacitors at L = 2 um added 1.1 pA/rtHz; the channel's series resistance on M1's gate; L = 0.5 um.
+- Larger MOS capacitors raised the peaking 0.6-0.8 dB; a firmer gate line lost its damping; sized to the cmim they replace.
+- VB2's NMOS capacitor traded pre-amp Zin against least Re{Zin}; VB2 near threshold; CF3 stays a cmim.
+
+Cherry-Hooper stage (tia_ch):
+- The gm sub-stage could not be an inverter starved at both ends; no headroom at 1.08 V; a mirror-biased NMOS with a PMOS mirror source.
+- 13.4 dB of peaking (35 dB at ss_cold_highrc), a sustained ring after a kick; zeta about 0.2 in the shunt-feedback sub-stage; RX damping, then the third pass.
+- RX damping left zeta near 0.1; the hidden gate-line loop (below); fixed there.
+- The tee's zero peaked at ff_cold_highrc, then the C1-R2 lead peaked 8.9-25 dB; an R*C lead against C/gm lags (R6); undone in the third pass.
+- A false band-pass near 200 MHz; R2 and RX shared the replica node; separate replicas.
+- MG1's Miller capacitance cost 4.9 dB and 9 deg; A to X gain about 10; a cascode, later removed.
+- V2/V1 peaks up to 20.6 dB, zeta 0.1; MP1 and MP2 on an undecoupled shared gate line; RB1 with CB1.
+- MG1 out of saturation under its cascode; the cascode bias followed the trim; cascode removed, the replica a diode.
+- A tee zero alone gives no lead; it rings below the pole, flattens on it; the tee paired with RZ, the lead moved to the buffer.
+- PMOS sources out of saturation at ss, code 1111; 4u/0.5u units; 6u/0.3u units.
+- The chain lagged 30-38 deg; no lead left once the input high-pass went back to 1.6 MHz; a 100 MHz high-pass at the buffer's gate.
+- V2's DC spread with mismatch, Z_T down to 101.3 dBOhm; replica offset times the DC gain to V2; a DC servo of V2.
+- A sense resistor at V2 cost 2 deg; rppd's end capacitance; a short RS1 first.
+- A weak V2 servo pair (sigma 33 mV); grounded sources at L = 2 um; a tail-fed degenerated pair at 0.5 um.
+- V2 56 mV low before the servo; replicas with other finger widths; replicas with the units' finger width.
+- The servo's NMOS gate capacitor leaked 13 mV; gate leakage across megohms; cmim.
+- One operating point failed at ss_cold_highrc; the undegenerated servo; degeneration and RSH.
+- 3 dB of false gain, -8 to -16 ohm near 0.8 GHz, 23 deg of lag; a shared gate line at 24 + 24 units; MP2's own line.
+- 3-5 deg more lag at the cold corners with the larger MG1; its load on V1; RH 8 to 7 um.
+- The V2 servo's pole slower than needed; RS and RSH too long; RS 600 um, RSH 2500 um.
+
+Buffer (tia_buf):
+- The load acted like 0.94 pF; MP1's gate node not bypassed; CIB1.
+- AOUT 0.16-0.19 V above its replica level; the replica at another Vds; the replica at M1's Vds.
+- The VCC stack starved at tt; two long diodes stacked; a wide low-Vgs top device.
+- About 1 dB lost; AOUT at the edge of M1's triode; a higher VR2.
+- IB1 at 0.24 V at ss_cold_highrc; the PMOS mirror too dense; twice the width.
+- TG_out needs AOUT at 0.68 V or more; no diode level fits the window; VR2 = 0.7 (diode + I RD) + 0.3 VDDO (a recorded departure).
+- No PMOS could feed the gate bias, the cascode replica could not hold 0.75 V; 1.08 V supply; a 1/3-scale replica with a small loop and a 6 kOhm pull-up (a recorded departure).
+- A DC latch with AOUT near VDDO; the loop's reference loaded by RL; an unloaded reference copy.
+- A stuck state with the pair's input device in triode; no standing current; a PMOS mirror load, a standing current.
+- The loop broke at the trim extremes; the pull-up's current does not scale with trim; ratio 4, RX 6 kOhm, a standing current.
+- A 6-10 MHz oscillation of that loop; a right-half-plane zero and a pole near 10 MHz; 8 pF on the replica's drain, 2 um pull-downs.
+- AOUT's mismatch sigma 20-26 mV; the replica's offset; open (the window holds to about 1.5 sigma).
+- MP1 out of headroom at 1.08 V; AOUT at 0.75 V; MP1 192 um, RL 3.15 kOhm.
+- IB1 at 0.354 V at ss_cold_highrc; the sinks' compliance; port diodes and an NMOS relay.
+- Less degeneration cost phase; RS at 123-130 ohm; RS stays at 154 ohm.
+- The chain's phase needed a lead; a flat chain lags; the 100 MHz high-pass at the gate (C2, RH to GF).
+- MP1 45.8 mV of headroom at ss_hot_lowrc, 1111; AOUT rises with the trim current; RD 8.5 um.
+- Gate lines joined bulk pins in xschem; a pin on a wire's middle joins it; mirrors as facing pairs.
+- The wire loads cost about 1 deg; AOUT's 12 fF on the output pole; margin accepted (then re-centred).
+- The replica loop kept 38 deg of margin at ff_cold_lowrc; the cmim on N1 not dominant; a 24 pF NMOS gate capacitor.
+- The gain control's first hold of K cost 0.57 dB and 1.5 deg of false lead; a 26 kOhm rppd on K shunted G through CSH; a weak diode MK (Amplitude control).
+
+Bias (tia_bias):
+- The reference cascode in triode; legs in weak inversion; a plain NMOS cascode diode.
+- Sinks out of saturation at 0.35 V; the output mirror too dense; longer, wider mirror and cascode.
+- I_M 3 % low at ss_cold_highrc; a narrow master PMOS diode; 60/2 um.
+- A bus port broke the subcircuit line; xschem joins a bus ipin into one port; one ipin a bit.
+- Two bulk wires ended off their pins in the redrawn schematic; drawing slips; redrawn.
+
+Logic (tia_ctrl) and its flow:
+- Yosys could not read the kit's path; .ys does not expand variables; a Tcl script.
+- check -assert failed after abc; cells unknown; read_liberty -lib first.
+- Outputs became bare wires; outputs equal to inputs; insbuf.
+- The logic bench gave no figures with a cell; the bench reads Verilog, not the SPICE netlist; no cell, no corners.
+- Icarus skips the cells' specify blocks (68 messages); unsupported ifnone; not a failure (zero delays).
+- The planted fault's netlist held a tie cell; a constant output; the gate view catches it.
+- The stock power grid did not fit a 40 um core; the strap pitch; a 61.44 um core.
+- The core's lower edge moved; the row grid; edges on the grid.
+- OpenROAD wrote the ports in its own order; its writer; the converter takes the RTL's order.
+- 15 KLayout violations; chip-level density rules; counted apart, the rest gated.
+- The first STA read printed 0 slack; seconds read as ns; slack from the outputs' properties.
+- An empty router report could hide a router that never wrote it; its emptiness; the log's count must match.
+
+Test path (tia_testpath):
+- A plain transmission gate cost too much capacitance; stiffly driven gates; weak gate drivers, floating wells.
+- A PMOS well tied to its source, 133 fF and a junction into AIN; the tie; a well of its own.
+- The input-side gate node followed AIN by 0.50; it drove the TN hold device; NRM drives that device.
+- TG_out nearly off at ss for AOUT 0.45-0.60 V; thresholds near the supply; AOUT's DC raised.
+- The open gates isolate poorly (-12.7 to -20 dB); open (a test-mode shunt to try).
+- TN's and the gates' floating wells unmodelled; no kit device; open until extracted.
+- A gate drawn across the path encloses both bulks; the drawing; kept, device lines equal.
+- 13.1 fF on each mode line; both supply sides; harmless, noted for the floor plan.
+
+Drawn core (tia_core) and its integration:
+- No pSD over the rppd in the drawing session's GDS; Magic; GDS written by a fresh Magic, EXTBlock added.
+- The rppd guard ring too close for EXTBlock; the generator; guard 0.
+- Drain strips 0.105 um from the gate bar for L >= 0.5 um; the generator; 80 % via coverage.
+- PMOS capacitor fingers broke the latch-up rule; 20 um fingers; 16 um.
+- CS larger than the largest MIM; MIM.g; nine devices.
+- The first extraction lost 14 deg; long V2 track, crossings, neighbouring strips; re-routed and moved.
+- V2-to-AIN coupling 1,027 aF; drops crossing the pre-amp's bias lines; bias filters at the left end.
+- R2 turned end for end cost 1.3 deg; not looked into; first order kept.
+- Headroom bench could not run on the extraction; devices renumbered; the command bench finds devices by nets.
+- Every bench 17 times slower on the extraction; 505 fingers, 3,000 capacitors; merged fingers, KLU.
+- Half of MG2's fingers missed on the extraction; drain and source either way round; both tried.
+- M2's headroom fell to 39.7 mV; M3:M4 drawn with 4 um fingers; drawn with 8 um.
+- The layout fault's build failed; the extraction's match stops first; the fault builds GDS and LVS schematic only.
+- A schematic-only circuit fault no longer reaches the bench; the extraction's LVS; a fault drawn in both views.
+- The shield's wall not seen by the coupling row; the coupling does not cross it; no shield fault entered.
+- 3-4 deg more lag on the extraction; wiring; RH 7 to 6 um.
+
+Benches:
+- A one-point .noise gave nothing to index; a scalar; three points.
+- let vectors lost across analyses; plots; control variables.
+- ring_ratio read at the wrong instant; equality test on the peak; peak found by walking the run.
+- The fast loops broken at a gate; MG2's Cgd left outside; breaks in series at the drain.
+- A drain break read T = -0.49; Middlebrook's ratios the wrong way round; inverted.
+- An operating point took the pwl's value at t = 0; dc and pwl together; ramp off for the op.
+- The loops decks restated the supplies; the fixture's .param; dropped.
+- The sign-off took 160, 83, 98 and 104 core-minutes; operating points, kick, zt's mismatch runs, port buffers; cut to 47 (runs S11, S12).
+- Two operating points stopped solving with the routed logic; Sparse and reltol 1e-4; KLU op then node sets, reltol 1e-3 in zt.
+- The sweep's 149.3 MHz point not on its grid; ngspice spreads a decade to its stop; both ends on the grid.
+- Benches solved operating points they did not use; one parse each.
+
+Model:
+- 3 zeros and 5 poles cannot fit the extracted chain; couplings, servos and the upper skirt; 13-14 poles chosen by the residual.
+- A .noise deck spent 37 s in its operating point; Sparse and gmin stepping; node sets from the KLU op.
+- KLU refused node sets on two supply nodes; no matrix entry; those two left out.
+- The model bench's CPU in operating points and the drive's tail; repeated ops, 40 cycles; one op, a stopped drive.
+- AC and noise sweeps did not share points; ngspice's grids; both stop at 10^9.5 Hz.
+- A growing drive read low and late; a complex frequency; a growth correction from the fit.
+- Transients on the extraction are dear; 20 ms a step; trtol 20 in the drive.
+- A known-answer test passed a factor-2 bug; allclose's absolute tolerance; atol = 0.
+- The fault preamp_load_half stopped the bench; a loop at the edge of starting raised; its figures printed with oscillates = 0.
+
+Datasheet:
+- signoff sim judged every row at every corner; its design; rows taken at their own corners.
+- table.md mapped in order; rows named by their text; matched by text.
+- report.json holds no commit or date; its design; commit from the folder's repository.
+- Logs in two names; command and deck benches; both read.
+- signoff sim refuses --samples 1; its design; zt alone.
+- The noise bench's operating point at ss_cold_highrc failed once; Sparse; open then, solved by the two-deck noise bench.
+
+Crossings and attempts at missed limits:
+- headroom_ff_hot_low 10.6 mV; VCAS over the triode MT4 at high current; open (attempts under Attempts at missed limits).
+- headroom_ff_hot_high 8.3 mV; M5 at code 1111; open (attempts under Attempts at missed limits).
+- rin_positive_ss_cold_high -4.65 ohm at 794 MHz; the booster fastest there; open (attempts under Attempts at missed limits).
+- feedthrough 2.84 with 2 fF; a chain of 106 dBOhm cannot hold it near -90 deg; three attempts recorded, unmet.
+
+
 ## Pre-amplifier (tia_preamp)
 
 - **M3:M4 mirror gave about 5.1 instead of 8.** Cause: at L = 0.13 um, channel-length modulation
@@ -996,3 +1156,34 @@ That datasheet is not committed: the committed one comes from a whole sign-off r
   39.3 mV at tt with 85 C and 1.08 V, 35.4 mV at ss_cold_highrc with 85 C and 1.08 V; least Re{Zin}
   -2.54 Ohm at ss_hot_lowrc with -40 C and 1.32 V. None of these is a row of the sign-off, and the list of
   crossings (Crossings, above) holds none of these cases.
+
+## Amplitude control
+
+### Gain control in the buffer (tia_buf)
+
+The amplitude loop sets the chain's gain through VCTL (architecture, Beyond the first specification).
+It sits at the buffer's gate G, after V2, so that V2 stays ahead of it: CSH (a 4.5 pF cmim, 55 x 55 um)
+from G to a node K, and MCTL (sg13_lv_nmos 6/0.13 um, two fingers) from K to VSSO with its gate on
+VCTL. With VCTL below MCTL's threshold (the start state) G sees only K's capacitance through CSH; as
+VCTL rises MCTL's channel shunts G through CSH and |Z_T| falls. Scratch runs at tt (the whole IP,
+VCTL forced, commit 078cfcb with the devices added): 112.8 dBOhm at 0.3 V, 111.3 at 0.45 V, 109.4 at
+0.5 V, 106.9 at 0.55 V, 104.5 at 0.6 V, 101.0 at 0.7 V, 98.1 at 1.0 V, 97.8 at 1.2 V: a 15 dB range, for
+the largest cut (ff_cold_highrc at Rx 140 kOhm, 116.4 to about 103 dBOhm). The phase of Z_T moves with
+VCTL (about +5 deg at 0.55 V, -33 deg at 1.2 V at tt): the steady state's pulling moves with the cut, and
+the model takes it from the phase of Z_T against VCTL. A triode NMOS needs its source near VSSO (G sits at
+0.96 V, where no NMOS gate fits above it at 1.08 V), hence the coupling capacitor.
+
+- **Holding K with a resistor cost 0.57 dB and moved the phase by +1.5 deg** (zt at tt: 112.33 dBOhm,
+  -9.38 deg with a 26 kOhm rppd from K to VSSO, against 112.90 and -10.89 without the gain control).
+  Cause: through CSH, 237 ohm at 149.3 MHz, the resistor is a 26 kOhm shunt on G beside RH. Fix: a
+  weak diode MK (0.5/4 um) holds K at VSSO's DC; then 112.82 dBOhm and -11.42 deg.
+- **The start state still lost 0.11 dB at ss_hot_lowrc and 0.8 deg at ss_cold_highrc** (zt, five
+  corners, VCTL tied to VSSO: 107.27 dBOhm, -19.76 deg). Cause: K's capacitance (MCTL's drain, MK,
+  the wire) seen through CSH, and 2 fF more of G's route. Fix (partial): MCTL with two fingers (one inner
+  drain strip on K) and CSH placed above the CS stage (G's estimate 4.9 fF): 107.28 dBOhm at
+  ss_hot_lowrc, -19.67 deg at ss_cold_highrc, 112.79 dBOhm and -11.63 deg at tt (`signoff sim
+  signoff/tia.toml zt --corner tt,ss_hot_lowrc,ss_cold_highrc`, working tree after commit 078cfcb). A
+  touch more lead (RH 5.8 um) gave -19.11 deg but 107.13 dBOhm and was not taken. The mismatch row at
+  ss_hot_lowrc had 0.02 dB of margin in run S12, so 0.10 dB less puts it under its floor: the start
+  state's gain is the work of part 4 of the issue (a start state that starts the fitted resonator).
+
