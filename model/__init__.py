@@ -9,6 +9,10 @@ Transimpedance Amplifier for Disc-Like MEMS Oscillators" (thesis, section 2.2, e
     loop.py      the resonator's branch, Rtot, the oscillation condition, start-up margin, pulling, Leeson
     drive.py     the fundamental of a transient, and the drive at which the TIA's gain falls to Rtot
     testmode.py  the production test's conversion Z_T,test = V_TAP * Rt,DC / V_TIN and its error terms
+    alc.py       the amplitude loop as an envelope model: dA/dt = A (Re{Z_T,1}(A, u) - Rtot)/(2 Lx), the
+                 detector, the clamped PI filter with its fast-attack path, from rest to equilibrium;
+                 its linearisation, ripple, compression, pulling and the phase noise of VCTL
+    alc_inputs.py  the envelope model's inputs read from the AC and drive runs at forced VCTL
     spice.py     reading ngspice's output, strictly (a missing or garbled value raises ModelError)
     bench.py     the command bench 'model': the decks, the fits, the figures
 

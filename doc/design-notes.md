@@ -943,6 +943,39 @@ model still agrees with its transistors (+0.003 dB). The faulted copy was run at
   ss_hot_lowrc --samples 0`): startup_margin 1.0078, missed. Unpatched, ss_hot_lowrc: 1.6637,
   oscillates 1, amplitude 2.759 uA.
 
+### The amplitude loop's envelope model (model/alc.py, model/alc_inputs.py)
+
+The envelope model of the plan (architecture, Beyond the first specification; design review, N1
+and N4), written and tested before tia_alc and the gain control exist: no figure of the circuit yet.
+Methods and choices:
+- The state is ln A, not A: (1) is linear in ln A, and A spans five decades from the thermal
+  sqrt(kT/Lx) (6.0e-11 A at 300 K) to about 1 uA. LSODA (it switches to BDF where the fast-attack
+  path makes the envelope stiff), rtol 1e-9, max step 0.2 us, read on a 0.02 us grid, 3 ms. On the
+  synthetic loop of tests/test_model_alc.py the figures move by under 1e-5 with a quarter of the step
+  and rtol 1e-11 (overshoot 89.79465 against 89.79466 %), and by 1e-5 with 1 us and 1e-7; one run
+  takes about 1.3 s of CPU.
+- Above a drive row's largest measured A the chain is taken as a hard limiter (its fundamental
+  output held, Re_K A_K / A): the drives stop near twice the set amplitude, while a PI loop from rest
+  runs on to the chain's own limit (2.8-4 uA at u_min). A run that enters this range says so
+  (extrapolated = 1).
+- The fast attack acts above d_fa = d_off + r_fa (d_set - d_off), r_fa times the set amplitude; the
+  plan's d > r_fa d_set is the same only for a detector without offset.
+- The phase noise of VCTL uses the slope of the pulling itself, df = f0 sec^2(phi_T) d phi / (2 Q_l);
+  the plan's f0 d phi / (2 Q_l) is its small-angle form (0.27 dB less at -10 deg).
+- The crossover is the root of |L(jw)| = 1 (monotone in w), the margin from arg L summed over its
+  factors; the closed-loop poles are given beside it as a second judge of stability.
+- Every input comes from the runs at forced VCTL (model/alc_inputs.py): one-row AC tables per u
+  (Z_T, Zin, Z_V2 with 1 A into ELIN; Zout, Z12 with 1 A into ELOUT) and drive tables (v(ELOUT), the
+  drive current, optionally v(V2)); the first cycle against the AC run is returned for the bench.
+- Each of 17 planted slips in alc.py (a factor 2 in (1), in A(0), in k_r, in the FM form; a sign of
+  k_a, of the detector's pole, of the offset; the lower clamp, HOLD's reset, the slew limit, the
+  hard limiter, sec^2, ...) and 9 in alc_inputs.py (columns swapped, the correction or the skip
+  dropped, |Z_T,1| for its real part, the frequency check loosened, ...) fails at least one test.
+- A test of the drive reader first read 0.0158 dB for a first cycle worked as 0.0173 dB: its
+  synthetic drive was a cosine with the gain stepped at the cycles' edges, where the cosine is at its
+  peak, and the trapezoid's end sample took the next cycle's gain. Fix: a sine drive (as the drive
+  deck's), zero at the edges; the reader then matches the closed form within 2e-8.
+
 ## Datasheet
 
 `python3 -m model.datasheet RUN` (model/datasheet.py, with model/runfolder.py reading the run and
