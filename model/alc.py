@@ -454,14 +454,11 @@ def startup(chain, detector, controller, rtot, temperature, lx=LX, t_end=T_END, 
 def _first_fall(f, lo, hi, points=400):
     """The first root of f from lo upward where f falls through zero (f(lo) > 0), on a scan of points."""
     xs = np.linspace(lo, hi, points)
-    prev = f(xs[0])
-    if not prev > 0:
+    if not f(xs[0]) > 0:
         return None
     for a, b in zip(xs[:-1], xs[1:]):
-        now = f(b)
-        if now <= 0:
+        if f(b) <= 0:
             return brentq(f, a, b, xtol=1e-13, rtol=1e-13, maxiter=200)
-        prev = now
     return None
 
 
@@ -594,8 +591,8 @@ def figures(chain, detector, controller, rtot, rx, *, temperature, excess, rippl
     equilibrium and drifts no more than that over its last tenth."""
     env = startup(chain, detector, controller, rtot, temperature, lx, t_end)
     a0, u0, regulated = equilibrium(chain, detector, controller, rtot)
-    settled = (abs(env.a_final / a0 - 1) < SETTLED and abs(env.u_final - u0) < SETTLED * (controller.u_max - controller.u_min)
-               and env.drift < SETTLED)
+    span = controller.u_max - controller.u_min
+    settled = abs(env.a_final / a0 - 1) < SETTLED and abs(env.u_final - u0) < SETTLED * span and env.drift < SETTLED
     f0 = loop.series_frequency(lx, cx)
     q_l = loop.loaded_q(rx, rtot, lx, cx)
     phi, dphi_du = chain.phase(u0)
