@@ -287,20 +287,27 @@ N 2760 560 2760 800 {}
 T {CGF about 5 pF: holds GF at AC
 ground from about 0.4 MHz up;
 GF = VG at DC (no gate current)} 2780 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2860 500 3 0 {name=RH w=0.5e-6 l=6e-6 model=rppd body=VSSO spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 480 1 0 {name=MRH l=0.13u w=0.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2860 500 2860 540 {}
+C {devices/lab_pin.sym} 2860 540 0 1 {name=l25 lab=VDDO}
+N 2860 460 2860 440 {}
+C {devices/lab_pin.sym} 2860 440 0 1 {name=l26 lab=VSSO}
 N 2890 500 3120 500 {}
-T {RH about 3.7k: with C2 and M1 input (about 0.38 pF)
-the high-pass corner near 110 MHz: its lead, about
-+35 deg at 149.3 MHz, cancels the pre-amp's and the
-stages' lags (review R2); rppd x cmim, so it rises
-at lowrc where ss_hot lags most (review R6)} 2780 680 0 0 0.15 0.15 {}
+T {MRH, a triode PMOS (gate on VSSO, Vsg = VG, about 0.9-1.07 V)
+in place of a 3.1k rppd: with C2 the high-pass corner near 110 MHz
+whose lead, about +40 deg at 149.3 MHz, cancels the chain's lags
+(review R2). Its resistance follows mobility: low when cold, where
+the chain lags most (ss_cold_highrc, ff_cold_highrc), high when hot,
+where ss_hot_lowrc has phase to spare and needs gain: +1.5 dB at
+ss_hot_lowrc and 0.5 deg more margin at ss_cold_highrc than the
+rppd (W 0.88 um centres ss_cold_highrc at -19.2 deg)} 2640 1160 0 0 0.15 0.15 {}
 N 2940 300 3020 300 {}
 C {sg13g2_pr/cap_cmim.sym} 3050 300 1 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
 N 3080 300 3120 300 {}
 N 3120 300 3120 500 {}
 N 3120 500 3140 500 {}
 C {devices/lab_wire.sym} 3120 420 0 0 {name=l20 lab=G}
-T {C2 about 0.3 pF: coupling; with RH to GF
+T {C2 about 0.3 pF: coupling; with MRH to GF
 (an AC ground) the high-pass near 100 MHz
 is the chain's phase lead} 2940 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 500 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -373,7 +380,7 @@ T {wire loads (estimated until the block is drawn)} 40 1080 0 0 0.3 0.3 {}
 T {cap_cpara to VSSO on every net: C = 0.1 fF per um of planned route, the half-perimeter of the box around the devices the net joins, 2 fF at least;
 ports get their in-block part; a MIM cap is joined at its near edge. Planned floor plan (um, x right, y up, about 303 x 120): caps on the bottom row
 CS x 0-97 (top edge 97), CSH x 0-55 y 120-175 above the CS stage, CVR2 x 97-156 (59), CN1 x 156-230 (74), CGF x 230-288 (58), with CVP x 230-276 and CVREF x 276-303 above CGF from y 58;
-CS stage x 0-45, y 97-120 (M1, RS on CS's edge, C2, RH beside C2, MP1, MPB, RL); IB1 mirror x 45-97, y 97-103; IB2 references over CVR2 x 97-131,
+CS stage x 0-45, y 97-120 (M1, RS on CS's edge, C2, MRH beside C2, MP1, MPB, RL); IB1 mirror x 45-97, y 97-103; IB2 references over CVR2 x 97-131,
 y 59-83; replica and loop over CN1 x 156-222, y 74-90 (MPR1, MR1, RSR, MA1, MA2, MT, MPL1, MPL2, MPY, MDD, MD, RX, RB).} 40 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 160 970 0 0 {name=CW_V2 model=cparasitic C=3f spiceprefix=X}
 N 160 940 160 920 {}
