@@ -913,6 +913,45 @@ worst 3.01 at ss_cold_highrc with the wire loads) and stands in the pending list
 integration needs instead is printed: zt.coupling_allowed_af, the ELOUT-ELIN coupling that gives
 that loop a gain of 0.5 at each corner (about 330-640 aF over the corners).
 
+### A start state that starts the fitted resonator (project row startup_margin_400k_all, at least 1.3)
+
+The model's start-up margin with Rx 400 kOhm needs |Z_T| of about 1.3 x 400.6 kOhm, 114.3 dBOhm, at every
+corner in the start state; run S12 gave 107.4 dBOhm at ss_hot_lowrc (margin 0.58) while the phase row at
+ss_cold_highrc had one degree left. Every attempt keeps every locked row at the five corners; figures
+from `signoff sim signoff/tia.toml zt --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+--samples 0` on the working tree after commit 01bce24 (the gain control in place, VCTL at VSSO), each a
+scratch edit of the buffer's generated netlist unless taken. The starting point there: ss_hot_lowrc
+107.28 dBOhm, ss_cold_highrc -19.67 deg.
+
+- **Attempt 1: a larger load.** RL from 12 to 24 um (6.3 kOhm): ss_hot_lowrc 108.14 dBOhm (+0.86 dB) but
+  ss_cold_highrc -22.14 deg. Re-centred with more lead (RH 4.5 um): -17.47 deg, and 106.78 dBOhm at
+  ss_hot_lowrc, 0.5 dB below the start. The buffer's output resistance is mostly its devices' gds (M1
+  0.62 mS, MP1 0.31 mS, RL 0.32 mS at tt), and its pole (about 350 fF at AOUT) moves down as it rises:
+  gain bought at the output pole is paid back, decibel for decibel, by the lead that re-centres it. Not
+  taken.
+- **Attempt 2: longer channels for less gds.** M1 and its replica at L 0.2 um, MP1, MPR1 and MPB at
+  0.45 um: ss_hot_lowrc 106.95 dBOhm and ss_cold_highrc -23.90 deg, both worse (more gate and drain
+  capacitance at G and AOUT). Not taken.
+- **Attempt 3: a lead that follows the lags (taken).** The corners' phases spread by 19 deg (ss_cold_highrc
+  -19.7 deg, ff_cold_lowrc -0.7): the rppd x cmim lead of the buffer's gate falls where R and C are high,
+  exactly where the lags grow (review R6), and the cold corners lag most. MRH, a triode PMOS (0.88/0.13 um,
+  gate on VSSO) in place of the rppd RH, has a resistance that follows mobility: low when cold (more lead
+  where the chain lags most), high when hot (more gain at ss_hot_lowrc, which has phase to spare). At
+  W 1 um: ss_hot_lowrc 108.35 dBOhm at -9.8 deg, ss_cold_highrc -17.01 deg; at 0.8 um: 109.07 dBOhm but
+  -20.80 deg; at 0.88 um (taken, commit 3136497): tt 112.88 dBOhm -12.17 deg, ss_hot_lowrc 108.78 -12.26,
+  ss_cold_highrc 114.20 -19.19, ff_cold_highrc 114.76 -10.95, ff_cold_lowrc 111.11 +1.26: +1.5 dB at the
+  weakest corner and 0.5 deg more margin at the worst phase. The other rows at the five corners (sweep,
+  rin, noise, testmode, headroom, loops, kick; `signoff sim ... -j 4 --out build/s_mrh`) all hold: peaking
+  0.84 dB at most, least Re{Zin} 11.5 ohm, noise 13.9 pA/rtHz at most, test error -0.16 to -0.09 dB,
+  headroom 53.2 mV, ring ratio 1.5e-4; and 50 mismatch samples each at ss_hot_lowrc and ss_cold_highrc
+  give 107.67 dBOhm at least (sample 47), 1.67 dB over the floor where run S12 had 0.02.
+
+After three attempts the row stays unmet: 108.78 dBOhm at ss_hot_lowrc against about 114.3 (a margin of
+about 0.69 with Rx 400 kOhm; the model bench prints the figure). Analysis: the chain's phase at
+ss_cold_highrc sets how much lead the buffer's gate must buy, and that lead costs about 5 dB at 149.3 MHz;
+a further 5.5 dB at ss_hot_lowrc needs the slow, cold corner's lag itself to fall (the core's drawn
+wiring on X and V1, design notes, Drawn core), not the buffer's trade of gain against its own pole.
+
 ## Cases from the second review of the plan
 
 ### Case 1: the wideband chain cannot meet the 2 fF feedthrough figure
