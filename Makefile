@@ -149,9 +149,11 @@ test: deps netlists layout
 
 # The datasheet: doc/datasheet.md and its PNGs, written by the model from one named sign-off run
 # (RUN: build/signoff/tia after `make test`, or a `signoff sim ... --out DIR` folder while working) and
-# the model's records in it. Its own runs go to build/datasheet/: the trim sweep (zt and power at tt,
-# five coarse codes) always, and 50 mismatch samples at tt only for a folder that holds none
-# (DATASHEET_FLAGS=--partial). Not part of `make test`: it is run after the sign-off, on that run.
+# the model's records in it. Its own runs go to build/datasheet/: the trim sweep (zt and power at tt
+# and ss_hot_lowrc, five coarse codes: 20 runs, about 200 s of CPU) always, and 50 mismatch samples at
+# tt only for a folder that holds none (DATASHEET_FLAGS=--partial). Not part of `make test`: it is run
+# after the sign-off, on that run. It refuses to print while the amplitude loop's words (ALC_WORDS in
+# model/datasheet.py) are empty, and once signoff/tia.toml lists the alc bench it needs its logs.
 RUN ?= build/signoff/tia
 DATASHEET_FLAGS ?=
 datasheet: deps netlists layout

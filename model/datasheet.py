@@ -9,12 +9,23 @@ report.json (the run's own judgement of each row), the logs of the feedthrough r
 sweep) and of testmode at the five corners (the allowed coupling, the test conversion), the power
 bench's log at tt, the zt deck at tt (the conditions), the test path's netlist, the model bench's
 model_CORNER.json, ac_in.txt and noise.txt at the five corners (the curves, the start-up margin
-against Rx) and netlists/ (which cells were extracted).
+against Rx, the start state) and netlists/ (which cells were extracted).
+
+Amplitude control. Once the configuration lists the bench alc, RUN must also hold its logs at the five
+corners (spec/alc/CORNER/command.log), and --partial does not excuse them: its figures per corner at
+Rx 140 kOhm (NAME) and 400 kOhm (NAME_400k), the judged ones read from values.csv. ALC_FIGURES maps
+the bench's figures to the rows that judge them, the one table to change if a name moves; a row of
+the table missing from the configuration, or a row on an alc figure missing from the table, stops the
+generator. A row at Rx 400 kOhm may lack a corner only where the start state does not start there (the
+model bench's Re{Z_T}/Rtot at 400 kOhm at most 1); the datasheet prints "does not start" there, and a
+corner missing for any other reason stops it. The sensed node and set point are words of ALC_WORDS,
+placeholders that the lead fills: while either is empty the generator refuses to print.
 
 Two plots need runs of the generator's own, made through `signoff sim` on the working tree in
 build/datasheet/ (or taken from an earlier such folder with --trim and --mismatch):
 
-    trim      zt and power at tt, coarse codes 0000 0100 1000 1100 1111, fine 1000
+    trim      zt and power at tt and ss_hot_lowrc, coarse codes 0000 0100 1000 1100 1111, fine 1000
+              (20 runs); its |Z_T| at the mid code must equal the run's zt row within 0.05 dB
     mismatch  zt at tt with 50 samples, only if RUN holds no mismatch samples (--partial alone)
 
 Anything missing or garbled stops the generator with a message and exit status 1; nothing is left
@@ -43,9 +54,12 @@ PENDING = "signoff/pending"
 TOP = "netlist/tia_top.spice"
 CORNERS = ["tt", "ss_hot_lowrc", "ss_cold_highrc", "ff_cold_highrc", "ff_cold_lowrc"]
 TRIM_CODES = (0, 4, 8, 12, 15)          # coarse codes of the sweep; fine stays at 8 (1000)
+TRIM_CORNERS = ("tt", "ss_hot_lowrc")   # the typical corner and the one of least gain
+BIAS_SCHEMATIC = "xschem/tia_bias.sch"  # its note states the master current's law
 MISMATCH_SAMPLES = 50
 RX_SWEEP = np.arange(50e3, 600e3 + 1, 5e3)
 MARGIN_FLOOR = 1.3                      # the locked row startup_margin
+TRIM_AGREE_DB = 0.05                    # the trim run at the mid code against the run's zt row
 PNG = {"zt": "datasheet_zt.png", "noise": "datasheet_noise.png", "mismatch": "datasheet_mismatch.png",
        "trim": "datasheet_trim.png", "startup": "datasheet_startup.png"}
 LAYOUT_PNG = {"tia_core": "tia_core_layout.png", "tia_ctrl": "tia_ctrl_layout.png"}
@@ -73,6 +87,43 @@ PINS = [
     ("TF1", "digital in", "fine trim"),
     ("TF0", "digital in", "fine trim, LSB"),
 ]
+
+
+# --- the amplitude loop (architecture, Beyond the first specification) -----------------------------------
+
+# The amplitude loop in words, as the lead settles them (design notes, Amplitude control). TO BE FILLED BY
+# THE LEAD: while either is empty the generator refuses to print a datasheet.
+ALC_WORDS = {
+    "sensed_node": "",   # FILL: the node the detector senses and what holding it holds (drive current or swing)
+    "set_point": "",     # FILL: the set amplitude at that node, what sets it and what it tracks
+}
+
+# The alc bench's figures, in the order of the datasheet's table. The bench prints each per corner as
+# NAME for Rx 140 kOhm and as NAME_400k for Rx 400 kOhm where the start state starts; the last two
+# columns name the sign-off rows that judge it (None: printed, not judged). This is the one place where
+# the bench's names and the rows' meet: if either moves, change it here (build() checks the
+# configuration against it, both ways).
+ALC_BENCH = "alc"
+ALC_FIGURES = [
+    # (figure as the bench prints it, what, unit, row at Rx 140 kOhm, row at Rx 400 kOhm)
+    ("amplitude_ua", "Motional current amplitude A", "uA", None, None),
+    ("swing_mv", "AOUT amplitude, A x Rtot", "mV", None, None),
+    ("compression_db", "Fundamental gain at A over the small-signal gain, same VCTL", "dB",
+     "alc_compression", "alc_compression_400k"),
+    ("pm_deg", "Phase margin of the envelope loop", "deg", "alc_phase_margin", "alc_phase_margin_400k"),
+    ("fc_khz", "Crossover of the envelope loop", "kHz", "alc_crossover", "alc_crossover_400k"),
+    ("ripple_pct", "|Z_T| moved by the 2 f0 ripple on VCTL", "%", "alc_ripple", "alc_ripple_400k"),
+    ("overshoot_pct", "Overshoot of A from a resonator at rest", "%", "alc_overshoot", "alc_overshoot_400k"),
+    ("settle_us", "Settling of A within +-5 % from rest", "us", "alc_settle", None),
+    ("pulling_ppm", "Pulling at equilibrium", "ppm", None, None),
+    ("pn_1k_dbc", "Phase noise at 1 kHz (estimate, Leeson)", "dBc/Hz", None, None),
+    ("pn_1m_dbc", "Phase noise at 1 MHz (estimate, Leeson)", "dBc/Hz", None, None),
+    ("pn_vctl_1k_dbc", "Phase noise of VCTL's noise at 1 kHz", "dBc/Hz", None, None),
+    ("regulated", "Regulated (1), or resting on a clamp (0)", "", None, None),
+]
+ALC_SUFFIX = {RX_DESIGN: "", RX_FITTED: "_400k"}
+# The model bench's row of the start state's margin at Rx 400 kOhm at every corner, and its figure.
+START_ROW = ("startup_margin_400k_all", "model.startup_margin_400k")
 
 
 def fail(message):
@@ -243,6 +294,8 @@ def source(row, views, benches):
     core = views.get("tia_core")
     if row.bench == "model":
         return f"model (fit to AC and .noise runs of the whole IP, {core} core)"
+    if row.bench == ALC_BENCH:
+        return f"envelope model (model/alc.py) on runs of the whole IP and of tia_alc, {core} core"
     if row.bench == "logic":
         return "Icarus: RTL and gate netlist"
     if row.bench == "flow":
@@ -308,6 +361,128 @@ def margin_curve(record):
     return np.array([margin(rx) for rx in RX_SWEEP])
 
 
+# --- the amplitude loop -----------------------------------------------------------------------------------
+
+def alc_words(words=None):
+    """ALC_WORDS, refused while any entry is still an empty placeholder."""
+    words = ALC_WORDS if words is None else words
+    empty = [k for k in ("sensed_node", "set_point") if not str(words.get(k, "")).strip()]
+    if empty:
+        raise ModelError(f"the amplitude loop's words {', '.join(empty)} (ALC_WORDS in model/datasheet.py) are still "
+                         "empty placeholders: the lead fills them before a datasheet is printed")
+    return words
+
+
+def alc_rows(rx):
+    """{figure: row name} of the rows that judge the alc bench's figures at rx."""
+    k = 3 if rx == RX_DESIGN else 4
+    return {f[0]: f[k] for f in ALC_FIGURES if f[k]}
+
+
+def alc_listed(rows, benches):
+    """Whether the configuration lists the alc bench. If it does, its rows must be ALC_FIGURES' rows
+    (and START_ROW), each on the figure the table gives it, and every row on an alc figure must be in the
+    table: a name moved on one side only stops the generator."""
+    on_bench = [r for r in rows if r.bench == ALC_BENCH]
+    if ALC_BENCH not in benches:
+        if on_bench:
+            raise ModelError(f"rows {[r.name for r in on_bench]} judge the bench {ALC_BENCH}, which the configuration "
+                             "does not list")
+        return False
+    want = {row: f"{ALC_BENCH}.{fig}{ALC_SUFFIX[rx]}" for rx in ALC_SUFFIX for fig, row in alc_rows(rx).items()}
+    want[START_ROW[0]] = START_ROW[1]
+    by_name = {r.name: r for r in rows}
+    problems = []
+    for name, figure in want.items():
+        if name not in by_name:
+            problems.append(f"row {name} ({figure}) is not in the configuration")
+        elif by_name[name].figure != figure:
+            problems.append(f"row {name} judges {by_name[name].figure}, not {figure}")
+    problems += [f"row {r.name} ({r.figure}) is not in the table" for r in on_bench if r.name not in want]
+    if problems:
+        raise ModelError(f"the configuration lists the bench {ALC_BENCH}, and its rows do not match the generator's "
+                         "table ALC_FIGURES: " + "; ".join(problems))
+    return True
+
+
+def not_starting(re_margin_400k):
+    """{corner: reason} where the start state does not start the resonator at Rx 400 kOhm: the model
+    bench's Re{Z_T}/Rtot at 400 kOhm, the loop's start-up test (model/loop.py), at most 1."""
+    return {c: f"the start state does not start at Rx 400 kOhm (the model bench's Re{{Z_T}}/Rtot = {m:.3f})"
+            for c, m in re_margin_400k.items() if m <= 1}
+
+
+def alc_excused(rows, re_margin_400k):
+    """{row: {corner: reason}}: the rows at Rx 400 kOhm (ALC_FIGURES) at their corners where the start
+    state does not start; runfolder.collect takes these as rightly missing."""
+    dead = not_starting(re_margin_400k)
+    by_name = {r.name: r for r in rows}
+    out = {}
+    for name in alc_rows(RX_FITTED).values():
+        if name in by_name:
+            waived = {c: why for c, why in dead.items() if c in by_name[name].corners}
+            if waived:
+                out[name] = waived
+    return out
+
+
+def alc_logs(run, corners=CORNERS):
+    """{corner: {name: value}} from the alc bench's logs; a missing log stops the generator."""
+    out = {}
+    for c in corners:
+        folder = os.path.join(run, "spec", ALC_BENCH, c)
+        path = os.path.join(folder, "command.log")
+        if not os.path.isfile(path):
+            path = os.path.join(folder, "run.log")
+        if not os.path.isfile(path):
+            raise ModelError(f"{folder}: no log of the {ALC_BENCH} bench at {c}, which the configuration lists")
+        out[c] = runfolder.log_figures(path)
+    return out
+
+
+def alc_figures(rows, found_of, logs, re_margin_400k, corners=CORNERS):
+    """The regulated state's figures: {rx: {corner: {figure: value}, or None where the start state
+    does not start}} for Rx 140 and 400 kOhm. A figure that a row judges comes from the run's
+    values.csv (found_of, as runfolder.collect gave it), the others from the bench's logs ({corner:
+    {name: value}}). A figure missing at a corner where the loop starts, a figure at Rx 400 kOhm where
+    the model bench says the start state does not start, or a 'regulated' other than 0 or 1 raises
+    ModelError."""
+    by_name = {r.name: r for r in rows}
+    dead = not_starting(re_margin_400k)
+    names = [f[0] for f in ALC_FIGURES]
+    out = {}
+    for rx, suffix in ALC_SUFFIX.items():
+        judged = alc_rows(rx)
+        out[rx] = {}
+        for c in corners:
+            if c not in logs:
+                raise ModelError(f"the {ALC_BENCH} bench has no log at {c}")
+            if rx == RX_FITTED and c in dead:
+                printed = sorted(n + suffix for n in names if n + suffix in logs[c])
+                printed += [judged[n] for n in judged if found_of.get(judged[n], {}).get((c, None))]
+                if printed:
+                    raise ModelError(f"the {ALC_BENCH} bench gives {', '.join(printed)} at {c}, where {dead[c]}")
+                out[rx][c] = None
+                continue
+            got = {}
+            for name in names:
+                row = by_name.get(judged.get(name))
+                if row is not None and c in row.corners:
+                    v = found_of.get(row.name, {}).get((c, None))
+                    if v is None:
+                        raise ModelError(f"row {row.name} has no figure at {c}, and the start state starts there "
+                                         f"(Rx {rx / 1e3:g} kOhm)")
+                    got[name] = v.value
+                elif name + suffix in logs[c]:
+                    got[name] = logs[c][name + suffix]
+                else:
+                    raise ModelError(f"the {ALC_BENCH} bench's log at {c} prints no {name + suffix}")
+            if got["regulated"] not in (0, 1):
+                raise ModelError(f"the {ALC_BENCH} bench at {c}: regulated{suffix} = {got['regulated']:g}, not 0 or 1")
+            out[rx][c] = got
+    return out
+
+
 # --- the generator's own runs ------------------------------------------------------------------------------
 
 def own_sim(out, args, jobs):
@@ -335,23 +510,59 @@ def note_of(folder):
 
 
 def trim_sweep(folder):
-    """(codes, zt_db, idda_ma, iddo_ma, largest |op - settled| current in mA) from the trim run."""
+    """(codes, {corner: {"zt_db", "idda_ma", "iddo_ma": lists over the codes}}, largest |op - settled|
+    current in mA) from the trim run, at each of TRIM_CORNERS."""
     values = runfolder.read_values(folder)
-    zt_db, idda, iddo, op_gap = [], [], [], 0.0
-    for code in TRIM_CODES:
-        zt = [v for v in values if v.row == "zt" and v.corner == "tt" and v.params == {"code_c": float(code)}]
-        pw = [v for v in values if v.row == "power" and v.corner == "tt" and v.params == {"code_c": float(code)}]
-        if len(zt) != 1 or len(pw) != 1:
-            raise ModelError(f"{folder}: no zt or power figure at coarse code {code}")
-        zt_db.append(zt[0].value)
-        figs = runfolder.log_figures(os.path.join(folder, "spec", "power", pw[0].where.replace(" ", "_").replace("=", "_"), "run.log"))
-        for key in ("idda_ma", "iddo_ma", "idda_op_ma", "iddo_op_ma"):
-            if key not in figs:
-                raise ModelError(f"{folder}: the power run at code {code} printed no {key}")
-        idda.append(figs["idda_ma"])
-        iddo.append(figs["iddo_ma"])
-        op_gap = max(op_gap, abs(figs["idda_op_ma"] - figs["idda_ma"]), abs(figs["iddo_op_ma"] - figs["iddo_ma"]))
-    return list(TRIM_CODES), zt_db, idda, iddo, op_gap
+    sweep, op_gap = {}, 0.0
+    for corner in TRIM_CORNERS:
+        got = {"zt_db": [], "idda_ma": [], "iddo_ma": []}
+        for code in TRIM_CODES:
+            at = {"code_c": float(code)}
+            zt = [v for v in values if v.row == "zt" and v.corner == corner and v.params == at]
+            if len(zt) != 1:
+                raise ModelError(f"{folder}: no zt figure at {corner}, coarse code {code:04b} (a trim folder of an "
+                                 f"earlier generator? the sweep runs at {', '.join(TRIM_CORNERS)})")
+            got["zt_db"].append(zt[0].value)
+            log = os.path.join(folder, "spec", "power", zt[0].where.replace(" ", "_").replace("=", "_"), "run.log")
+            figs = runfolder.log_figures(log)
+            for key in ("idda_ma", "iddo_ma", "idda_op_ma", "iddo_op_ma"):
+                if key not in figs:
+                    raise ModelError(f"{log}: the power run at {corner}, code {code:04b} printed no {key}")
+            got["idda_ma"].append(figs["idda_ma"])
+            got["iddo_ma"].append(figs["iddo_ma"])
+            op_gap = max(op_gap, abs(figs["idda_op_ma"] - figs["idda_ma"]), abs(figs["iddo_op_ma"] - figs["iddo_ma"]))
+        sweep[corner] = got
+    return list(TRIM_CODES), sweep, op_gap
+
+
+def trim_law(path=BIAS_SCHEMATIC):
+    """(I_REF in A, a, b, c) of the master current's law I_M = I_REF (a + b C + c F), as the bias
+    schematic states it in its note."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no bias schematic")
+    m = re.search(r"I_M = ([\d.]+) uA x \(([\d.]+) \+ ([\d.]+) C \+ ([\d.]+) F\)", open(path).read())
+    if not m:
+        raise ModelError(f"{path}: no law 'I_M = N uA x (a + b C + c F)' in its notes")
+    return float(m.group(1)) * 1e-6, float(m.group(2)), float(m.group(3)), float(m.group(4))
+
+
+def trim_margins(sweep, records):
+    """The start-up margin at Rx 140 kOhm per code and corner: |Z_T| at 149.3 MHz (the trim run) over
+    Rtot = Rx + Re{Zin} + Re{Zout}, Re{Zin} and Re{Zout} from the model's record of that corner (mid
+    code: the sweep does not measure them per code). Returns ({corner: margins}, {corner: Rtot},
+    {corner: Re{Zin} + Re{Zout}})."""
+    margins, rtot, rio = {}, {}, {}
+    for corner, s in sweep.items():
+        rec = records[corner]
+        zin, zout = complex(*rec["zin_ohm"]), complex(*rec["zout_ohm"])
+        rtot[corner] = loop.total_resistance(RX_DESIGN, zin, zout)
+        want = rec["figures"].get("rtot_kohm")
+        if want is None or abs(rtot[corner] / 1e3 / want - 1) > 1e-5:
+            raise ModelError(f"{rec['folder']}: Rtot from Zin and Zout is {rtot[corner]:.6g} ohm, the record says "
+                             f"{want} kOhm")
+        rio[corner] = zin.real + zout.real
+        margins[corner] = [10 ** (z / 20) / rtot[corner] for z in s["zt_db"]]
+    return margins, rtot, rio
 
 
 def own_mismatch(folder):
@@ -499,33 +710,22 @@ def build(args):
     views = runfolder.netlist_views(run)
     if "tia_core" not in views:
         raise ModelError(f"{run}/netlists: no netlist of tia_core")
+    # the amplitude loop: its words and, if the configuration lists its bench, the rows' names (before
+    # any run of the generator's own)
+    words = alc_words()
+    alc_on = alc_listed(rows, benches)
+    law = trim_law()
 
-    # 1. every row: its worst figure at its own corners
-    try:
-        found_of, absent, incomplete = runfolder.collect(rows, values, args.partial)
-    except ModelError as err:
-        raise ModelError(f"{err} (a complete run is needed; --partial prints them as not in this run)")
-    table = []
-    for row in rows:
-        found = found_of[row.name]
-        expected = len(row.expected())
-        no_corner = "no_corners" in benches.get(row.bench, {})
-        limit = row.limit_text() + (f" {row.unit}" if row.unit else "")
-        if not found:
-            table.append([row.name, row.about, limit, "not in this run", "not in this run", "not in this run",
-                          source(row, views, benches)])
-            continue
-        if row.name not in status:
-            raise ModelError(f"row {row.name} has figures but no status in the run's table")
-        w = runfolder.worst(row, found)
-        state = normal_status(row, status[row.name], pending_keys)
-        count = f" ({len(found)} values)" if row.samples else ""
-        part = f"; {len(found)} of {expected} in this run" if len(found) < expected else ""
-        table.append([row.name, row.about, limit, fmt(w.value) + (f" {row.unit}" if row.unit else "") + count,
-                      where_text(row, w, no_corner) + part, state, source(row, views, benches)])
-
-    # 2. the model at every corner (never optional)
+    # 1. the model at every corner (never optional); the start state's margin at Rx 400 kOhm says where
+    # the amplitude loop's rows at 400 kOhm rightly hold no figure
     records = {c: runfolder.model_record(run, c) for c in CORNERS}
+    for c in CORNERS:
+        lacks = [k for k in ("zt_spice_db", "startup_margin", "startup_margin_400k", "re_margin_400k", "rtot_kohm")
+                 if not isinstance(records[c]["figures"].get(k), (int, float))]
+        if lacks:
+            raise ModelError(f"{records[c]['folder']}: the record has no figure {', '.join(lacks)}")
+    re_400k = {c: records[c]["figures"]["re_margin_400k"] for c in CORNERS}
+    excused = alc_excused(rows, re_400k) if alc_on else {}
     margins = {c: margin_curve(records[c]) for c in CORNERS}
     zt_curves, noise_curves = {}, {}
     for c in CORNERS:
@@ -534,7 +734,36 @@ def build(args):
         fn, (_, i_n) = spice.real_table(os.path.join(records[c]["folder"], "noise.txt"), 2)
         noise_curves[c] = (fn, i_n)
 
-    # 3. the integration figures the benches printed
+    # 2. every row: its worst figure at its own corners
+    try:
+        found_of, absent, incomplete = runfolder.collect(rows, values, args.partial, excused)
+    except ModelError as err:
+        raise ModelError(f"{err} (a complete run is needed; --partial prints them as not in this run)")
+    table = []
+    for row in rows:
+        found = found_of[row.name]
+        waived = excused.get(row.name, {})
+        expected = len(row.expected()) - len(waived)
+        no_corner = "no_corners" in benches.get(row.bench, {})
+        limit = row.limit_text() + (f" {row.unit}" if row.unit else "")
+        dead = f"; does not start at {', '.join(waived)}" if waived else ""
+        if not found:
+            text = "not in this run" if expected else "does not start at any of its corners"
+            table.append([row.name, row.about, limit, text, text, text, source(row, views, benches)])
+            continue
+        if row.name not in status:
+            raise ModelError(f"row {row.name} has figures but no status in the run's table")
+        w = runfolder.worst(row, found)
+        state = normal_status(row, status[row.name], pending_keys)
+        count = f" ({len(found)} values)" if row.samples else ""
+        part = f"; {len(found)} of {expected} in this run" if len(found) < expected else ""
+        table.append([row.name, row.about, limit, fmt(w.value) + (f" {row.unit}" if row.unit else "") + count,
+                      where_text(row, w, no_corner) + part + dead, state, source(row, views, benches)])
+
+    # 3. the amplitude loop's regulated state, from the alc bench (required once it is listed)
+    alc = alc_figures(rows, found_of, alc_logs(run), re_400k) if alc_on else None
+
+    # 4. the integration figures the benches printed
     # the bench of the feedthrough row prints the allowed coupling beside it (zt, or sweep once the
     # wideband figures left zt)
     wide = next(r for r in rows if r.name == "feedthrough").bench
@@ -550,7 +779,7 @@ def build(args):
     if ports != [p[0] for p in PINS]:
         raise ModelError(f"{TOP}: tia_top's ports {ports} are not the datasheet's pins")
 
-    # 4. the mismatch samples: the run's, or the generator's own run
+    # 5. the mismatch samples: the run's, or the generator's own run
     groups = {}
     for name in ("zt_mismatch", "zt_mismatch_extremes"):
         row = next(r for r in rows if r.name == name)
@@ -570,15 +799,25 @@ def build(args):
                            f"{'' if note['clean'] else ' with local changes'} ({note['date']}, "
                            f"{note['cpu_s']:.0f} s of CPU), since {run} holds no mismatch samples")
 
-    # 5. the trim sweep: the generator's own run
+    # 6. the trim sweep: the generator's own run, checked at the mid code against the run's zt row
     folder = args.trim or os.path.join("build", "datasheet", "trim")
     if not args.trim:
-        own_sim(folder, ["zt", "power", "--corner", "tt", "--samples", "0", "--at",
+        own_sim(folder, ["zt", "power", "--corner", ",".join(TRIM_CORNERS), "--samples", "0", "--at",
                          "code_c=" + ",".join(str(c) for c in TRIM_CODES)], args.jobs)
     trim_note = note_of(folder)
-    codes, trim_zt, idda, iddo, op_gap = trim_sweep(folder)
+    codes, sweep, op_gap = trim_sweep(folder)
+    trim_margin, trim_rtot, trim_rio = trim_margins(sweep, records)
+    if deck["code_c"] not in codes:
+        raise ModelError(f"the run's mid code {deck['code_c']:04b} is not one of the sweep's codes {codes}")
+    mid = codes.index(deck["code_c"])
+    for c in TRIM_CORNERS:
+        v = found_of["zt"].get((c, None))
+        if v is not None and abs(sweep[c]["zt_db"][mid] - v.value) > TRIM_AGREE_DB:
+            raise ModelError(f"the trim run gives |Z_T| {sweep[c]['zt_db'][mid]:.3f} dBOhm at {c}, code "
+                             f"{deck['code_c']:04b}, the run's zt row {v.value:.3f}: the trim run is not of the run's "
+                             "circuit (another commit, or local changes)")
 
-    # 6. the plots
+    # 7. the plots
     os.makedirs(args.doc, exist_ok=True)
     zt_row = next(r for r in rows if r.name == "zt")
     ph_row = next(r for r in rows if r.name == "zt_phase")
@@ -587,13 +826,13 @@ def build(args):
     plots.zt_bode(png["zt"], zt_curves, zt_row.min, (ph_row.min, ph_row.max))
     plots.input_noise(png["noise"], noise_curves, noise_row.max)
     plots.mismatch_histogram(png["mismatch"], groups, zt_row.min)
-    plots.trim(png["trim"], codes, trim_zt, idda, iddo)
+    plots.trim(png["trim"], codes, {c: dict(sweep[c], margin=trim_margin[c]) for c in TRIM_CORNERS}, MARGIN_FLOOR)
     plots.startup_margin(png["startup"], RX_SWEEP, margins, MARGIN_FLOOR, (RX_DESIGN, RX_FITTED))
     for name in LAYOUT_PNG.values():
         if not os.path.isfile(os.path.join(args.doc, name)):
             raise ModelError(f"{args.doc}/{name}: no layout picture to link")
 
-    # 7. the document
+    # 8. the document
     feed = next(r for r in rows if r.name == "feedthrough")
     feed_state = normal_status(feed, status[feed.name], pending_keys) if found_of[feed.name] else "not in this run"
     logic_view = logic_netlist(run)
@@ -606,11 +845,11 @@ def build(args):
 def document(d):
     """The datasheet's text from what build() gathered (d: its local names)."""
     (args, run, ident, commit, clean, rows, table, absent, incomplete, status, pend, found_of, views, deck, tp,
-     tester, wide, coupling, testmode, power, records, mismatch_source, groups, trim_note, codes, trim_zt, idda,
-     iddo, op_gap) = (getattr(d, k) for k in (
+     tester, wide, coupling, testmode, power, records, mismatch_source, groups, trim_note, codes, sweep,
+     op_gap) = (getattr(d, k) for k in (
         "args", "run", "ident", "commit", "clean", "rows", "table", "absent", "incomplete", "status", "pend",
         "found_of", "views", "deck", "tp", "tester", "wide", "coupling", "testmode", "power", "records",
-        "mismatch_source", "groups", "trim_note", "codes", "trim_zt", "idda", "iddo", "op_gap"))
+        "mismatch_source", "groups", "trim_note", "codes", "sweep", "op_gap"))
     cmd = "python3 -m model.datasheet " + " ".join([run] + [f"--{k} {getattr(args, k)}" for k in ("trim", "mismatch")
                                                               if getattr(args, k)] + (["--partial"] if args.partial else []))
     run_commit = ident["commit"] or "not recorded by the run"
@@ -640,10 +879,10 @@ def document(d):
         "with a two-port radial-contour disc (Lx 1.136 H, Cx 1 aF, C0 200 fF on each electrode, Rx 140 kOhm "
         "for design, 400 kOhm as fitted): the loop needs Z_T = V(ELOUT)/I(ELIN) real, positive and at least "
         "106 dBOhm at 149.3 MHz. A regulated current-mirror pre-amplifier, an inverting Cherry-Hooper stage "
-        "and a common-source buffer make the chain; a cascoded bias with 4-bit coarse and fine trim sets "
-        "every stage's current from one reference; transmission gates and an on-chip rppd resistor give a "
-        "production test path. Supply 1.08 to 1.32 V on two domains, -40 to 85 C; sg13_lv MOS, rppd and "
-        "cap_cmim only.",
+        "and a common-source buffer, whose gain the amplitude loop sets through VCTL, make the chain; a "
+        "cascoded bias with 4-bit coarse and fine trim sets every stage's current from one reference; "
+        "transmission gates and an on-chip rppd resistor give a production test path. Supply 1.08 to 1.32 V "
+        "on two domains, -40 to 85 C; sg13_lv MOS, rppd and cap_cmim only.",
         "",
         "## Pins",
         "",
@@ -656,7 +895,8 @@ def document(d):
         f"{deck['c0_in']} on ELIN and {deck['c0_out']} on ELOUT, the current defined into ELIN (1 A of AC, "
         f"`{deck['iin']}`) and the transimpedance read at ELOUT, IREF {deck['iref']} from the VDDA supply, "
         f"and each supply pin fed through {deck['lpkg']} and {deck['rpkg']} of package (read from the zt "
-        f"deck that the run simulated at tt). The five corners:",
+        f"deck that the run simulated at tt). With no signal the amplitude loop rests in its start state, "
+        f"VCTL at maximum gain: every AC figure is the start state's (Amplitude control). The five corners:",
         "",
     ]
     config = runfolder.load_config(CONFIG)
@@ -705,16 +945,6 @@ def document(d):
         + "; ".join(f"{k}: {fmt(v.min())} to {fmt(v.max())} dBOhm" for k, v in groups.items())
         + f". Source: {mismatch_source}.*",
         "",
-        f"![Z_T and supply current against trim code]({PNG['trim']})",
-        "",
-        f"*|Z_T| at 149.3 MHz and the supply currents against the coarse code at tt, fine code 1000: the "
-        f"generator's own run `{trim_note['command']}` on commit {trim_note['commit']}"
-        f"{'' if trim_note['clean'] else ' with local changes'} ({trim_note['date']}, {trim_note['cpu_s']:.0f} s "
-        f"of CPU). The currents are the power bench's means over 60-70 us after the supply ramp (settled); "
-        f"its operating-point currents differ from them by at most {op_gap * 1e3:.1f} uA. |Z_T|: "
-        + ", ".join(f"{c:04b} {fmt(z)}" for c, z in zip(codes, trim_zt))
-        + " dBOhm; total current: " + ", ".join(f"{a + b:.2f}" for a, b in zip(idda, iddo)) + " mA.*",
-        "",
         f"![Start-up margin against Rx]({PNG['startup']})",
         "",
         f"*Start-up margin |Z_T|/Rtot at the loop's frequency against Rx, 50 to 600 kOhm, Rtot = Rx + "
@@ -725,6 +955,8 @@ def document(d):
         + ". Dashed: 1.3 (the locked row); dotted: 140 and 400 kOhm.*",
         "",
     ]
+
+    out += amplitude_section(d) + trim_section(d)
 
     # integration
     rt_kohm = [testmode[c]["rt_dc_kohm"] for c in CORNERS]
@@ -844,6 +1076,162 @@ def document(d):
         "",
     ]
     return "\n".join(out)
+
+
+def amplitude_section(d):
+    """The section Amplitude control: the loop in words, ALCEN, the start state at each corner, and the
+    regulated state from the alc bench at Rx 140 and 400 kOhm."""
+    run, rows, table, records, words, alc_on, alc, re_400k = (
+        d.run, d.rows, d.table, d.records, d.words, d.alc_on, d.alc, d.re_400k)
+    by_name = {r.name: r for r in rows}
+    dead = not_starting(re_400k)
+    out = [
+        "## Amplitude control",
+        "",
+        f"In operation the amplitude loop regulates the resonator's drive. Sensed node: "
+        f"{words['sensed_node'].strip().rstrip('.')}. Set point: {words['set_point'].strip().rstrip('.')}. "
+        "A detector with a PI filter and a fast-attack path (tia_alc) drives VCTL, which sets the buffer's "
+        "gain through a shunt at its gate (CSH and MCTL in tia_buf): more VCTL, less gain.",
+        "",
+        "ALCEN = 1 lets the loop regulate; ALCEN = 0 holds it. The logic drives HOLD = !ALCEN | TEST: while "
+        "HOLD is 1, VCTL and the loop's integrator are preset to the maximum-gain level, so ALCEN = 0 and test "
+        "mode both leave the IP in the start state, and each release starts the loop from there.",
+        "",
+        "**The start state.** With no signal (at power-up, and in every AC bench) VCTL rests at maximum gain. "
+        "Every AC figure of this datasheet (Results, Curves, the test procedure) is the start state's, and so "
+        "is the start-up margin: the start state's gain starts the resonator, and the loop then cuts it to the "
+        "regulated state. At each corner (the model bench at the mid code; spec/model/CORNER/"
+        f"model_CORNER.json of `{run}`):",
+        "",
+    ]
+    lines = []
+    for c in CORNERS:
+        f = records[c]["figures"]
+        lines.append([c, f"{f['zt_spice_db']:.2f}", f"{f['startup_margin']:.3f}", f"{f['startup_margin_400k']:.3f}",
+                      f"{re_400k[c]:.3f}", "does not start" if c in dead else "starts"])
+    out += [md_table(["Corner", "\|Z_T\| at 149.3 MHz (dBOhm)", "\|Z_T\|/Rtot, Rx 140 kOhm",
+                      "\|Z_T\|/Rtot, Rx 400 kOhm", "Re{Z_T}/Rtot, Rx 400 kOhm", "At Rx 400 kOhm"], lines), ""]
+    start = by_name.get(START_ROW[0])
+    if start is not None:
+        entry = next(t for t in table if t[0] == start.name)
+        out += [f"Row {start.name} ({entry[2]} at every corner): {entry[5]}, worst {entry[3]} at {entry[4]}. "
+                "Re{Z_T}/Rtot is the loop's own start-up test: at or below 1 no amplitude builds.", ""]
+    else:
+        out += [f"The configuration holds no row {START_ROW[0]}. Re{{Z_T}}/Rtot is the loop's own start-up test: "
+                "at or below 1 no amplitude builds.", ""]
+    if not alc_on:
+        return out + [f"The sign-off configuration lists no {ALC_BENCH} bench: this datasheet holds no figure of the "
+                      "regulated state.", ""]
+    out += [
+        f"**The regulated state** (the {ALC_BENCH} bench: the envelope model, model/alc.py, integrated from a "
+        "resonator at rest on each corner's AC and drive runs of the whole IP at forced VCTL and on tia_alc's "
+        "own transients; the figures a row judges from spec/values.csv, the others from spec/"
+        f"{ALC_BENCH}/CORNER/command.log of `{run}`). Phase noise is an estimate from .noise.",
+        "",
+    ]
+    for rx in ALC_SUFFIX:
+        judged = alc_rows(rx)
+        lines = []
+        for fig, what, unit, *_ in ALC_FIGURES:
+            row = by_name.get(judged.get(fig))
+            limit = f"{with_unit(row.limit_text(), unit)} ({row.name})" if row else "printed"
+            cells = []
+            for c in CORNERS:
+                got = alc[rx][c]
+                if got is None:
+                    cells.append("does not start")
+                elif fig == "regulated":
+                    cells.append("yes" if got[fig] == 1 else "no, on a clamp")
+                else:
+                    cells.append(fmt(got[fig]))
+            lines.append([f"{what}{f' ({unit})' if unit else ''}", limit] + cells)
+        out += [f"At Rx {rx / 1e3:g} kOhm:", "", md_table(["Figure", "Limit", *CORNERS], lines), ""]
+    if dead:
+        out += ["Does not start at Rx 400 kOhm: " + ", ".join(f"{c} (Re{{Z_T}}/Rtot = {re_400k[c]:.3f})" for c in dead)
+                + ". There the start state's gain lies below the loop's loss and no amplitude builds, so the "
+                "regulated state has no figure.", ""]
+    return out
+
+
+def trim_section(d):
+    """The section Trim: what the trim is for, and per coarse code the supply current, |Z_T| and the
+    start-up margin at Rx 140 kOhm at TRIM_CORNERS."""
+    run, records, law, codes, sweep, trim_margin, trim_rtot, trim_rio, trim_note, op_gap, deck, found_of = (
+        d.run, d.records, d.law, d.codes, d.sweep, d.trim_margin, d.trim_rtot, d.trim_rio, d.trim_note, d.op_gap,
+        d.deck, d.found_of)
+    iref, a, b, cf = law
+    fine = deck["code_f"]
+    i_m = [iref * (a + b * c + cf * fine) * 1e6 for c in codes]
+    total = {k: [x + y for x, y in zip(sweep[k]["idda_ma"], sweep[k]["iddo_ma"])] for k in TRIM_CORNERS}
+    mid = codes.index(deck["code_c"])
+    steps = codes[-1] - codes[0]
+    out = [
+        "## Trim",
+        "",
+        f"**What it is for.** TC[3:0] and TF[3:0] set the master current I_M = {iref * 1e6:g} uA x ({a:g} + {b:g} C "
+        f"+ {cf:g} F) (the bias schematic's law, C and F the coarse and fine codes), and every current of the IP "
+        f"is a mirror copy of it: {i_m[0]:.1f} to {i_m[-1]:.1f} uA over the coarse codes at fine {fine:04b}. The "
+        "trim sets I_M against the spread of the reference current and of the process: it sets the supply "
+        "current, the stages' headroom and the input noise. It is not a gain control: the chain's gain is set "
+        "by resistors, and in operation the amplitude loop holds the drive whatever the code, so the trim's "
+        "effect on |Z_T| moves only the start-up margin and the value at which VCTL regulates.",
+        "",
+        "**What it moves, per coarse code** (fine code 1000; the start state):",
+        "",
+    ]
+    lines = []
+    for k, code in enumerate(codes):
+        line = [f"{code:04b}", f"{i_m[k]:.1f}"]
+        for c in TRIM_CORNERS:
+            line += [f"{total[c][k]:.2f}", f"{sweep[c]['zt_db'][k]:.2f}", f"{trim_margin[c][k]:.3f}"]
+        lines.append(line)
+    header = ["Coarse code", "I_M (uA)"]
+    for c in TRIM_CORNERS:
+        header += [f"{c}: supply (mA)", f"{c}: \|Z_T\| (dBOhm)", f"{c}: margin, Rx 140 kOhm"]
+    out += [md_table(header, lines), ""]
+
+    def span(values, digits, unit=""):
+        top = max(range(len(values)), key=lambda k: values[k])
+        return f"{min(values):.{digits}f} to {max(values):.{digits}f}{unit} (highest at {codes[top]:04b})"
+
+    parts = []
+    for c in TRIM_CORNERS:
+        parts.append(f"at {c} it adds {(total[c][-1] - total[c][0]) / steps:.3f} mA of supply current on average "
+                     f"({total[c][0]:.2f} to {total[c][-1]:.2f} mA), while |Z_T| spans "
+                     f"{span(sweep[c]['zt_db'], 2, ' dBOhm')} and the margin {span(trim_margin[c], 3)}")
+    out += [f"A coarse step moves I_M by {iref * b * 1e6:g} uA; " + "; ".join(parts) + ".", ""]
+
+    checks = []
+    for c in TRIM_CORNERS:
+        v = found_of["zt"].get((c, None))
+        checks.append(f"{c} {sweep[c]['zt_db'][mid]:.3f} against {v.value:.3f} dBOhm" if v is not None
+                      else f"{c} not checked (the run holds no zt figure there)")
+    out += [
+        f"The margin is |Z_T| at 149.3 MHz from the sweep over Rtot = Rx + Re{{Zin}} + Re{{Zout}} at Rx 140 kOhm, "
+        "with Re{Zin} + Re{Zout} from the model's record of that corner at the mid code ("
+        + ", ".join(f"{trim_rio[c]:.0f} Ohm of {trim_rtot[c] / 1e3:.2f} kOhm at {c}" for c in TRIM_CORNERS)
+        + "): the sweep does not measure Zin and Zout per code, and were their sum to double at some code the "
+        "margin would move by at most " + " and ".join(f"{100 * trim_rio[c] / trim_rtot[c]:.2f} % at {c}"
+                                                       for c in TRIM_CORNERS)
+        + ". At code " + f"{deck['code_c']:04b}" + " this reckoning gives "
+        + ", ".join(f"{trim_margin[c][mid]:.3f} at {c}" for c in TRIM_CORNERS)
+        + "; the model bench gives "
+        + ", ".join(f"{records[c]['figures']['startup_margin']:.3f}" for c in TRIM_CORNERS)
+        + " (the fitted model's |Z_T| at the loop's own frequency, Rx 140 kOhm). The sweep's |Z_T| at that code "
+        "against the run's zt row: " + "; ".join(checks) + f" (the generator stops beyond {TRIM_AGREE_DB:g} dB).",
+        "",
+        f"![Z_T, start-up margin and supply current against trim code]({PNG['trim']})",
+        "",
+        f"*|Z_T| at 149.3 MHz, the start-up margin at Rx 140 kOhm (dashed: {MARGIN_FLOOR:g}, the locked row) and "
+        f"the supply currents (solid: total; dashed: VDDA; dotted: VDDO) against the coarse code at "
+        f"{' and '.join(TRIM_CORNERS)}, fine code 1000: the generator's own run `{trim_note['command']}` on commit "
+        f"{trim_note['commit']}{'' if trim_note['clean'] else ' with local changes'} ({trim_note['date']}, "
+        f"{len(codes) * len(TRIM_CORNERS) * 2} runs, {trim_note['cpu_s']:.0f} s of CPU). The currents are the "
+        "power bench's means over 60-70 us after the supply ramp (settled); its operating-point currents differ "
+        f"from them by at most {op_gap * 1e3:.1f} uA.*",
+        "",
+    ]
+    return out
 
 
 def main(argv=None):

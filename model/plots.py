@@ -1,4 +1,4 @@
-"""The datasheet's plots: small PNGs (600 x 400 px), one function a figure.
+"""The datasheet's plots: small PNGs (600 x 400 px; the trim plot 600 x 520), one function a figure.
 
 Each function takes the data already read (numpy arrays and plain numbers), draws one figure and
 writes it; the caller names the source in the datasheet. Matplotlib with the Agg backend, no
@@ -96,20 +96,29 @@ def mismatch_histogram(path, groups, floor_db):
     _save(fig, path)
 
 
-def trim(path, codes, zt_db, idda_ma, iddo_ma):
-    """|Z_T| and the supply currents against the coarse code (fine at 1000)."""
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+def trim(path, codes, sweep, floor):
+    """|Z_T|, the start-up margin at Rx 140 kOhm and the supply currents against the coarse code (fine
+    at 1000), one colour a corner. sweep: {corner: {"zt_db", "margin", "idda_ma", "iddo_ma"}: arrays
+    over codes}; floor: the margin's row (a dashed line)."""
+    fig, (top, mid, bottom) = plt.subplots(3, 1, figsize=(SIZE[0], 5.2), sharex=True)
     labels = [format(int(c), "04b") for c in codes]
-    top.plot(codes, zt_db, marker="o", color="black", lw=1)
+    for corner, s in sweep.items():
+        colour = _colour(corner)
+        top.plot(codes, s["zt_db"], marker="o", color=colour, lw=1, label=corner)
+        mid.plot(codes, s["margin"], marker="o", color=colour, lw=1, label=corner)
+        total = np.asarray(s["idda_ma"]) + np.asarray(s["iddo_ma"])
+        bottom.plot(codes, total, marker="^", color=colour, lw=1, label=f"{corner} total")
+        bottom.plot(codes, s["idda_ma"], color=colour, lw=0.8, ls="--", label=f"{corner} VDDA")
+        bottom.plot(codes, s["iddo_ma"], color=colour, lw=0.8, ls=":", label=f"{corner} VDDO")
+    mid.axhline(floor, color="grey", lw=1, ls="--")
     top.set_ylabel("|Z_T| (dBOhm)")
-    bottom.plot(codes, idda_ma, marker="o", lw=1, label="VDDA")
-    bottom.plot(codes, iddo_ma, marker="s", lw=1, label="VDDO")
-    bottom.plot(codes, np.asarray(idda_ma) + np.asarray(iddo_ma), marker="^", lw=1, color="black", label="total")
-    bottom.set_ylabel("supply current (mA)")
+    mid.set_ylabel("margin, 140 kOhm")
+    bottom.set_ylabel("supply (mA)")
     bottom.set_xlabel("coarse code TC[3:0] (fine TF = 1000)")
     bottom.set_xticks(codes, labels)
-    bottom.legend(fontsize=7, ncol=3)
-    for ax in (top, bottom):
+    top.legend(fontsize=7, ncol=2)
+    bottom.legend(fontsize=6, ncol=2)
+    for ax in (top, mid, bottom):
         ax.grid(True, lw=0.4, alpha=0.6)
     _save(fig, path)
 

@@ -197,15 +197,29 @@ def missing(row, found):
     return [key for key in row.expected() if key not in found]
 
 
-def collect(rows_, values, partial=False):
+def collect(rows_, values, partial=False, excused=None):
     """Each row's values at its own corners: ({row name: {(corner, sample): Value}}, absent rows,
     rows held in part as 'name (n of m)'). Unless partial, a row that is absent or held in part raises
-    ModelError naming every such row."""
+    ModelError naming every such row.
+
+    excused: {row name: {corner: reason}}, corners where the run rightly holds no figure of the row
+    (the amplitude loop's rows at Rx 400 kOhm where the start state does not start). Such a corner is
+    not counted as missing; a figure there contradicts the reason and raises ModelError. A corner
+    missing without a reason is missing, as always."""
+    excused = excused or {}
     found, absent, incomplete = {}, [], []
     for row in rows_:
         found[row.name] = row_values(row, values)
-        gone = missing(row, found[row.name])
-        if not found[row.name]:
+        waived = excused.get(row.name, {})
+        unknown = [c for c in waived if c not in row.corners]
+        if unknown:
+            raise ModelError(f"row {row.name}: excused at {unknown}, which are not its corners")
+        held = [key for key in found[row.name] if key[0] in waived]
+        if held:
+            c = held[0][0]
+            raise ModelError(f"values.csv: row {row.name} holds a figure at {c}, where {waived[c]}")
+        gone = [key for key in missing(row, found[row.name]) if key[0] not in waived]
+        if not found[row.name] and gone:
             absent.append(row.name)
         elif gone:
             incomplete.append(f"{row.name} ({len(found[row.name])} of {len(found[row.name]) + len(gone)})")

@@ -156,6 +156,7 @@ Datasheet:
 - Logs in two names; command and deck benches; both read.
 - signoff sim refuses --samples 1; its design; zt alone.
 - The noise bench's operating point at ss_cold_highrc failed once; Sparse; open then, solved by the two-deck noise bench.
+- The datasheet did not say what the trim is for (review T2); a plot at tt alone; a Trim section at tt and ss_hot_lowrc beside Amplitude control.
 
 Crossings and attempts at missed limits:
 - headroom_ff_hot_low 10.6 mV; VCAS over the triode MT4 at high current; open (attempts under Attempts at missed limits).
@@ -1189,6 +1190,57 @@ That datasheet is not committed: the committed one comes from a whole sign-off r
   39.3 mV at tt with 85 C and 1.08 V, 35.4 mV at ss_cold_highrc with 85 C and 1.08 V; least Re{Zin}
   -2.54 Ohm at ss_hot_lowrc with -40 C and 1.32 V. None of these is a row of the sign-off, and the list of
   crossings (Crossings, above) holds none of these cases.
+
+### Trim and amplitude control in the datasheet (review T2)
+
+The generator now writes two more sections beside the Results (its checks are in tests/test_datasheet.py
+on hand-written cases):
+- **Trim.** What the trim is for (it sets I_M, of which every current is a copy, against the spread of
+  the reference and the process; the loop's gain is set by resistors, and in operation the amplitude
+  loop holds the drive whatever the code, so the trim's effect on |Z_T| moves only the start-up margin
+  and VCTL's regulated value), and per coarse code I_M (the bias schematic's law), the supply current,
+  |Z_T| and the start-up margin at Rx 140 kOhm, at tt and ss_hot_lowrc. The margin is |Z_T| at
+  149.3 MHz over Rtot = Rx + Re{Zin} + Re{Zout}, Re{Zin} and Re{Zout} from the model's record of that
+  corner at the mid code: the sweep measures neither per code, and their sum is under 0.5 % of Rtot.
+  The sweep's |Z_T| at the mid code must equal the run's zt row within 0.05 dB, or the generator stops
+  (a sweep of another circuit). The trim sweep is `signoff sim signoff/tia.toml zt power --corner
+  tt,ss_hot_lowrc --samples 0 --at code_c=0,4,8,12,15 -j 2`: 20 runs, 203 s of CPU (201.3 user, 2.0
+  system) and 105 s wall at -j 2, run by hand into build/ds/trim on commit 3136497 (uncommitted edits
+  in model/ only, which the two decks do not read). A trim folder of the earlier sweep (tt alone) is
+  refused.
+- **Amplitude control.** The sensed node and the set point in words (ALC_WORDS in the generator,
+  placeholders that the lead fills: while either is empty the generator refuses to print), ALCEN's
+  function and HOLD, the start state at each corner (|Z_T|, |Z_T|/Rtot at 140 and 400 kOhm, Re{Z_T}/Rtot
+  at 400 kOhm, from the model's records), and, once signoff/tia.toml lists the bench alc, its figures
+  per corner at Rx 140 and 400 kOhm: the judged ones from values.csv, the others from its logs. The
+  bench's and the rows' names meet in one table, ALC_FIGURES; a row of the table missing from the
+  configuration, or a row on an alc figure missing from the table, stops the generator. The run must
+  hold the bench's logs (--partial does not excuse them). A row at 400 kOhm may lack a corner only
+  where the model bench's Re{Z_T}/Rtot at 400 kOhm is at most 1 (the start state does not start): the
+  tables print "does not start" there, and runfolder.collect takes the corner as rightly missing; a
+  figure there, or a corner missing for any other reason, stops the generator.
+
+Trim sweep at commit 3136497 (the command above), coarse 0000, 0100, 1000, 1100, 1111, fine 1000:
+|Z_T| 112.49, 112.89, 112.88, 112.60, 112.26 dBOhm at tt and 109.47, 109.35, 108.78, 107.83, 106.88 at
+ss_hot_lowrc; supply current 4.76, 5.72, 6.66, 7.59, 8.27 mA at tt and 4.48, 5.35, 6.20, 7.03, 7.64 at
+ss_hot_lowrc. With the model bench's Re{Zin} + Re{Zout} on the same tree (641 ohm at tt, 671 ohm at
+ss_hot_lowrc; `signoff sim signoff/tia.toml zt sweep testmode power model --corner
+tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0 -j 2 --out build/ds/smoke`,
+commit 3136497, 171 s wall, 332 s of CPU) the margin at Rx 140 kOhm is 2.995, 3.136, 3.134, 3.034,
+2.916 at tt and 2.114, 2.087, 1.954, 1.751, 1.569 at ss_hot_lowrc; at the mid code the model bench gives
+3.132 and 1.954. The same run's start state at Rx 400 kOhm does not start at ss_hot_lowrc (Re{Z_T}/Rtot
+0.670) nor at ff_cold_lowrc (0.897).
+- **Seen, not acted on: at ss_hot_lowrc |Z_T| falls by 2.6 dB from code 0000 to 1111**, and the margin
+  with it (2.11 to 1.57), while at tt it peaks at 0100-1000 and moves 0.6 dB. More current gives less
+  start-state gain at the slow hot corner; the cause was not looked into here. The amplitude loop takes
+  up the gain in operation; the start-up margin at Rx 140 kOhm stays above 1.3 at every code in this sweep.
+- **Not run here:** the sign-off and `make datasheet` (the datasheet is made from the lead's run at the
+  end; doc/datasheet.md is not regenerated in this landing). The generator was run end to end, with
+  ALC_WORDS filled by a scratch script, on the working folder build/ds/smoke (--partial, the trim
+  sweep above, a fabricated mismatch folder) into build/ds/doc, and once more with a scratch copy of
+  signoff/tia.toml listing the alc bench and its rows, the hand-written alc figures of the tests added
+  to a copy of that folder: both wrote every section; without the alc logs (even with --partial), or
+  with a 400 kOhm row missing at tt, it stopped. None of that is committed.
 
 ## Amplitude control
 
