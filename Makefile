@@ -23,7 +23,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath
+LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath tia_alc
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice build/logic/tia_ctrl.v
 BENCHES    := zt sweep rin noise testmode power kick startup loops headroom preamp coupling logic flow model
 
