@@ -11,10 +11,11 @@ source: no body effect), P = Vsg + B - (peak term): P falls as the amplitude gro
 taps of one string (I_M copy x rppd), so each compares P with the peak term of a set amplitude: set point (RS), AMPOK window (RL, RH, switched by AMPOK for
 hysteresis), fast attack (RF). One resistor ratio moves them all (RT0 moves the set point and keeps the window's ratios). The set amplitude tracks I_M x rppd over
 the RF chain's gain (follower, CS stage, detector slope): it is not temperature-flat (design notes, Amplitude control).
-PI: integrator OTA (MI1/MI2, nA tail, 1:1 mirrors, cascoded sinks) into CI + CF at VCTL; proportional path CF from P2, an NMOS peak detector of DA's positive
+PI (loop estimate at tt with k_r 0.125 A/s per V and 176 kOhm: crossover 2.3 kHz, 71 deg): integrator OTA (MI1/MI2, nA tail, 1:1 mirrors, cascoded sinks) into CI + CF at VCTL; proportional path CF from P2, an NMOS peak detector of DA's positive
 peaks (rises with amplitude) through RPF. kp = CF/(CF + CI) x slope(P2)/slope(P); ki = gm(OTA)/(CF + CI). Fast attack: CMPF turns on 5 uA into VCTL above about
 1.1 x the set amplitude. HOLD = 1: VCTL and the integrator reset to VPRE through MH (VPRE: diode replica of MCTL's finger at about 20 nA/finger), the fast
-attack cut off (MFH), AMPOK forced to 0 (NOR). Lower clamp MCL (VGCL = VPRE + Vgs of MCLR); upper end: the output PMOS at VDDO - 10 to 50 mV.
+attack cut off (MFH), AMPOK forced to 0 (NOR). Lower clamp MCL (VGCL = VPRE + Vgs of MCLR); upper end: VDDO itself (MPO2 and the fast attack
+pull VCTL to the rail; no clamp near 1.0 V yet).
 No internal feedback loop; no self-biased part: every current is a copy of IAL.} 40 -300 0 0 0.2 0.2 {}
 T {bias: IAL diode, NB, PB2, the nA chain NT, PT} 40 -60 0 0 0.3 0.3 {}
 T {isolating follower, CS gain stage, detector bias} 1060 -60 0 0 0.3 0.3 {}
@@ -628,7 +629,7 @@ C {sg13g2_pr/cap_cmim.sym} 6600 400 0 0 {name=CF w=60e-6 l=60e-6 m=1 model=cap_c
 C {devices/lab_pin.sym} 6600 370 0 1 {name=l214 lab=PF}
 C {devices/lab_pin.sym} 6600 430 0 1 {name=l215 lab=VCTL}
 T {CF 5.4 pF cmim (3600 um2): the
-proportional path, kp about 0.7} 6620 320 0 0 0.15 0.15 {}
+proportional path, kp 0.5-0.64} 6620 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 6700 700 0 0 {name=CI w=25.8e-6 l=25.8e-6 m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 6700 670 0 1 {name=l216 lab=VCTL}
 N 6700 730 6700 800 {}
@@ -672,9 +673,11 @@ C {devices/lab_pin.sym} 7080 400 0 0 {name=l228 lab=VGCL}
 C {devices/lab_pin.sym} 7120 370 0 1 {name=l229 lab=VDDO}
 C {devices/lab_pin.sym} 7120 400 0 1 {name=l230 lab=VSSO}
 C {devices/lab_pin.sym} 7120 430 0 1 {name=l231 lab=VCTL}
-T {lower clamp: MCL follows VGCL = VPRE + Vgs(MCLR);
-about 0.1 nA at VPRE, holds VCTL within
-about 70 mV of VPRE against the OTA's full sink} 7060 220 0 0 0.15 0.15 {}
+T {lower clamp: MCL, a weak copy of MCLR (one
+0.3 um finger, L 40 um, against 32 fingers at
+2 um), follows VGCL = VPRE + Vgs(MCLR): it holds
+VCTL near VPRE against the OTA's 1 nA sink and
+leaks little above it} 7060 220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 600 0 0 {name=MH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7180 600 0 0 {name=l232 lab=HOLD}
 C {devices/lab_pin.sym} 7220 570 0 1 {name=l233 lab=VCTL}
