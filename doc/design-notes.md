@@ -996,3 +996,113 @@ That datasheet is not committed: the committed one comes from a whole sign-off r
   39.3 mV at tt with 85 C and 1.08 V, 35.4 mV at ss_cold_highrc with 85 C and 1.08 V; least Re{Zin}
   -2.54 Ohm at ss_hot_lowrc with -40 C and 1.32 V. None of these is a row of the sign-off, and the list of
   crossings (Crossings, above) holds none of these cases.
+
+## Amplitude control (tia_alc)
+
+First cut of the leaf that holds the resonator's drive current (architecture, Beyond the first
+specification; design review, N1, N2, N5). Sensed node V2, ahead of the gain control: holding V2's
+amplitude holds A (about 176 kOhm of V2 per ampere at tt). Chain: V2 -> isolating NMOS follower MF (the
+only device on V2) -> 50 fF -> common-source stage MA into 35 kOhm (gain about 3 at 149.3 MHz) -> 100 fF
+-> PMOS peak detector MR of DA's negative peaks, its n-well on its source, with 250 nA and about 1.9 pF
+on P. Four replicas of MR (same device, same pull-up) have their gates on taps of one string carrying an
+I_M copy (2.24 uA at tt): the set point RS, the AMPOK window RL and RH (switched between +-4 % and +-6 %
+by AMPOK) and the fast attack RF (+10 %). The integrator is a PMOS pair with a 1 nA tail (a chain of unit
+fingers) and 1:1 mirrors, its NMOS sinks cascoded, into CF + CI at VCTL (6.4 pF at tt); the proportional
+path is CF (5.4 pF) from P2, an NMOS peak detector of DA's positive peaks, through 50 kOhm. HOLD = 1
+presets VCTL (and with it the integrator) to VPRE, the gate of a diode of four MCTL fingers at about
+20 nA each, cuts off the fast attack and forces AMPOK to 0. Supply about 85 uA from VDDO, IAL's 50 uA
+included. Area: 4,370 um2 of cmim (CF 3,600, CI 670, CD and CC 100), 2,160 um2 of PMOS capacitors in
+accumulation (CP 600, CTL and CTH 760, the replicas' CR 400, CP2 200, CB and CGB 200), about 530 um
+of 0.5 um rppd.
+
+Bench alcblk (benches/alcblk.py, a command bench on the cell alone, described in its docstring):
+`signoff sim signoff/tia.toml alcblk --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+--samples 0 -j 2 --out build/alc_final` on commit 21eb374 (schematic, no layout):
+
+| Figure | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc |
+|---|---|---|---|---|---|
+| kd, V per V of V2 amplitude (offset d0, mV) | 1.006 (-91.5) | 0.740 (-81.1) | 1.078 (-89.7) | 1.335 (-101.8) | 1.138 (-88.1) |
+| set amplitude at V2, mV | 90.7 | 106.5 | 83.2 | 76.5 | 77.7 |
+| detector pole fd, kHz (P2's, kHz) | 915 (839) | 731 (107) | 839 (177) | 1187 (854) | 1207 (854) |
+| kp, V of VCTL per V of detector | 0.607 | 0.625 | 0.510 | 0.599 | 0.638 |
+| ki, V/s per V; zero fz, Hz | 2947; 773 | 2985; 761 | 2083; 651 | 3732; 992 | 4559; 1138 |
+| VCTL preset (VPRE), V; top, V | 0.231; 1.20 | 0.232; 1.08 | 0.367; 1.08 | 0.250; 1.32 | 0.250; 1.32 |
+| VCTL ripple at the set amplitude, uV peak (f0; 2 f0) | 33 (15; 2.4) | 31 (15; 2.8) | 29 (11; 2.0) | 34 (14; 2.4) | 35 (19; 3.1) |
+| fast attack: threshold; rate, V/us; bandwidth, kHz | 1.111; 0.72; 763 | 1.139; 0.47; 613 | 1.121; 0.63; 688 | 1.110; 0.78; 979 | 1.104; 0.88; 1001 |
+| AMPOK on/off, amplitude rising | 0.952 / 1.066 | 0.976 / 1.093 | 0.950 / 1.073 | 0.948 / 1.064 | 0.949 / 1.061 |
+| AMPOK on/off, amplitude falling | 1.041 / 0.928 | 1.067 / 0.950 | 1.045 / 0.922 | 1.038 / 0.923 | 1.035 / 0.925 |
+| capacitance added to V2, fF (budget 1.5) | 1.43 | 1.37 | 1.50 | 1.48 | 1.38 |
+| integrator offset, mV of detector | 0.25 | 2.34 | 0.00 | -0.29 | -0.29 |
+| CPU of the bench's ngspice runs, s | 50 | 45 | 47 | 45 | 41 |
+
+Loop estimate (not a bench figure: k_r = 0.125 A/s per V and 176 kOhm per ampere are the tt values of
+the architecture, entered by hand): L(s) = k_r K_d (kp/(1 + s/(2 pi fd2)) + ki/s)/(s (1 + s/(2 pi fd)))
+with K_d = kd x 176 kOhm crosses over at 2.26 kHz with 71 deg at tt; with the same k_r, 1.77-2.95 kHz
+and 66-72 deg over the other corners' block figures. The model must take k_r, K_d and the set amplitude
+per corner (review N4).
+
+Stability: tia_alc closes no linear loop of its own and has no self-biased part (every current is a
+copy of IAL). Its one internal feedback is the AMPOK window's hysteresis, bistable on purpose; alcblk
+shows its four edges, clean, at every corner. The envelope loop closes through the TIA; its break point
+for the loops bench: VCTL at MCTL's gate by a forced gate (VCTL is a 6-7 pF filter node and MCTL's gate
+about 10 fF of it, the case review S3 allows), or the detector node P forced by a source, as alcblk's
+dc and forced decks do.
+
+- **Two NMOS level shifts below V2 left the detector no headroom.** V2 sits at 0.63-0.69 V; a follower
+  and an NMOS peak detector take two gate-source drops (0.47-0.58 V each at ss_cold_highrc): the
+  follower's source sits at 0.11-0.2 V. Fix: the detector is AC-coupled behind the follower, through a
+  common-source stage whose gain also lifts the detector's slope.
+- **An NMOS peak detector gave 0.57 V per V of its input amplitude.** Cause: its bulk on VSSO, the
+  source follower's gain 1/n. Fix: a PMOS peak detector with its n-well on its source: 0.8-0.9.
+- **The detector's bias node carried RF.** The 60 kOhm gate bias resistor fed 2.7 uA of 149.3 MHz into
+  an undecoupled diode node, which rectified it: P drifted upward by 40 mV over 10 us. Fix: accumulation
+  capacitors on every bias node of the RF path (B, GB).
+- **The set offset through the replica's node doubled the replica's current.** The string's 2 uA came
+  from a PMOS copy and left through an NMOS copy 7 % apart; the difference, 150 nA, went through the
+  150 nA replica: 23 mV of offset at no signal. Fix: the taps drive the replicas' gates and the string
+  runs from one PMOS copy to VSSO, so no current but the replica's own flows in its node.
+- **The proportional path had the wrong sign.** A capacitor from the PMOS detector (falling with the
+  amplitude) lowered VCTL as the amplitude rose. Fix: P2, an NMOS peak detector of DA's positive peaks,
+  feeds CF. Taking CF from the compared node P also latched the fast attack (VCTL's jump came back onto P
+  through CF with a gain of about 0.8); P2 is compared with nothing.
+- **MOS gate capacitors at VCTL leak the integrator's whole current.** Measured on 100 um2 at 0.5-0.9 V:
+  an inverted NMOS gate 0.4-8 nA (tt, ss_hot_lowrc), an inverted PMOS gate 0.2-2.4 nA; an accumulated
+  PMOS (n-well on VSSO) 2-10 pA, but its capacitance moves 2.8 x from 0.3 to 0.9 V, and kp and ki with
+  it. The integrator moves VCTL by about 0.33 V/ms per 100 % of amplitude error (2 nA into 6 pF), so CF
+  and CI are cmim; the detector's and the bias nodes' capacitors are accumulated PMOS.
+- **A 1:14 output mirror by width gave ki from 4.6e3 to 70e3 over the corners.** Cause: a 0.3 um
+  output device against 4.2 um diodes in weak inversion; and long NMOS (halo) lose 20-40 % of current
+  over 0.5 V of Vds even at L = 20 um, which put a VCTL-dependent offset of 10-20 mV on the integrator.
+  Fix: a 1 nA tail from a chain of unit fingers, 1:1 mirrors of equal devices, the NMOS sinks cascoded
+  by a gate (VCN) that sets their drains at the diodes' level: ki 2.1e3-4.6e3, offset within 0.3 mV
+  except at ss_hot_lowrc (below).
+- **The lower clamp leaked into the set point.** A clamp follower at 1:25 of its reference carried
+  0.8 nA at VPRE and 0.36 nA 27 mV above it, against 0.1 nA per 10 mV of error. Fix: one 0.3 um finger
+  at L = 40 um against 32 fingers; VCTL may sink some tens of mV below VPRE under the OTA's full 1 nA.
+- **The comparators carried a 2.4 mV systematic offset** (the window sat 2.5 % high). Cause: their
+  common-source stage (0.5/0.5 um against a 1 uA load) tripped with the mirror's output 150 mV above the
+  diode. Fix: that device twice the load diode at twice its current, so it trips where the two match.
+- **AMPOK hung at mid-rail, then oscillated.** With 0.5/0.5 um window switches both were nearly off
+  with AMPOK at mid-rail at ss_cold_highrc (1.08 V), and AMPOK stayed there 0.6 us; with 2/0.13 um
+  switches their charge kicked the replicas' gate nodes by tenths of a volt and AMPOK oscillated at about
+  20 MHz for 1 us. Fix: 0.5/0.13 um switches and 1 pF on each of TL and TH: four clean edges at every
+  corner.
+- **VPRE's replica made MCTL conduct 0.25 uA at the preset.** One finger at about 80 nA put MCTL (three
+  fingers) at about 3 x 80 nA, some 0.2 dB of |Z_T| by a hand estimate. Fix: four fingers at about 20 nA
+  each (|Z_T| at VPRE not run: the lead's AC bench with tia_buf's MCTL is the check).
+- **Bench: ngspice's B-source pwl() extrapolates past its last point** (V2's amplitude ran to 7.7 V).
+  Fix: a last point far out. **Bench: the forced deck stopped on "timestep too small" at an AMPOK edge
+  at ss_cold_highrc** (the package inductor's node); abstol 1e-13 and chgtol 1e-16 in the two decks
+  without RF clear it (reltol 1e-3 or trap also did; not used).
+- **Bench CPU: 41-50 s of ngspice a corner, not a few seconds.** The two RF transients (3.3 us of
+  149.3 MHz at 0.3 ns steps, about 1.7 ms a step for the cell's 140 devices) take nearly all of it; at
+  0.4 ns steps the detector's slope moved 3 %. The PI, the window and the fast attack are measured with
+  the detector nodes forced, without RF (a few seconds).
+- **Open.** The set amplitude spans 76-107 mV over the corners: it tracks I_M x rppd over the RF
+  chain's gain (follower, common-source stage, detector), not a fixed amplitude; AMPOK's window and the
+  fast attack are ratios to it and hold. VCTL's top is VDDO (1.08-1.32 V; no clamp near 1.0 V yet). The
+  capacitance on V2 meets the 1.5 fF budget with no margin at ss_cold_highrc (1.496 fF). At
+  ss_hot_lowrc the integrator settles 2.3 mV (about 3 % of amplitude) off RS: MCTL's gate leakage at
+  85 C (tens of pA at 0.6 V, the bench's load) against 17 nS; the window's ratios are taken from that
+  equilibrium. Mismatch not run (the window's steps are 2 mV; the comparators' pairs are 8 um x 0.5 um).
+  No EN: with IAL at zero every mirror is off, not run (review N3).
