@@ -1055,7 +1055,7 @@ dc and forced decks do.
 - **An NMOS peak detector gave 0.57 V per V of its input amplitude.** Cause: its bulk on VSSO, the
   source follower's gain 1/n. Fix: a PMOS peak detector with its n-well on its source: 0.8-0.9.
 - **The detector's bias node carried RF.** The 60 kOhm gate bias resistor fed 2.7 uA of 149.3 MHz into
-  an undecoupled diode node, which rectified it: P drifted upward by 40 mV over 10 us. Fix: accumulation
+  an undecoupled diode node, which rectified it: P drifted upward by about 30 mV over 10 us (scratch run at tt). Fix: accumulation
   capacitors on every bias node of the RF path (B, GB).
 - **The set offset through the replica's node doubled the replica's current.** The string's 2 uA came
   from a PMOS copy and left through an NMOS copy 7 % apart; the difference, 150 nA, went through the
@@ -1095,14 +1095,15 @@ dc and forced decks do.
   at ss_cold_highrc** (the package inductor's node); abstol 1e-13 and chgtol 1e-16 in the two decks
   without RF clear it (reltol 1e-3 or trap also did; not used).
 - **Bench CPU: 41-50 s of ngspice a corner, not a few seconds.** The two RF transients (3.3 us of
-  149.3 MHz at 0.3 ns steps, about 1.7 ms a step for the cell's 140 devices) take nearly all of it; at
+  149.3 MHz at 0.3 ns steps, about 1.7 ms a step for the cell's 107 devices and the bench's own) take nearly all of it; at
   0.4 ns steps the detector's slope moved 3 %. The PI, the window and the fast attack are measured with
   the detector nodes forced, without RF (a few seconds).
 - **Open.** The set amplitude spans 76-107 mV over the corners: it tracks I_M x rppd over the RF
   chain's gain (follower, common-source stage, detector), not a fixed amplitude; AMPOK's window and the
   fast attack are ratios to it and hold. VCTL's top is VDDO (1.08-1.32 V; no clamp near 1.0 V yet). The
   capacitance on V2 meets the 1.5 fF budget with no margin at ss_cold_highrc (1.496 fF). At
-  ss_hot_lowrc the integrator settles 2.3 mV (about 3 % of amplitude) off RS: MCTL's gate leakage at
-  85 C (tens of pA at 0.6 V, the bench's load) against 17 nS; the window's ratios are taken from that
+  ss_hot_lowrc the integrator settles 2.3 mV (about 3 % of amplitude) off RS, likely MCTL's gate
+  leakage at 85 C (tens of pA at 0.6 V by the 100 um2 figures above; the bench's load) against 17 nS:
+  not isolated by a run (a fast-attack switch at L = 2 um moved it only to 2.0 mV); the window's ratios are taken from that
   equilibrium. Mismatch not run (the window's steps are 2 mV; the comparators' pairs are 8 um x 0.5 um).
   No EN: with IAL at zero every mirror is off, not run (review N3).
