@@ -12,7 +12,7 @@ import subprocess
 
 # Where each leaf sits in the bench (the fixture's XDUT is tia_top), and, for an extracted core,
 # the flat cell it is found in and the prefix of its nets there.
-PATHS = {"tia_preamp": "xdut.xcore.xpa", "tia_ch": "xdut.xcore.xch", "tia_buf": "xdut.xbuf",
+PATHS = {"tia_preamp": "xdut.xcore.xpa", "tia_ch": "xdut.xcore.xch", "tia_buf": "xdut.xbuf", "tia_alc": "xdut.xalc",
          "tia_bias": "xdut.xbias", "tia_testpath": "xdut.xtp"}
 FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
 

@@ -21,7 +21,9 @@ Ibf2 IBF2 0 dc 50u
 Cain AIN 0 0.35p
 Iin 0 AIN dc 0 ac 1
 X1 AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
-X2 V2 AOUT IBF1 IBF2 VDDO 0 tia_buf
+* the buffer in its start state: VCTL on ground, its gain control (MCTL) off, as with the amplitude
+* loop resting at maximum gain (the loop's follower on V2, about 1.5 fF, is left out here)
+X2 V2 AOUT IBF1 IBF2 VDDO 0 0 tia_buf
 .include ../netlist/tia_core.spice
 * KLU (as every bench but noise): the pre-amp's own noise figure, which needed Sparse 1.3 (KLU breaks
 * .noise) and took most of this bench's time, is left to the noise bench's row on the whole IP

@@ -12,8 +12,15 @@
 xcore AIN V2 IPA1 IPA2 ICH1 ICH2 VDDA VSSA tia_core
 
 * Common-source buffer on the output domain; V2 is AC-coupled inside it. VCTL sets its gain
-* (INTERIM: tied to VSSO, the start state, until tia_alc drives it).
-xbuf V2 AOUT IBF1 IBF2 VDDO VSSO VSSO tia_buf
+* (a shunt at its gate: VCTL at VPRE or below is the start state, maximum gain).
+xbuf V2 AOUT IBF1 IBF2 VDDO VSSO VCTL tia_buf
+
+* Amplitude loop on the output domain (architecture, Beyond the first specification): a follower on
+* V2 (ahead of the gain control, so the loop holds the resonator's drive current), a peak detector,
+* a PI filter with a fast-attack path and clamps driving VCTL, and AMPOK (within about +-5 % of the
+* set point, with hysteresis). HOLD from tia_ctrl presets VCTL to VPRE, the maximum-gain level.
+* AMPOK has no load yet: the next issue's logic (a synchroniser) takes it.
+xalc V2 VCTL HOLD AMPOK IAL VDDO VSSO tia_alc
 
 * Bias: IREF into a cascode diode, the trimmed master I_M, and seven cascoded sinks,
 * two for each stage of the chain and one for the amplitude loop (every quiescent current is a
@@ -51,16 +58,20 @@ xesd_tap_n VDDO TAP   VSSO diodevss_2kv
 * beside their pads, the core between them, the buffer east of the core.
 *   ELIN  pad to TG_in and TG_t ............ 120 um   AIN   TG_in to the core's input ........ 40 um
 *   V2    core to the buffer's C2 .......... 80 um    AOUT  buffer to TG_out and TG_tap ...... 60 um
+*         and to tia_alc's follower, placed on V2's route beside C2 ........... 5 um more
+*   VCTL  tia_alc to the buffer's MCTL ..... 40 um    HOLD  tia_ctrl to tia_alc ............ 60 um
 *   ELOUT TG_out to its pad ................ 120 um   TAP   TG_tap to its pad, like ELOUT .... 120 um
 *   TIN   pad to Rt ........................ 120 um   TSNS  pad to Rs ...................... 120 um
 xw_elin  ELIN  VSSA cparasitic c=12f
 xw_ain   AIN   VSSA cparasitic c=4f
-xw_v2    V2    VSSA cparasitic c=8f
+xw_v2    V2    VSSA cparasitic c=8.5f
 xw_aout  AOUT  VSSO cparasitic c=6f
 xw_elout ELOUT VSSO cparasitic c=12f
 xw_tap   TAP   VSSO cparasitic c=12f
 xw_tin   TIN   VSSO cparasitic c=12f
 xw_tsns  TSNS  VSSO cparasitic c=12f
+xw_vctl  VCTL  VSSO cparasitic c=4f
+xw_hold  HOLD  VSSO cparasitic c=6f
 
 * Damped on-chip decoupling, 20.7 pF a domain (review R4): 22 cmim units of 25 x 25 um
 * (0.94 pF each at tt) in series with 7.4 ohm of rppd (two 10 x 0.3 um bars, 14.8 ohm each),
