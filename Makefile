@@ -8,6 +8,8 @@
 #                   then the pending list
 #   make crossings  the blocks' shortest benches at the crossings the locked corners leave out (not in CI)
 #   make datasheet RUN=build/signoff/tia   doc/datasheet.md and its PNGs from that run (not in CI)
+#   make oscillate  the closed loop at transistor level with the resonator at tt, from the envelope
+#                   model's equilibrium, a few microseconds (not in CI; about 15 CPU-minutes)
 # Tools on PATH: xschem, yosys (read_slang built in), ngspice, signoff, openroad, sta, klayout.
 # PDK_ROOT holds ihp-sg13g2; FLOW_HOME is ORFS's flow folder.
 
@@ -27,7 +29,7 @@ LEAVES     := tia_preamp tia_ch tia_buf tia_bias tia_testpath tia_alc
 NETLISTS   := $(LEAVES:%=build/netlists/%.spice) build/logic/tia_ctrl.spice build/logic/tia_ctrl.v
 BENCHES    := zt sweep rin noise testmode power kick startup loops headroom preamp coupling logic flow model
 
-.PHONY: all deps netlists layout flow table test crossings datasheet clean
+.PHONY: all deps netlists layout flow table test crossings datasheet oscillate clean
 all: deps netlists table
 
 deps: build/.deps
@@ -158,6 +160,21 @@ RUN ?= build/signoff/tia
 DATASHEET_FLAGS ?=
 datasheet: deps netlists layout
 	$(PYTHON) -m model.datasheet $(RUN) -j 2 $(DATASHEET_FLAGS)
+
+# The closed loop at transistor level (issue of the amplitude loop, part 6): the alc bench at tt gives the
+# envelope model's equilibrium (A0 and VCTL at Rx 140 kOhm); benches/oscillate.py closes tia_top with the
+# resonator's bench model there and follows it for OSC_US microseconds (default 4) at OSC_STEPS steps a
+# period (default 64), against a bare RLC branch at the same step. Outside CI: the README names the run.
+# signoff sim exits 1 when an alc row misses, which does not void its figures: the oscillate bench reads
+# them and fails itself if any it needs is missing.
+OSC_US    ?= 4
+OSC_STEPS ?= 64
+oscillate: deps netlists layout
+	@mkdir -p build/oscillate
+	signoff sim signoff/tia.toml alc --corner tt --samples 0 --out build/oscillate/alc > build/oscillate/alc.log 2>&1 || true
+	OSC_FROM=build/oscillate/alc OSC_US=$(OSC_US) OSC_STEPS=$(OSC_STEPS) \
+	  signoff sim signoff/oscillate.toml oscillate --corner tt --samples 0 --out build/oscillate/run
+	@grep -h "= " build/oscillate/run/spec/oscillate/tt/command.log
 
 clean:
 	rm -rf build
