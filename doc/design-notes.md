@@ -1299,6 +1299,26 @@ commit 3136497, 171 s wall, 332 s of CPU) the margin at Rx 140 kOhm is 2.995, 3.
 
 ## Amplitude control
 
+### The sensed node and its two limits
+
+The plan's rule (architecture, Beyond the first specification): a node proportional to the motional
+current and ahead of the gain control holds the drive current A; AOUT holds the swing. Two limits bound
+the amplitude: the chain's linear swing at AOUT (the compression row, at most 1 dB at the set amplitude)
+and the resonator's drive current (at or below V_lin/Rtot at the largest Rx, about 1 uA at 400 kOhm).
+
+Chosen: V2, through tia_alc's follower. V2 is ahead of the gain control (the shunt at the buffer's gate
+G), so its amplitude is A |Z_V2| whatever VCTL does, and holding it holds A: the resonator's drive stays
+the same at Rx 140 and 400 kOhm, and the AOUT swing A Rtot grows with Rx. The reasons against the other
+nodes: V1 carries about 5 mV at 1 uA, under a detector's offset, and nothing may hang on V1 or the
+pre-amp's G (design review, N2); AOUT would hold the swing and let A fall as Rx rises, so the fitted
+resonator would run at a third of the drive current of the design one (about 10 dB of Leeson's floor),
+and AOUT carries the larger node capacitance budget's share for the next issue's squarer. V2's own
+limit: it sits ahead of the cut, so its amplitude at the set point, about 90 mV at tt (76-107 mV over the
+corners: the set amplitude follows I_M x rppd over the detector's gain, tia_alc), must stay in the
+Cherry-Hooper stage's linear range, which the compression row judges with the drive at that amplitude.
+The figures that show both limits at Rx 140 and 400 kOhm (amplitude_ua, swing_mv, compression_db) are
+the alc bench's (The envelope bench, below).
+
 ### Gain control in the buffer (tia_buf)
 
 The amplitude loop sets the chain's gain through VCTL (architecture, Beyond the first specification).
