@@ -8,20 +8,29 @@ at every corner. Supply 1.08 to 1.32 V on two domains (VDDA for the quiet front,
 and the logic), -40 to 85 C, sg13_lv MOS, rppd and cap_cmim only. Every stage's bias current is a
 mirror copy of one trimmed master current; two departures in the buffer's biasing (a resistor
 pull-up in its gate servo, and a 0.3 share of VDDO in its output level) are recorded in the design
-notes.
+notes. Beyond the specification's table, an amplitude loop (tia_alc, pin ALCEN) holds the resonator's
+drive current at a set amplitude, so that the chain stays linear; the clock output, the enable and
+power-down are the next work.
 
 ## Block diagram
 
 ```
- ELIN ─[TG_in]─┐  normal mode                                              ┌─[TG_out]─ ELOUT
-               AIN ─ tia_preamp ─ V1 ─ C1 ─ tia_ch ─ V2 ─ C2 ─ tia_buf ─ AOUT
- TIN ─[Rt]─ TN ─[TG_t]┘  test   (−N·R1)        (+A2, R-C-R tee)   (−A3)       └─[TG_tap]─ TAP
- TSNS ─[Rs]─[TG_s]─ TN   DC sense only; TN loaded like ELIN, TAP like ELOUT
- IREF ─ tia_bias: I_M = 50 µA·(0.64 + 0.04·C + 0.005·F), six cascoded sinks ─ each stage builds its own gate bias
- TC[3:0] TF[3:0] TEST ─ tia_ctrl (SystemVerilog on kit cells) ─ CTH[14:0] FTH[14:0] NRM NRMB TST TSTB
- VDDA/VSSA: pre-amp, Cherry-Hooper, bias, input-side gate drivers   VDDO/VSSO: buffer, output-side drivers, logic
+ ELIN ─[TG_in]─┐  normal mode                                               ┌─[TG_out]─ ELOUT
+               AIN ─ tia_preamp ─ V1 ─ C1 ─ tia_ch ─ V2 ─ C2 ─ G ─ tia_buf ─ AOUT
+ TIN ─[Rt]─ TN ─[TG_t]┘  test   (−N·R1)        (+A2, R-C-R tee)│   │(−A3)       └─[TG_tap]─ TAP
+ TSNS ─[Rs]─[TG_s]─ TN   DC sense only; TN loaded like ELIN     │   CSH ─ MCTL: the gain control, set by VCTL
+                                                                 │   VCTL
+ V2 ─ tia_alc: follower, peak detector against a set point, PI filter with clamps, fast attack ─┘  AMPOK
+ IREF ─ tia_bias: I_M = 50 µA·(0.64 + 0.04·C + 0.005·F), seven cascoded sinks ─ each stage builds its own gate bias
+ TC[3:0] TF[3:0] TEST ALCEN ─ tia_ctrl (SystemVerilog on kit cells) ─ CTH[14:0] FTH[14:0] NRM NRMB TST TSTB HOLD
+ HOLD = !ALCEN | TEST presets VCTL to VPRE, the maximum-gain level (the start state)
+ VDDA/VSSA: pre-amp, Cherry-Hooper, bias, input-side gate drivers   VDDO/VSSO: buffer, amplitude loop, output-side drivers, logic
  tia_core = tia_preamp + tia_ch (drawn: layout/tia_core.tcl); tia_top = the IP, with the kit's 2 kV ESD pair on ELIN, ELOUT, TIN, TSNS, TAP
 ```
+
+The amplitude loop holds the resonator's drive current: it senses V2, ahead of the gain control, and
+cuts the buffer's gain through VCTL until V2's amplitude meets its set point. With no signal (every AC
+figure below) and whenever HOLD is set, VCTL rests at maximum gain: the start state.
 
 Sign: current into ELIN raises the input device's current and the mirror pulls V1 down (−); the
 Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z_T > 0.
@@ -97,6 +106,7 @@ make flow       # the logic placed and routed by ORFS into build/flow; build/log
 make test       # pytest (the model's known-answer tests, the loops and datasheet tests), then both sign-offs and the pending list
 make crossings  # the blocks' shortest benches at eight crossings the locked corners leave out (not in CI)
 make datasheet RUN=build/signoff/tia   # doc/datasheet.md and its plots from a sign-off run folder
+make oscillate  # the closed loop at transistor level with the resonator at tt, from the envelope model's equilibrium (not in CI)
 ```
 
 `.ci/run` installs what the project uses and calls `make test` on a clean clone.
@@ -105,13 +115,13 @@ make datasheet RUN=build/signoff/tia   # doc/datasheet.md and its plots from a s
 
 | Path | What it holds |
 |---|---|
-| xschem/ | leaf schematics: tia_preamp, tia_ch, tia_buf, tia_bias, tia_testpath |
-| rtl/ | tia_ctrl.sv, the trim decoder and mode logic |
+| xschem/ | leaf schematics: tia_preamp, tia_ch, tia_buf (with the gain control), tia_bias, tia_testpath, tia_alc (the amplitude loop) |
+| rtl/ | tia_ctrl.sv, the trim decoder and mode logic (HOLD) |
 | netlist/ | hand-written SPICE above the leaves: tia_core (pre-amp + Cherry-Hooper), tia_top (the IP) |
 | layout/ | tia_core.tcl, the one Magic script that draws the core |
 | flow/ | the Yosys script, the ORFS configuration and constraints of tia_ctrl (flow/orfs/), the converter of its routed netlist to SPICE, and the layout's helpers (EXTBlock, merged fingers, PNG) |
 | benches/ | plain ngspice decks and command benches, one a bench, the shared fixture; logic/, the Icarus testbench and reference model of tia_ctrl |
-| model/ | the model: Z_T(s) and noise fits, the loop with the resonator, the test-mode conversion, its bench, and the datasheet generator |
-| signoff/ | tia.toml and core.toml (cells, benches, the project's rows, the planted faults), tia.limits.toml (an equal copy of the locked limits), pending |
+| model/ | the model: Z_T(s) and noise fits, the loop with the resonator, the amplitude loop's envelope model, the test-mode conversion, their benches, and the datasheet generator |
+| signoff/ | tia.toml and core.toml (cells, benches, the project's rows, the planted faults), tia.limits.toml (an equal copy of the locked limits), oscillate.toml (the closed loop outside CI), pending |
 | tests/ | pytest known-answer tests; cases/ their inputs; faults/ the planted faults |
 | doc/ | the datasheet (generated), design notes (each failure met, its cause and fix), the review table, layout PNGs |
