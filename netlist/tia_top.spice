@@ -61,10 +61,13 @@ xw_tin   TIN   VSSO cparasitic c=12f
 xw_tsns  TSNS  VSSO cparasitic c=12f
 
 * Damped on-chip decoupling, 20.7 pF a domain (review R4): 22 cmim units of 25 x 25 um
-* (0.94 pF each at tt) in series with 7.4 ohm of rppd (two 10 x 0.3 um bars, 14.8 ohm each),
-* near sqrt(L/C) = 10 ohm for the package's 2 nH loop, so the pin resonance near 0.8 GHz is damped.
+* (0.94 pF each at tt) in series with rppd, so the pin resonance of the package's 2 nH loop near
+* 0.8 GHz (sqrt(L/C) = 10 ohm) is damped. VDDA: 12.3 ohm (two 6 x 0.3 um bars, 24.7 ohm each),
+* over-damped: at 7.4 ohm the VSSA pin's bounce at that resonance fed the chain's current back to
+* the pre-amp's virtual ground and Re{Zin} at ELIN went to -4.6 ohm at 794 MHz (ss, cap wcs, -40 C,
+* 1.32 V; design notes, Attempts at missed limits). VDDO: 7.4 ohm (two 10 x 0.3 um bars).
 xcda  VDDA DCA cap_cmim w=25e-6 l=25e-6 m=22
-xrda  DCA VSSA VSSA rppd w=10e-6 l=0.3e-6 b=0 m=2
+xrda  DCA VSSA VSSA rppd w=6e-6 l=0.3e-6 b=0 m=2
 xcdo  VDDO DCO cap_cmim w=25e-6 l=25e-6 m=22
 xrdo  DCO VSSO VSSO rppd w=10e-6 l=0.3e-6 b=0 m=2
 .ends tia_top

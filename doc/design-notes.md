@@ -723,7 +723,8 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   fastest there (its loop gain 41.9 at DC), and the input's reactance is C0's; the pre-amp alone keeps
   4.1 Ohm. Not attempted, and no bench has looked for an oscillation through it: a series
   resonance at 794 MHz with C0's 200 fF would need about 200 nH, far above a bond wire's, but the
-  finding stands until a bench shows it harmless.
+  finding stands until a bench shows it harmless. Met since by the over-damped VDDA decoupling, and the loop with C0 and
+  a bond wire ruled out (Attempts at missed limits).
 
 ## Attempts at missed limits
 
@@ -752,6 +753,48 @@ After the third attempt the row stays printed as unmet with its best figure in t
 worst 3.01 at ss_cold_highrc with the wire loads) and stands in the pending list. What the
 integration needs instead is printed: zt.coupling_allowed_af, the ELOUT-ELIN coupling that gives
 that loop a gain of 0.5 at each corner (about 330-640 aF over the corners).
+
+### Least Re{Zin} at ss, cap wcs, -40 C, 1.32 V (project row rin_positive_ss_cold_high, at least 0)
+
+Cause, from scratch copies of the rin deck at the crossing (the extracted core, commit 078cfcb): the
+dip at 794 MHz sits on the resonance of the supply pins' 2 nH loop with the 20.7 pF on-chip
+decoupling (782 MHz at nominal cmim, lower at cap wcs). The chain's signal current, most of it the
+Cherry-Hooper's, crosses the VSSA pin's 1 nH, and the pre-amp holds AIN against VSSA (M3's source),
+so the pin's bounce is fed back to the input; the pre-amp alone keeps about 4 Ohm there, since the
+booster's regulation is strongest near 0.8 GHz at cold, high supply. Least Re{Zin} with one thing
+changed: the VSSA pin's inductance removed +18.6 Ohm, the VDDA pin's removed -9.9, the whole package
+removed +18.2, the decoupling's series resistance (7.4 Ohm) at 3.7 Ohm -97, at 9.9 Ohm +16.6, at
+12.3 and 14.8 Ohm +22.8 and +22.7 (the dip gone, the least value at the sweep's 5 GHz end), the
+decoupling doubled at 7.4 Ohm +22.9.
+
+- **Attempt 1 (taken): the VDDA decoupling over-damped,** its series rppd 12.3 Ohm (two 6 x 0.3 um
+  bars) in place of 7.4 Ohm (two 10 x 0.3 um), in tia_top's hand-written level (no drawn device
+  changes; VDDO's decoupling keeps 7.4 Ohm). The crossing (`signoff sim signoff/tia.toml rin --corner
+  ss_cold_highrc --at temp=-40 --at vdd=1.32 --at vddo=1.32 --samples 0`, on the working tree after
+  commit 078cfcb): least Re{Zin} -4.64 Ohm at 794 MHz before, +17.91 Ohm after, at 10 GHz (no dip
+  left); Re{Zin} at 149.3 MHz 123.07 -> 122.95 Ohm. The five locked corners (`signoff sim
+  signoff/tia.toml zt rin headroom preamp sweep noise loops coupling testmode --corner
+  tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0`, before on commit 078cfcb
+  and after on the change): least Re{Zin} 17.22 / 17.62 / 17.71 / 7.86 / 8.99 -> 17.09 / 17.55 /
+  19.66 / 15.43 / 16.31 Ohm (tt, ss_hot_lowrc, ss_cold_highrc, ff_cold_highrc, ff_cold_lowrc: the ff
+  dips near 0.8-0.9 GHz are gone as well); the booster loop's phase margin 60.7 / 61.1 / 64.9 /
+  72.1 / 72.2 -> 57.4 / 59.6 / 59.8 / 65.1 / 67.1 deg (the least loop margin, at least 45; its
+  crossover near 0.55 GHz sees a softer supply); peaking 0.50 -> 0.51 dB at tt and 0.47 -> 0.56 dB at
+  ss_cold_highrc (at most 3); the feedthrough loop, unmet, 2.839 -> 2.851 at ff_cold_highrc and
+  2.541 -> 2.553 at ss_cold_highrc. Z_T, its phase, Re{Zin} at 149.3 MHz, noise, the test
+  conversion, headroom, the pre-amp rows and the coupling are unchanged to four digits (Z_T 107.38
+  dBOhm at ss_hot_lowrc both times, so the mismatch row was not rerun). Kick, startup and power at tt
+  (`signoff sim signoff/tia.toml kick startup power --corner tt --samples 0`): ring ratio 2.96e-5 ->
+  2.94e-5, late ratio 9.35e-8 -> 9.08e-8, settling 4.65 -> 4.67 us, 7.995 mW both. Taken: the row is
+  met and no other row is lost; the price is 3-7 deg of the booster's margin.
+- **Can the dip close a loop with C0 and the bond wire?** Bench-free, from Z_TIA (the rin deck's
+  impedance at ELIN with C0 taken off, before the change, 0.1-20 GHz): Re{Z_TIA} < 0 only from 742 to
+  852 MHz (least -5.83 Ohm at 795 MHz, where X = -121.8 Ohm: the input is capacitive there). C0
+  straight on the pad cannot resonate with a capacitive port (it would need Im{Y} = -wC0, an
+  inductive port). Through a bond wire L_b to C0, Im{Z_TIA + jwL_b + 1/(jwC0)} = 0 inside that band
+  needs L_b = 190-266 nH; a wire of 0.5, 1, 2, 3, 5 or 10 nH meets C0 at 14.3, 12.1, 8.7, 7.2, 5.8 or
+  4.1 GHz, where Re{Z_TIA} is +17 to +57 Ohm. So no: with any real bond wire the dip could not start an
+  oscillation, and after attempt 1 there is no dip at that crossing.
 
 ## Cases from the second review of the plan
 
