@@ -262,7 +262,7 @@ nmos DM3b 1 8 0.13 VSSA VSSA VSSA dummy 1
 # the row goes on where the earlier 24-finger mirror ended: the drops of M5 and the shield are
 # placed against the PMOS row above (M1, M2), which keeps its length
 skip n 5.12
-nmos M5 5 4 2 VSSA G NBF
+nmos M5 5 6 2 VSSA G NBF
 set xsh [expr {$cur(n) + 0.5}]
 skip n 3.0
 nmos M4R 1 1.5 0.13 VSSA D4R G
@@ -272,8 +272,9 @@ nmos MSA 1 4 0.25 TLa PDA V1
 nmos MSB 1 4 0.25 TLa P6 VR
 nmos MTT 4 6 1 VSSA TLa NT
 nmos MNT 4 6 1 VSSA NT NT
-nmos MNB 1 4 2 VSSA NB NB
-nmos MNS 1 4 2 VSSA VBR NB
+nmos MNB 1 6 2 VSSA NB NB
+nmos MNS 1 4 2 VSSA VBR NBS
+nmos MNBS 1 4 2 VSSA NBS NBS
 nmos MNC 2 5.5 0.13 VCS VCR VCR
 nmos MT4 1 0.5 1 VSSA VCS VCR
 skip n 1.0
@@ -308,6 +309,9 @@ pmos M2R 4 6 0.18 VR VBR VBR
 pmos MPB1 2 6 0.3 VDDA IPA1 IPA1
 pmos MPB2 2 6 0.3 VDDA IPA2 IPA2
 pmos MPN 2 6 0.3 VDDA NB IPA2
+pmos MPNS 2 6 0.3 VDDA NBS IPA2
+# MNBS (4.38 um of row) and MPNS (3.36 um) move both rows and the MIMs below by the same 4.38 um
+skip p 1.02
 pmos MPC 2 6 0.3 VDDA VCR IPA2
 pmos MPT 2 5.76 0.3 VDDA NT IPA2
 pmos MQB1 1 4 0.2 VDDA ICH1 ICH1
@@ -346,9 +350,9 @@ set xC3 [expr {$cur(p) - 1.0}]
 # Cherry-Hooper's input high-pass) under the first stage, CF (the tee's shunt) beside it, CS (the V2
 # servo's integrator, 6400 um2 as 9 devices: the kit's MIM stops at 5625 um2) under the rest.
 mim CF3 [expr {$xm0 + 17.0}] 27.76 24 2 VB2 VSSA [expr {$xm0 + 21.0}] 0
-mim C1 [expr {$xm0 + 83.0}] 20 20 1 V1 A [expr {$xm0 + 87.0}] [expr {$xm0 + 93.6}]
-mim CF [expr {$xm0 + 105.0}] 24 24 1 TZ VSSA [expr {$xm0 + 127.2}] 0
-mim CS [expr {$xm0 + 131.0}] 26.665 26.67 9 VS VSSA [expr {$xm0 + 165.2}] 0
+mim C1 [expr {$xm0 + 87.38}] 20 20 1 V1 A [expr {$xm0 + 91.38}] [expr {$xm0 + 97.98}]
+mim CF [expr {$xm0 + 109.38}] 24 24 1 TZ VSSA [expr {$xm0 + 131.58}] 0
+mim CS [expr {$xm0 + 135.38}] 26.665 26.67 9 VS VSSA [expr {$xm0 + 169.58}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]
 
@@ -388,7 +392,7 @@ r metal4 [expr {$xsh-0.5}] 0.0 [expr {$xsh+0.5}] [expr {$yP1 - 7.5}]
 # its strap. The signal nets V1, A, AIN, G, X and V2 have no neighbouring track along their length. Each drop is an M4 vertical with via3 at the terminal and via4 at the track.
 array set port {}
 set tracks {
-    D4R 0 TLa 0 TL1 0 T 0   VCS 1 TLb 1 TZ 1   TL2 2   NBF 3 VS 3   VCAS 4 VXR 4   P6 5 VREP 5
+    D4R 0 TLa 0 TL1 0 T 0   VCS 1 TLb 1 TZ 1   TL2 2   NBF 3 NBS 3 VS 3   VCAS 4 VXR 4   P6 5 VREP 5
     V1 7 A 7   AIN 8   G 9 X 9   D4 10   NT 11 V2 11   P6F 12   VBR 13 SD 13   PDA 14 ICH2 14
     VR 15   VCR 16   NB 17   VB2 18 PB1 18   PBF 19 PB2 19   IPA1 20 ICH1 20   IPA2 21
 }

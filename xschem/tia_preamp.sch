@@ -47,14 +47,15 @@ N 200 40 450 40 {}
 C {devices/lab_wire.sym} 330 40 0 0 {name=l3 lab=G}
 T {M3: input NMOS, 200 uA
 (450 - 250 of M2)} 70 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 250 0 0 {name=M5 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 250 0 0 {name=M5 l=2u w=6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 N 450 40 450 220 {}
 N 450 280 450 400 {}
 N 450 250 450 280 {}
 N 410 250 370 250 {}
 C {devices/lab_pin.sym} 370 250 0 0 {name=l4 lab=NBF}
-T {M5: 5 long units,
-250 uA load at G} 540 230 0 0 0.15 0.15 {}
+T {M5: 5 long units, 250 uA load at G;
+6 um wide: Vdsat about 0.35 V, not 0.43, at ff, 85 C,
+code 1111, where G (Vgs of M3) is lowest} 540 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 250 0 0 {name=M4 l=0.13u w=16u ng=2 m=5 model=sg13_lv_nmos spiceprefix=X}
 N 450 40 780 40 {}
 N 780 40 780 250 {}
@@ -244,14 +245,14 @@ N 1570 850 1570 820 {}
 N 1570 880 1570 1070 {}
 T {MPN: 50 uA into the
 NMOS diode MNB} 1660 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1100 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1100 0 0 {name=MNB l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1570 1130 1570 1500 {}
 N 1570 1100 1570 1130 {}
 N 1530 1100 1500 1100 {}
 N 1500 1100 1500 1030 {}
 N 1500 1030 1570 1030 {}
 C {devices/lab_wire.sym} 1690 960 0 0 {name=l28 lab=NB}
-T {MNB: NMOS diode, unit of M5} 1590 1170 0 0 0.15 0.15 {}
+T {MNB: NMOS diode, unit of M5 (M5's line only)} 1590 1170 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 1100 0 0 {name=RF2 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 1570 960 1800 960 {}
 N 1800 960 1800 1070 {}
@@ -270,7 +271,6 @@ N 2070 1350 2070 1320 {}
 T {MCF2: NMOS gate cap,
 180 um2, 2 pF
 (NBF 0.55-0.67 V)} 2160 1330 0 0 0.15 0.15 {}
-N 1800 960 2600 960 {}
 N 2600 960 2600 1350 {}
 N 2600 1350 2730 1350 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 850 0 0 {name=MT1 l=0.25u w=1.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -297,7 +297,10 @@ and AIN rests at VR} 2940 1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 1350 0 0 {name=MNS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2770 1380 2770 1500 {}
 N 2770 1350 2770 1380 {}
-T {MNS: 50 uA sink of the stack} 2790 1440 0 0 0.15 0.15 {}
+T {MNS: 50 uA sink of the stack, on its own
+diode MNBS: at ss, 85 C it runs near triode
+(VBR 0.22-0.30 V), which holds AIN 8-30 mV
+above VR and gives M2 its headroom} 2790 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3050 1300 0 0 {name=RF3 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 2770 1250 3050 1250 {}
 N 3050 1250 3050 1270 {}
@@ -360,3 +363,21 @@ N 4320 1350 4320 1320 {}
 T {MCF4: NMOS gate cap,
 180 um2, 2 pF
 (VCAS 0.93-1.03 V)} 4420 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 850 0 0 {name=MPNS l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 850 0 0 {name=l39 lab=IB2}
+N 2300 850 2330 850 {}
+N 2370 700 2370 820 {}
+N 2370 850 2370 820 {}
+N 2370 880 2370 1070 {}
+T {MPNS: 50 uA into
+the diode MNBS} 2400 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1100 0 0 {name=MNBS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2370 1130 2370 1500 {}
+N 2370 1100 2370 1130 {}
+N 2330 1100 2300 1100 {}
+N 2300 1100 2300 1030 {}
+N 2300 1030 2370 1030 {}
+T {MNBS: NMOS diode,
+unit of MNS} 2390 1170 0 0 0.15 0.15 {}
+N 2370 960 2600 960 {}
+C {devices/lab_wire.sym} 2490 960 0 0 {name=l40 lab=NBS}

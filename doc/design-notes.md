@@ -717,7 +717,8 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   a mirror pole still met (1133 MHz): at the wider MNS, VB2 no longer sits where the booster's M2
   needs it at the slow hot corner. With MNS kept at 4/2 instead, every corner went negative
   (-27 to -8 mV) and the mirror pole fell to 847 MHz. Both reverted (`signoff sim signoff/tia.toml
-  headroom preamp --corner ...` on the working tree after commit 8481e88).
+  headroom preamp --corner ...` on the working tree after commit 8481e88). Met since by a second attempt
+  (Attempts at missed limits).
 - **Least Re{Zin} at ss with wcs passives, -40 C, 1.32 V (rin_positive_ss_cold_high): -4.65 Ohm at
   794 MHz.** At the locked ss_cold_highrc (1.08 V) it is 9.6 Ohm. The booster's regulation is
   fastest there (its loop gain 41.9 at DC), and the input's reactance is C0's; the pre-amp alone keeps
@@ -753,6 +754,47 @@ After the third attempt the row stays printed as unmet with its best figure in t
 worst 3.01 at ss_cold_highrc with the wire loads) and stands in the pending list. What the
 integration needs instead is printed: zt.coupling_allowed_af, the ELOUT-ELIN coupling that gives
 that loop a gain of 0.5 at each corner (about 330-640 aF over the corners).
+
+### Headroom at ff, cap and res wcs, 85 C, 1.32 V (project row headroom_ff_hot_high, at least 50 mV)
+
+The least margin is the booster's load M5 at every code (35.6 / 20.3 / 8.3 mV at codes 0000 / 1000 /
+1111): its drain is G, Vgs of M3, lowest at fast and hot, while its Vdsat (a 2 um gate at 33 uA a
+square at code 1111) is highest where mobility is lowest, about 0.43 V. So M5 needs a lower Vdsat:
+more W/L at the same current. M5 is a 5:1 copy of the diode MNB, and MNB's gate NB also set MNS, the
+sink of the VR stack (MT1, M2R, MNS). An operating point at ss_hot_lowrc (scratch, commit 078cfcb)
+shows MNS in triode at every code there (VBR 0.30 / 0.25 / 0.22 V against a Vdsat of 0.33 / 0.38 /
+0.42 V; 30 / 40 / 44 uA in place of 33 / 49 / 62 uA), which holds AIN 8 / 19 / 30 mV above VR and
+gives M2 its headroom there (55 mV at code 1111, M1 61 mV): whatever changes NB moves AIN at
+ss_hot_lowrc.
+
+- **Attempt 1 (not taken): M5, MNB and MNS from 4/2 to 8/2 um** (design notes, Crossings; on the
+  working tree after commit 8481e88): 100.9 mV at this crossing, but 36.5 mV at ss_hot_lowrc (M2 at
+  code 1111, from 53.2), since MNS then saturates and AIN falls to VR; with MNS kept at 4/2 instead
+  (its current halved by the lower NB) every corner went negative and the mirror pole fell to
+  847 MHz. Reverted.
+- **Attempt 2 (taken): M5 at 6/2 um with its own diode; MNS keeps its own.** M5 (5 units) and MNB from
+  4/2 to 6/2 um (Vdsat down by about 1/sqrt(1.5)); MNS moves to a new diode MNBS (4/2 um, the old MNB)
+  fed by a new MPNS (a 12/0.3 um PMOS unit from IB2, 50 uA at mid code), so NB and AIN stay as they
+  were at ss_hot_lowrc. Schematic and layout (MNBS after MNS, MPNS after MPN, NBS on track 3 between
+  NBF and VS, the MIM capacitors moved with the rows by 4.38 um); `signoff run signoff/core.toml
+  --only drc,lvs`: DRC and LVS pass, 33,098 um2 (was 32,827). The crossing (`signoff sim
+  signoff/tia.toml headroom --corner ff_cold_highrc --at temp=85 --at vdd=1.32 --at vddo=1.32
+  --samples 0`, on the change): 8.33 -> 66.88 mV (M5 at code 1111; next MC, 103 mV). The five
+  locked corners (the nine benches, `--samples 0`, on commit aba72dc and on the change): headroom's
+  least 53.2 mV unchanged (ss_hot_lowrc, the buffer's MP1; M2 61, M1 59 mV there); Z_T 107.38 ->
+  107.36 dBOhm at ss_hot_lowrc and 112.90 -> 112.86 at tt; the phase 0.4-0.5 deg more lag at every
+  corner (-18.96 -> -19.44 deg at ss_cold_highrc, the limit -20), from M5's drain on G: the mirror
+  pole 1191 -> 1152 MHz and the pre-amp's Zin 42.4 -> 44.0 Ohm (ss_hot_lowrc); Re{Zin} at 149.3 MHz
+  +1.4 to +1.7 Ohm (131.4 at ss_cold_highrc); noise +0.07 to +0.11 pA/rtHz (13.99 at ss_hot_lowrc);
+  peaking 0.51 -> 0.44 dB at tt, the feedthrough loop 2.851 -> 2.815 at ff_cold_highrc, the coupling
+  51.8 -> 49.5 aF and the booster's margin +0.5 deg at every corner; V1 - VR at ss_hot_lowrc -9.7 ->
+  +0.2 mV (G 3.8 mV lower, likely M5 copying MNB a little higher at the lower NB; not checked). Mismatch (`signoff sim
+  signoff/tia.toml zt --corner ss_hot_lowrc --samples 50`): 106.61-108.11 dBOhm, sigma 0.361 dB (the
+  two new devices reorder the draws, so these are not run S12's samples, whose least was 106.02).
+  The same run's headroom at ff_cold_lowrc, 85 C, 1.08 V (row headroom_ff_hot_low): 10.55 -> 22.40 mV.
+  Taken: the row is met and no row is lost. Its price is half of the phase margin at ss_cold_highrc
+  (1.04 -> 0.56 deg; architecture, Beyond the first specification, N2 counted on 1 deg for the
+  new taps, about 0.25 deg for 3 fF) and 50 uA more from VDDA at mid code.
 
 ### Least Re{Zin} at ss, cap wcs, -40 C, 1.32 V (project row rin_positive_ss_cold_high, at least 0)
 
