@@ -709,7 +709,8 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   27 mV). Cause: VCAS is set by MNC over the triode MT4 so that D4 follows M3's Vds (the mirror's
   ratio), and at low supply and high current V1 sits low; M4 keeps 321 mV there, so VCAS could give
   up about 80 mV, but that moves D4 away from AIN and the mirror's ratio (and Z_T at ss_hot_lowrc,
-  0.66 dB over its floor under mismatch) with it. Not attempted.
+  0.66 dB over its floor under mismatch) with it. Not attempted then; met since by a
+  narrower MT4 drop (Attempts at missed limits).
 - **Headroom at ff with wcs passives, 85 C, 1.32 V (headroom_ff_hot_high): 8.3 mV**, the booster's
   load M5 at code 1111. First attempt (recorded): M5, its unit MNB and the stack's sink MNS from 4/2
   to 8/2 um (same ratios, Vdsat down by about 1/sqrt 2), in the schematic and the core alike (LVS
@@ -754,6 +755,47 @@ After the third attempt the row stays printed as unmet with its best figure in t
 worst 3.01 at ss_cold_highrc with the wire loads) and stands in the pending list. What the
 integration needs instead is printed: zt.coupling_allowed_af, the ELOUT-ELIN coupling that gives
 that loop a gain of 0.5 at each corner (about 330-640 aF over the corners).
+
+### Headroom at ff, cap and res bcs, 85 C, 1.08 V (project row headroom_ff_hot_low, at least 50 mV)
+
+The least margin is the cascode MC at code 1111 (10.55 mV on commit 078cfcb; 22.40 mV after the
+second attempt at headroom_ff_hot_high, below, which raised V1 by a few mV). MC's Vds is V1 - D4, with
+V1 held near VR (AIN's rest, VDDA less MT1's drop) by the V1 servo and D4 = VCAS - Vgs(MC) set by
+MT4's triode drop. An operating point at the crossing (scratch, commit 078cfcb) reads, at codes 0000
+and 1111: VR 0.798 / 0.735 V, V1 0.839 / 0.690 V, D4 0.479 / 0.509 V, MC's Vdsat 0.158 / 0.170 V.
+MC's Vdsat barely moves with its current (weak inversion), so a wider MC does not help. V1 misses VR
+by +41 / -45 mV: the servo's pair must carry 37 % of its tail at code 0000 and 61 % at 1111, since
+MT1's drop, and so R1's current, grows more slowly than I_M (0.281 -> 0.343 V for 2.05 times the
+current) while I4 grows as I_M, and its gm (0.26 mS a side) turns that into an offset. With V1 = VR the margin would be 56 mV. A stronger servo cannot fix
+it alone: the offset at ss_hot_lowrc, mid code (-9.7 mV on commit 078cfcb, +0.2 mV on 0888ceb) is
+where Z_T is least, and widening the pair costs V1's phase. Scratch copies of the extraction on
+commit 0888ceb (zt at ss_hot_lowrc, ss_cold_highrc and tt, headroom at the crossing): the pair 2x
+wide +5.6 mV, -0.01 dB, -0.26 deg at ss_cold_highrc; 4x wide +9.2 mV, -20.49 deg (outside the
+limit); MT4 0.53 / 0.56 / 0.65 / 0.7 um wide (from 0.5) +4.9 / +9.9 / +25.6 / +34.7 mV for -0.02 /
+-0.04 / -0.10 / -0.13 dB at ss_hot_lowrc and no phase cost. Crossings, above, named the
+same lever: VCAS can give up about 80 mV (M4 keeps 321 mV).
+
+- **Attempt 1 (taken): MT4 from 0.5/1 to 0.7/1 um,** D4 lower, in the schematic and the
+  core (LVS matched in `make layout`). The crossing (`signoff sim signoff/tia.toml headroom --corner
+  ff_cold_lowrc --at temp=85 --at vdd=1.08 --at vddo=1.08 --samples 0`, on the change after commit
+  0888ceb): 22.40 -> 57.12 mV (MC at code 1111). The five locked corners (the nine benches,
+  `--samples 0`, on commit 0888ceb and on the change): Z_T 112.86 / 107.36 / 114.36 / 116.45 / 111.62
+  -> 112.54 / 107.22 / 114.12 / 116.10 / 111.24 dBOhm (tt, ss_hot_lowrc, ss_cold_highrc,
+  ff_cold_highrc, ff_cold_lowrc: M4 at a lower Vds copies M3 less, and V1 - VR at ss_hot_lowrc rises
+  from +0.2 to +6.7 mV, so MC carries less); the phase 0.04-0.18 deg less lag (-19.44 -> -19.40 deg
+  at ss_cold_highrc); Re{Zin} at 149.3 MHz 0.7-3.4 Ohm lower; peaking 0.44 -> 0.33 dB at tt; the
+  feedthrough loop 2.815 -> 2.679 at ff_cold_highrc; loops +0.2 to +0.8 deg; noise +0.01 to +0.03
+  pA/rtHz; headroom at the locked corners unchanged (least 53.2 mV). Mismatch (`signoff sim
+  signoff/tia.toml zt --corner ss_hot_lowrc,ss_cold_highrc --samples 50`; no device added, so the
+  same draws as commit 0888ceb's 106.61-108.11): 106.47-107.98 dBOhm (sigma 0.363) at ss_hot_lowrc,
+  113.56-114.95 at ss_cold_highrc, whose phase spans -21.29 to -17.25 deg over the samples (no row
+  reads the phase under mismatch). The same run's other crossings: ff with wcs passives at 85 C,
+  1.08 V 6.5 -> 40.8 mV, tt at 85 C, 1.08 V 50.8 -> 80.5 mV (not rows). The model on the change
+  (`signoff sim signoff/tia.toml model --corner ss_hot_lowrc,tt --samples 0`): start-up margin 1.63
+  at ss_hot_lowrc and 3.01 at tt (run S12, three commits before: 1.66 at ss_hot_lowrc), with Rx
+  400 kOhm at tt 1.06 (S12: 1.10; the stretch row, printed only, asks 1.4). Taken: the row is met and no
+  row is lost; the price is 0.13 dB of Z_T at ss_hot_lowrc (0.47 dB over the floor left in the
+  mismatch run) and 0.32 dB at tt (the stretch row, printed only, 112.54 against 115).
 
 ### Headroom at ff, cap and res wcs, 85 C, 1.32 V (project row headroom_ff_hot_high, at least 50 mV)
 
