@@ -276,7 +276,7 @@ nmos MNB 1 6 2 VSSA NB NB
 nmos MNS 1 4 2 VSSA VBR NBS
 nmos MNBS 1 4 2 VSSA NBS NBS
 nmos MNC 2 5.5 0.13 VCS VCR VCR
-nmos MT4 1 0.7 1 VSSA VCS VCR
+nmos MT4 1 0.72 1 VSSA VCS VCR
 skip n 1.0
 rarray R1 $cur(n) 1.0 7.5 3 {t1 VDDA -1.2 b1 V1 -2.0} {}
 # Cherry-Hooper stage

@@ -337,7 +337,7 @@ N 3770 1130 3770 1320 {}
 C {devices/lab_wire.sym} 3770 1230 0 0 {name=l37 lab=VCS}
 T {MNC: replica of MC at
 its density (4.5 uA/um)} 3900 1030 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 1350 0 0 {name=MT4 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 1350 0 0 {name=MT4 l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3770 1380 3770 1500 {}
 N 3770 1350 3770 1380 {}
 N 3730 1350 3700 1350 {}
@@ -345,7 +345,9 @@ N 3700 1350 3700 1100 {}
 T {MT4: triode; sets D4 (VCAS - Vgs of MC):
 near M3's Vds (AIN) for M4/M3, but low
 enough for MC at ff, 85 C, 1.08 V, code 1111:
-0.7 um wide (0.5 um left MC 22 mV there)} 3800 1400 0 0 0.15 0.15 {}
+0.72 um wide (0.5 um left MC 22 mV there;
+at 0.7 um the startup bench's operating
+point at ss_cold_highrc, code 1111, failed)} 3800 1400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 4050 1100 0 0 {name=RF4 w=0.5u l=200u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 3770 980 4050 980 {}
 N 4050 980 4050 1070 {}

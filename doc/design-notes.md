@@ -796,6 +796,25 @@ same lever: VCAS can give up about 80 mV (M4 keeps 321 mV).
   400 kOhm at tt 1.06 (S12: 1.10; the stretch row, printed only, asks 1.4). Taken: the row is met and no
   row is lost; the price is 0.13 dB of Z_T at ss_hot_lowrc (0.47 dB over the floor left in the
   mismatch run) and 0.32 dB at tt (the stretch row, printed only, 112.54 against 115).
+- **Attempt 1, settled at 0.72 um.** At 0.7 um the startup bench failed at ss_cold_highrc (`signoff sim
+  signoff/tia.toml kick startup power --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+  --samples 0`, commit 4f865e8): the operating point at code 1111, after the code-1000 transient, did
+  not converge (gmin and source stepping and the transient op failed: a check that cannot run is a
+  failure). The same bench at that corner converged on commits aba72dc and 0888ceb (0.5 um), and on
+  scratch copies at 0.68 and 0.72 um (settling 6.66 and 6.68 us); the headroom bench's own operating
+  point at that corner and code converged at 0.7 um. So a solver edge, not a second state; 0.72 um
+  taken (scratch: 0.68 um gave 53.4 mV, too close). On the change after commit 4f865e8, every bench
+  at the five corners (the nine, and kick, startup, power and model, `--samples 0`): the crossing
+  57.12 -> 60.87 mV; Z_T 112.51 / 107.21 / 114.10 / 116.07 / 111.21 dBOhm, phase -11.27 / -4.25 /
+  -19.39 / -17.99 / -0.13 deg; settling 4.66 / 4.49 / 6.68 / 4.88 / 3.56 us; kick ring ratio at most
+  1.34e-4 (ff_cold_lowrc), late ratio at most 2.0e-7, trend at most 0.27; power 7.97 mW at tt;
+  start-up margin 1.63 at ss_hot_lowrc (Rx 400 kOhm 1.05 at tt); least loop margin 58.6 deg (tt);
+  noise at most 14.00 pA/rtHz; peaking at most 1.02 dB; the feedthrough loop, unmet, 1.27-2.67.
+  Mismatch (`signoff sim signoff/tia.toml zt --corner ss_hot_lowrc,ss_cold_highrc --samples 50`):
+  106.46-107.96 dBOhm at ss_hot_lowrc, 113.53-114.93 at ss_cold_highrc. With --corner set, the
+  crossing rows are also printed at the other corners with their temperature and supplies; one of
+  those cases, ss with wcs passives at 85 C and 1.08 V, reads 35.4 mV, the buffer's MP1 at code 1111,
+  the same on commit 078cfcb before any of these attempts (not a row; the buffer is outside this work).
 
 ### Headroom at ff, cap and res wcs, 85 C, 1.32 V (project row headroom_ff_hot_high, at least 50 mV)
 
