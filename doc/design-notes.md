@@ -886,7 +886,8 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   27 mV). Cause: VCAS is set by MNC over the triode MT4 so that D4 follows M3's Vds (the mirror's
   ratio), and at low supply and high current V1 sits low; M4 keeps 321 mV there, so VCAS could give
   up about 80 mV, but that moves D4 away from AIN and the mirror's ratio (and Z_T at ss_hot_lowrc,
-  0.66 dB over its floor under mismatch) with it. Not attempted.
+  0.66 dB over its floor under mismatch) with it. Not attempted then; met since by a
+  narrower MT4 drop (Attempts at missed limits).
 - **Headroom at ff with wcs passives, 85 C, 1.32 V (headroom_ff_hot_high): 8.3 mV**, the booster's
   load M5 at code 1111. First attempt (recorded): M5, its unit MNB and the stack's sink MNS from 4/2
   to 8/2 um (same ratios, Vdsat down by about 1/sqrt 2), in the schematic and the core alike (LVS
@@ -894,13 +895,15 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   a mirror pole still met (1133 MHz): at the wider MNS, VB2 no longer sits where the booster's M2
   needs it at the slow hot corner. With MNS kept at 4/2 instead, every corner went negative
   (-27 to -8 mV) and the mirror pole fell to 847 MHz. Both reverted (`signoff sim signoff/tia.toml
-  headroom preamp --corner ...` on the working tree after commit 8481e88).
+  headroom preamp --corner ...` on the working tree after commit 8481e88). Met since by a second attempt
+  (Attempts at missed limits).
 - **Least Re{Zin} at ss with wcs passives, -40 C, 1.32 V (rin_positive_ss_cold_high): -4.65 Ohm at
   794 MHz.** At the locked ss_cold_highrc (1.08 V) it is 9.6 Ohm. The booster's regulation is
   fastest there (its loop gain 41.9 at DC), and the input's reactance is C0's; the pre-amp alone keeps
   4.1 Ohm. Not attempted, and no bench has looked for an oscillation through it: a series
   resonance at 794 MHz with C0's 200 fF would need about 200 nH, far above a bond wire's, but the
-  finding stands until a bench shows it harmless.
+  finding stands until a bench shows it harmless. Met since by the over-damped VDDA decoupling, and the loop with C0 and
+  a bond wire ruled out (Attempts at missed limits).
 
 ## Attempts at missed limits
 
@@ -968,6 +971,149 @@ about 0.69 with Rx 400 kOhm; the model bench prints the figure). Analysis: the c
 ss_cold_highrc sets how much lead the buffer's gate must buy, and that lead costs about 5 dB at 149.3 MHz;
 a further 5.5 dB at ss_hot_lowrc needs the slow, cold corner's lag itself to fall (the core's drawn
 wiring on X and V1, design notes, Drawn core), not the buffer's trade of gain against its own pole.
+
+### Headroom at ff, cap and res bcs, 85 C, 1.08 V (project row headroom_ff_hot_low, at least 50 mV)
+
+The least margin is the cascode MC at code 1111 (10.55 mV on commit 078cfcb; 22.40 mV after the
+second attempt at headroom_ff_hot_high, below, which raised V1 by a few mV). MC's Vds is V1 - D4, with
+V1 held near VR (AIN's rest, VDDA less MT1's drop) by the V1 servo and D4 = VCAS - Vgs(MC) set by
+MT4's triode drop. An operating point at the crossing (scratch, commit 078cfcb) reads, at codes 0000
+and 1111: VR 0.798 / 0.735 V, V1 0.839 / 0.690 V, D4 0.479 / 0.509 V, MC's Vdsat 0.158 / 0.170 V.
+MC's Vdsat barely moves with its current (weak inversion), so a wider MC does not help. V1 misses VR
+by +41 / -45 mV: the servo's pair must carry 37 % of its tail at code 0000 and 61 % at 1111, since
+MT1's drop, and so R1's current, grows more slowly than I_M (0.281 -> 0.343 V for 2.05 times the
+current) while I4 grows as I_M, and its gm (0.26 mS a side) turns that into an offset. With V1 = VR the margin would be 56 mV. A stronger servo cannot fix
+it alone: the offset at ss_hot_lowrc, mid code (-9.7 mV on commit 078cfcb, +0.2 mV on 0888ceb) is
+where Z_T is least, and widening the pair costs V1's phase. Scratch copies of the extraction on
+commit 0888ceb (zt at ss_hot_lowrc, ss_cold_highrc and tt, headroom at the crossing): the pair 2x
+wide +5.6 mV, -0.01 dB, -0.26 deg at ss_cold_highrc; 4x wide +9.2 mV, -20.49 deg (outside the
+limit); MT4 0.53 / 0.56 / 0.65 / 0.7 um wide (from 0.5) +4.9 / +9.9 / +25.6 / +34.7 mV for -0.02 /
+-0.04 / -0.10 / -0.13 dB at ss_hot_lowrc and no phase cost. Crossings, above, named the
+same lever: VCAS can give up about 80 mV (M4 keeps 321 mV).
+
+- **Attempt 1 (taken): MT4 from 0.5/1 to 0.7/1 um,** D4 lower, in the schematic and the
+  core (LVS matched in `make layout`). The crossing (`signoff sim signoff/tia.toml headroom --corner
+  ff_cold_lowrc --at temp=85 --at vdd=1.08 --at vddo=1.08 --samples 0`, on the change after commit
+  0888ceb): 22.40 -> 57.12 mV (MC at code 1111). The five locked corners (the nine benches,
+  `--samples 0`, on commit 0888ceb and on the change): Z_T 112.86 / 107.36 / 114.36 / 116.45 / 111.62
+  -> 112.54 / 107.22 / 114.12 / 116.10 / 111.24 dBOhm (tt, ss_hot_lowrc, ss_cold_highrc,
+  ff_cold_highrc, ff_cold_lowrc: M4 at a lower Vds copies M3 less, and V1 - VR at ss_hot_lowrc rises
+  from +0.2 to +6.7 mV, so MC carries less); the phase 0.04-0.18 deg less lag (-19.44 -> -19.40 deg
+  at ss_cold_highrc); Re{Zin} at 149.3 MHz 0.7-3.4 Ohm lower; peaking 0.44 -> 0.33 dB at tt; the
+  feedthrough loop 2.815 -> 2.679 at ff_cold_highrc; loops +0.2 to +0.8 deg; noise +0.01 to +0.03
+  pA/rtHz; headroom at the locked corners unchanged (least 53.2 mV). Mismatch (`signoff sim
+  signoff/tia.toml zt --corner ss_hot_lowrc,ss_cold_highrc --samples 50`; no device added, so the
+  same draws as commit 0888ceb's 106.61-108.11): 106.47-107.98 dBOhm (sigma 0.363) at ss_hot_lowrc,
+  113.56-114.95 at ss_cold_highrc, whose phase spans -21.29 to -17.25 deg over the samples (no row
+  reads the phase under mismatch). The same run's other crossings: ff with wcs passives at 85 C,
+  1.08 V 6.5 -> 40.8 mV, tt at 85 C, 1.08 V 50.8 -> 80.5 mV (not rows). The model on the change
+  (`signoff sim signoff/tia.toml model --corner ss_hot_lowrc,tt --samples 0`): start-up margin 1.63
+  at ss_hot_lowrc and 3.01 at tt (run S12, three commits before: 1.66 at ss_hot_lowrc), with Rx
+  400 kOhm at tt 1.06 (S12: 1.10; the stretch row, printed only, asks 1.4). Taken: the row is met and no
+  row is lost; the price is 0.13 dB of Z_T at ss_hot_lowrc (0.47 dB over the floor left in the
+  mismatch run) and 0.32 dB at tt (the stretch row, printed only, 112.54 against 115).
+- **Attempt 1, settled at 0.72 um.** At 0.7 um the startup bench failed at ss_cold_highrc (`signoff sim
+  signoff/tia.toml kick startup power --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+  --samples 0`, commit 4f865e8): the operating point at code 1111, after the code-1000 transient, did
+  not converge (gmin and source stepping and the transient op failed: a check that cannot run is a
+  failure). The same bench at that corner converged on commits aba72dc and 0888ceb (0.5 um), and on
+  scratch copies at 0.68 and 0.72 um (settling 6.66 and 6.68 us); the headroom bench's own operating
+  point at that corner and code converged at 0.7 um. So a solver edge, not a second state; 0.72 um
+  taken (scratch: 0.68 um gave 53.4 mV, too close). On the change after commit 4f865e8, every bench
+  at the five corners (the nine, and kick, startup, power and model, `--samples 0`): the crossing
+  57.12 -> 60.87 mV; Z_T 112.51 / 107.21 / 114.10 / 116.07 / 111.21 dBOhm, phase -11.27 / -4.25 /
+  -19.39 / -17.99 / -0.13 deg; settling 4.66 / 4.49 / 6.68 / 4.88 / 3.56 us; kick ring ratio at most
+  1.34e-4 (ff_cold_lowrc), late ratio at most 2.0e-7, trend at most 0.27; power 7.97 mW at tt;
+  start-up margin 1.63 at ss_hot_lowrc (Rx 400 kOhm 1.05 at tt); least loop margin 58.6 deg (tt);
+  noise at most 14.00 pA/rtHz; peaking at most 1.02 dB; the feedthrough loop, unmet, 1.27-2.67.
+  Mismatch (`signoff sim signoff/tia.toml zt --corner ss_hot_lowrc,ss_cold_highrc --samples 50`):
+  106.46-107.96 dBOhm at ss_hot_lowrc, 113.53-114.93 at ss_cold_highrc. With --corner set, the
+  crossing rows are also printed at the other corners with their temperature and supplies; one of
+  those cases, ss with wcs passives at 85 C and 1.08 V, reads 35.4 mV, the buffer's MP1 at code 1111,
+  the same on commit 078cfcb before any of these attempts (not a row; the buffer is outside this work).
+
+### Headroom at ff, cap and res wcs, 85 C, 1.32 V (project row headroom_ff_hot_high, at least 50 mV)
+
+The least margin is the booster's load M5 at every code (35.6 / 20.3 / 8.3 mV at codes 0000 / 1000 /
+1111): its drain is G, Vgs of M3, lowest at fast and hot, while its Vdsat (a 2 um gate at 33 uA a
+square at code 1111) is highest where mobility is lowest, about 0.43 V. So M5 needs a lower Vdsat:
+more W/L at the same current. M5 is a 5:1 copy of the diode MNB, and MNB's gate NB also set MNS, the
+sink of the VR stack (MT1, M2R, MNS). An operating point at ss_hot_lowrc (scratch, commit 078cfcb)
+shows MNS in triode at every code there (VBR 0.30 / 0.25 / 0.22 V against a Vdsat of 0.33 / 0.38 /
+0.42 V; 30 / 40 / 44 uA in place of 33 / 49 / 62 uA), which holds AIN 8 / 19 / 30 mV above VR and
+gives M2 its headroom there (55 mV at code 1111, M1 61 mV): whatever changes NB moves AIN at
+ss_hot_lowrc.
+
+- **Attempt 1 (not taken): M5, MNB and MNS from 4/2 to 8/2 um** (design notes, Crossings; on the
+  working tree after commit 8481e88): 100.9 mV at this crossing, but 36.5 mV at ss_hot_lowrc (M2 at
+  code 1111, from 53.2), since MNS then saturates and AIN falls to VR; with MNS kept at 4/2 instead
+  (its current halved by the lower NB) every corner went negative and the mirror pole fell to
+  847 MHz. Reverted.
+- **Attempt 2 (taken): M5 at 6/2 um with its own diode; MNS keeps its own.** M5 (5 units) and MNB from
+  4/2 to 6/2 um (Vdsat down by about 1/sqrt(1.5)); MNS moves to a new diode MNBS (4/2 um, the old MNB)
+  fed by a new MPNS (a 12/0.3 um PMOS unit from IB2, 50 uA at mid code), so NB and AIN stay as they
+  were at ss_hot_lowrc. Schematic and layout (MNBS after MNS, MPNS after MPN, NBS on track 3 between
+  NBF and VS, the MIM capacitors moved with the rows by 4.38 um); `signoff run signoff/core.toml
+  --only drc,lvs`: DRC and LVS pass, 33,098 um2 (was 32,827). The crossing (`signoff sim
+  signoff/tia.toml headroom --corner ff_cold_highrc --at temp=85 --at vdd=1.32 --at vddo=1.32
+  --samples 0`, on the change): 8.33 -> 66.88 mV (M5 at code 1111; next MC, 103 mV). The five
+  locked corners (the nine benches, `--samples 0`, on commit aba72dc and on the change): headroom's
+  least 53.2 mV unchanged (ss_hot_lowrc, the buffer's MP1; M2 61, M1 59 mV there); Z_T 107.38 ->
+  107.36 dBOhm at ss_hot_lowrc and 112.90 -> 112.86 at tt; the phase 0.4-0.5 deg more lag at every
+  corner (-18.96 -> -19.44 deg at ss_cold_highrc, the limit -20), from M5's drain on G: the mirror
+  pole 1191 -> 1152 MHz and the pre-amp's Zin 42.4 -> 44.0 Ohm (ss_hot_lowrc); Re{Zin} at 149.3 MHz
+  +1.4 to +1.7 Ohm (131.4 at ss_cold_highrc); noise +0.07 to +0.11 pA/rtHz (13.99 at ss_hot_lowrc);
+  peaking 0.51 -> 0.44 dB at tt, the feedthrough loop 2.851 -> 2.815 at ff_cold_highrc, the coupling
+  51.8 -> 49.5 aF and the booster's margin +0.5 deg at every corner; V1 - VR at ss_hot_lowrc -9.7 ->
+  +0.2 mV (G 3.8 mV lower, likely M5 copying MNB a little higher at the lower NB; not checked). Mismatch (`signoff sim
+  signoff/tia.toml zt --corner ss_hot_lowrc --samples 50`): 106.61-108.11 dBOhm, sigma 0.361 dB (the
+  two new devices reorder the draws, so these are not run S12's samples, whose least was 106.02).
+  The same run's headroom at ff_cold_lowrc, 85 C, 1.08 V (row headroom_ff_hot_low): 10.55 -> 22.40 mV.
+  Taken: the row is met and no row is lost. Its price is half of the phase margin at ss_cold_highrc
+  (1.04 -> 0.56 deg; architecture, Beyond the first specification, N2 counted on 1 deg for the
+  new taps, about 0.25 deg for 3 fF) and 50 uA more from VDDA at mid code.
+
+### Least Re{Zin} at ss, cap wcs, -40 C, 1.32 V (project row rin_positive_ss_cold_high, at least 0)
+
+Cause, from scratch copies of the rin deck at the crossing (the extracted core, commit 078cfcb): the
+dip at 794 MHz sits on the resonance of the supply pins' 2 nH loop with the 20.7 pF on-chip
+decoupling (782 MHz at nominal cmim, lower at cap wcs). The chain's signal current, most of it the
+Cherry-Hooper's, crosses the VSSA pin's 1 nH, and the pre-amp holds AIN against VSSA (M3's source),
+so the pin's bounce is fed back to the input; the pre-amp alone keeps about 4 Ohm there, since the
+booster's regulation is strongest near 0.8 GHz at cold, high supply. Least Re{Zin} with one thing
+changed: the VSSA pin's inductance removed +18.6 Ohm, the VDDA pin's removed -9.9, the whole package
+removed +18.2, the decoupling's series resistance (7.4 Ohm) at 3.7 Ohm -97, at 9.9 Ohm +16.6, at
+12.3 and 14.8 Ohm +22.8 and +22.7 (the dip gone, the least value at the sweep's 5 GHz end), the
+decoupling doubled at 7.4 Ohm +22.9.
+
+- **Attempt 1 (taken): the VDDA decoupling over-damped,** its series rppd 12.3 Ohm (two 6 x 0.3 um
+  bars) in place of 7.4 Ohm (two 10 x 0.3 um), in tia_top's hand-written level (no drawn device
+  changes; VDDO's decoupling keeps 7.4 Ohm). The crossing (`signoff sim signoff/tia.toml rin --corner
+  ss_cold_highrc --at temp=-40 --at vdd=1.32 --at vddo=1.32 --samples 0`, on the working tree after
+  commit 078cfcb): least Re{Zin} -4.64 Ohm at 794 MHz before, +17.91 Ohm after, at 10 GHz (no dip
+  left); Re{Zin} at 149.3 MHz 123.07 -> 122.95 Ohm. The five locked corners (`signoff sim
+  signoff/tia.toml zt rin headroom preamp sweep noise loops coupling testmode --corner
+  tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc --samples 0`, before on commit 078cfcb
+  and after on the change): least Re{Zin} 17.22 / 17.62 / 17.71 / 7.86 / 8.99 -> 17.09 / 17.55 /
+  19.66 / 15.43 / 16.31 Ohm (tt, ss_hot_lowrc, ss_cold_highrc, ff_cold_highrc, ff_cold_lowrc: the ff
+  dips near 0.8-0.9 GHz are gone as well); the booster loop's phase margin 60.7 / 61.1 / 64.9 /
+  72.1 / 72.2 -> 57.4 / 59.6 / 59.8 / 65.1 / 67.1 deg (the least loop margin, at least 45; its
+  crossover near 0.55 GHz sees a softer supply); peaking 0.50 -> 0.51 dB at tt and 0.47 -> 0.56 dB at
+  ss_cold_highrc (at most 3); the feedthrough loop, unmet, 2.839 -> 2.851 at ff_cold_highrc and
+  2.541 -> 2.553 at ss_cold_highrc. Z_T, its phase, Re{Zin} at 149.3 MHz, noise, the test
+  conversion, headroom, the pre-amp rows and the coupling are unchanged to four digits (Z_T 107.38
+  dBOhm at ss_hot_lowrc both times, so the mismatch row was not rerun). Kick, startup and power at tt
+  (`signoff sim signoff/tia.toml kick startup power --corner tt --samples 0`): ring ratio 2.96e-5 ->
+  2.94e-5, late ratio 9.35e-8 -> 9.08e-8, settling 4.65 -> 4.67 us, 7.995 mW both. Taken: the row is
+  met and no other row is lost; the price is 3-7 deg of the booster's margin.
+- **Can the dip close a loop with C0 and the bond wire?** Bench-free, from Z_TIA (the rin deck's
+  impedance at ELIN with C0 taken off, before the change, 0.1-20 GHz): Re{Z_TIA} < 0 only from 742 to
+  852 MHz (least -5.83 Ohm at 795 MHz, where X = -121.8 Ohm: the input is capacitive there). C0
+  straight on the pad cannot resonate with a capacitive port (it would need Im{Y} = -wC0, an
+  inductive port). Through a bond wire L_b to C0, Im{Z_TIA + jwL_b + 1/(jwC0)} = 0 inside that band
+  needs L_b = 190-266 nH; a wire of 0.5, 1, 2, 3, 5 or 10 nH meets C0 at 14.3, 12.1, 8.7, 7.2, 5.8 or
+  4.1 GHz, where Re{Z_TIA} is +17 to +57 Ohm. So no: with any real bond wire the dip could not start an
+  oscillation, and after attempt 1 there is no dip at that crossing.
 
 ## Cases from the second review of the plan
 
