@@ -287,7 +287,7 @@ N 2760 560 2760 800 {}
 T {CGF about 5 pF: holds GF at AC
 ground from about 0.4 MHz up;
 GF = VG at DC (no gate current)} 2780 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 480 1 0 {name=MRH l=0.13u w=0.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 480 1 0 {name=MRH l=0.13u w=0.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2860 500 2860 540 {}
 C {devices/lab_pin.sym} 2860 540 0 1 {name=l25 lab=VDDO}
 N 2860 460 2860 440 {}
@@ -300,7 +300,7 @@ whose lead, about +40 deg at 149.3 MHz, cancels the chain's lags
 the chain lags most (ss_cold_highrc, ff_cold_highrc), high when hot,
 where ss_hot_lowrc has phase to spare and needs gain: +1.5 dB at
 ss_hot_lowrc and 0.5 deg more margin at ss_cold_highrc than the
-rppd (W 0.88 um centres ss_cold_highrc at -19.2 deg)} 2640 1160 0 0 0.15 0.15 {}
+rppd (W 0.92 um centres ss_cold_highrc at -18.9 deg with the pre-amp of the T1 repairs)} 2640 1160 0 0 0.15 0.15 {}
 N 2940 300 3020 300 {}
 C {sg13g2_pr/cap_cmim.sym} 3050 300 1 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
 N 3080 300 3120 300 {}

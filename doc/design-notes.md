@@ -966,7 +966,12 @@ scratch edit of the buffer's generated netlist unless taken. The starting point 
   headroom 53.2 mV, ring ratio 1.5e-4; and 50 mismatch samples each at ss_hot_lowrc and ss_cold_highrc
   give 107.67 dBOhm at least (sample 47), 1.67 dB over the floor where run S12 had 0.02.
 
-After three attempts the row stays unmet: 108.78 dBOhm at ss_hot_lowrc against about 114.3 (a margin of
+With the crossing rows' repairs merged (the pre-amp's M5, MNB, MNS and MT4, the VDDA decoupling; Attempts
+at missed limits, above) the phase at ss_cold_highrc fell to -19.66 deg, and MRH went to 0.92 um: tt
+112.33 dBOhm -11.80 deg, ss_hot_lowrc 108.46 -11.92, ss_cold_highrc 113.73 -18.90, ff_cold_highrc 114.10
+-10.53, ff_cold_lowrc 110.41 +1.79 (zt, five corners, the merged tree after commit 4b2d149).
+
+After three attempts the row stays unmet: 108.46 dBOhm at ss_hot_lowrc against about 114.3 (a margin of
 about 0.69 with Rx 400 kOhm; the model bench prints the figure). Analysis: the chain's phase at
 ss_cold_highrc sets how much lead the buffer's gate must buy, and that lead costs about 5 dB at 149.3 MHz;
 a further 5.5 dB at ss_hot_lowrc needs the slow, cold corner's lag itself to fall (the core's drawn
