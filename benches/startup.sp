@@ -70,7 +70,11 @@ while k < 4
     alter @valcen[pwl] = [ 0 $&ah 10u $&ah 10.005u 0 15u 0 15.005u $&ah ]
   end
 * steps of at most 200 ns: 100 ns moved no settle time by more than 0.1 us (design notes, Benches)
-  tran 200n 60u 0 200n
+* uic: the transient starts from rest, every node at 0 V with the supplies, which the ramp brings up
+* from 0: a power-up, with no operating point of its own to solve (the one that ngspice solved at the
+* DC supplies before ramping from 0 failed every method at ss_cold_highrc, code 1111, with the amplitude
+* loop in place: design notes, Benches)
+  tran 200n 60u 0 200n uic
   let t1 = vecmax((abs(v(xdut.xcore.v1) - $op1) gt 0.01)*time)
   let t2 = vecmax((abs(v(xdut.v2) - $op2) gt 0.01)*time)
   let t3 = vecmax((abs(v(xdut.aout) - $op3) gt 0.01)*time)

@@ -812,6 +812,14 @@ signoff/tia.toml BENCH --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff
     (`signoff sim signoff/tia.toml power startup kick --corner tt --samples 0 -j 3`); before, kick
     alone took 162 s and startup 109 s (power was not timed alone).
 
+- **The startup bench's transient stopped at ss_cold_highrc, code 1111** (`signoff run signoff/tia.toml
+  -j 4` on the working tree after commit 519b47f: "Transient op failed, timestep too small" after dynamic
+  gmin, true gmin and source stepping failed), with tia_alc and the crossing repairs in place; the `op`
+  just before it, at the same code, had solved. Cause: ngspice solved a second operating point for the
+  transient at the supplies' DC values and then started the ramp from 0 V, a power cycle rather than a
+  power-up. Fix: `tran ... uic`, a start from rest with the supplies at 0 V, which is the power-up the
+  row means; no failure at that corner afterwards (`signoff sim signoff/tia.toml startup --corner
+  ss_cold_highrc`).
 - **The sweep bench's 149.3 MHz point was not on its grid.** Its one sweep was started at 1.0329 MHz
   so that the 216th point of 100 a decade would fall on 149.3 MHz (above, run S5), but ngspice 45
   spreads a decade sweep's points evenly from start to stop: 399 points from 1.0329 MHz to 10 GHz,
