@@ -152,6 +152,7 @@ Benches:
 - The sign-off took 160, 83, 98 and 104 core-minutes; operating points, kick, zt's mismatch runs, port buffers; cut to 47 (runs S11, S12).
 - Two operating points stopped solving with the routed logic; Sparse and reltol 1e-4; KLU op then node sets, reltol 1e-3 in zt.
 - The sweep's 149.3 MHz point not on its grid; ngspice spreads a decade to its stop; both ends on the grid.
+- The startup transient's operating point failed at ss_cold_highrc, code 1111; a second op at DC supplies before a ramp from 0 V; tran uic, a power-up from rest.
 - Benches solved operating points they did not use; one parse each.
 
 Model:
@@ -175,10 +176,11 @@ Datasheet:
 - The datasheet did not say what the trim is for (review T2); a plot at tt alone; a Trim section at tt and ss_hot_lowrc beside Amplitude control.
 
 Crossings and attempts at missed limits:
-- headroom_ff_hot_low 10.6 mV; VCAS over the triode MT4 at high current; open (attempts under Attempts at missed limits).
-- headroom_ff_hot_high 8.3 mV; M5 at code 1111; open (attempts under Attempts at missed limits).
-- rin_positive_ss_cold_high -4.65 ohm at 794 MHz; the booster fastest there; open (attempts under Attempts at missed limits).
+- headroom_ff_hot_low 10.6 mV; the V1 servo's offset moving with the code, D4 too high for MC; MT4 at 0.72/1 um (met, 60.9 mV; Attempts at missed limits).
+- headroom_ff_hot_high 8.3 mV; M5's Vdsat about 0.43 V at ff, 85 C; M5 and MNB at 6/2 um, MNS on its own diode (met, 66.9 mV; the first attempt, all three widened, cost M2 its headroom at ss_hot_lowrc).
+- rin_positive_ss_cold_high -4.65 ohm at 794 MHz; the 2 nH supply-pin loop resonating with the VDDA decoupling, VSSA's bounce fed back to the input; the decoupling's rppd at 12.3 ohm (met, +18 ohm).
 - feedthrough 2.84 with 2 fF; a chain of 106 dBOhm cannot hold it near -90 deg; three attempts recorded, unmet.
+- The start state at 400 kOhm, margin 0.58 at ss_hot_lowrc; the lead that re-centres the cold corners' phase costs about 5 dB; MRH, a triode PMOS lead that follows the lags (+1.5 dB), after two buffer attempts on the Bode line; unmet after three attempts.
 
 
 ## Pre-amplifier (tia_preamp)
