@@ -29,6 +29,7 @@ the drive current A alone (|Z_V2| a constant, or a table in A if V2 compresses);
 PI filter with clamps (class Controller), d_set the set point in the detector's output units:
 
     dx/dt = k_i (d - d_set) [+ fast attack],  x held in [u_min, u_max]               (3)
+    (the clamps stop x over their last millivolt, CLAMP_BAND, so that dx/dt stays continuous in x)
     u     = clamp(x + k_p (d - d_set), u_min, u_max)                                  (4)
 
 More amplitude gives more u and less gain: k_p, k_i >= 0 and dRe{Z_T,1}/du < 0. Fast attack: while
@@ -83,6 +84,7 @@ T_END = 3e-3                     # s: three times the 1 ms settling budget
 BAND = 0.05                      # settle_us: the last time A leaves +-5 % of A_final
 STARTED = 0.9                    # startup_us: the first time A reaches 90 % of A_final
 SETTLED = 1e-3                   # the end agrees with the equilibrium (and drifts no more) within this
+CLAMP_BAND = 1e-3                # V: the clamps stop x softly over the last millivolt (see startup)
 
 
 def thermal_current(temperature, lx=LX):
@@ -415,8 +417,13 @@ def startup(chain, detector, controller, rtot, temperature, lx=LX, t_end=T_END, 
         rate = c.k_i * e
         if fast and d > c.d_fa:
             rate += min(c.k_fa * (d - c.d_fa), c.s_fa)
-        if (x >= c.u_max and rate > 0) or (x <= c.u_min and rate < 0):
-            rate = 0.0
+        # a clamp stops x over its last CLAMP_BAND, so that the rate is continuous in x: a rate cut to
+        # zero at the bound itself left the implicit solver no solution across it while x rested on a
+        # clamp, and it crawled there in ever smaller steps
+        if rate > 0:
+            rate *= min(max((c.u_max - x) / CLAMP_BAND, 0.0), 1.0)
+        elif rate < 0:
+            rate *= min(max((x - c.u_min) / CLAMP_BAND, 0.0), 1.0)
         return u, rate
 
     def rhs(held):
