@@ -91,6 +91,12 @@ Amplitude control (the gain control in tia_buf, the leaf tia_alc):
 - VPRE left MCTL conducting 0.25 uA; one replica finger; four fingers at about 20 nA.
 - The block bench's B-source pwl() extrapolated; ngspice's pwl; a last point far out. A forced deck stopped on "timestep too small"; an AMPOK edge; abstol and chgtol.
 - The block bench costs 41-50 s a corner; two RF transients at 0.3 ns; open.
+- The envelope from rest never settles at Rx 140 kOhm (a cycle of about 2.8 ms); the fast attack slews VCTL to the rail while the amplitude decays over 25-30 us, and the integrator needs about 2 ms back; open (tia_alc's fast attack).
+- |Z_V2| moves 10-17 % with VCTL, so V2 does not hold A alone; the buffer's gate shunt loads V2; the model takes |Z_V2| at the equilibrium, open.
+- The envelope's integration crawled on a clamp (25 min at ss_cold_highrc, 400 kOhm); the rate cut to zero at the bound itself; the clamps stop x over their last millivolt.
+- A coarse pass of 9 points put the 400 kOhm brackets 0.18 V apart; the knee of Re{Z_T}(u); 50 mV steps over 0.6 V.
+- The drive's first cycle reads up to 0.13 dB high at 25 % a cycle; the growing sine's image leaks into a one-cycle window; printed per forced value, open.
+- The envelope bench costs about 110 s a corner against 60; alcblk run inside it (37 s) and six drives (45 s); open.
 
 Bias (tia_bias):
 - The reference cascode in triode; legs in weak inversion; a plain NMOS cascode diode.
@@ -1437,3 +1443,114 @@ dc and forced decks do.
   not isolated by a run (a fast-attack switch at L = 2 um moved it only to 2.0 mV); the window's ratios are taken from that
   equilibrium. Mismatch not run (the window's steps are 2 mV; the comparators' pairs are 8 um x 0.5 um).
   No EN: with IAL at zero every mirror is off, not run (review N3).
+
+### The envelope bench (alc)
+
+The command bench `alc` (model/alc_bench.py, `python3 -m model.alc_bench`, the model bench's cells)
+measures every input of the envelope model at the corner and integrates it (architecture, Beyond the
+first specification, envelope model; design review, N1 and N4). Its docstring lists the decks. Method:
+- **tia_alc's figures:** alcblk's own bench, run inside (benches share no results) on a netlist of
+  tia_alc alone: kd and its offset, fd, the set point (the integrator's balance), kp, ki, VPRE (lower
+  clamp and start state), VCTL's top, the fast attack's threshold and rate, the peak ripple.
+- **One operating point** of the whole IP with VCTL forced to VPRE by a source from ground to
+  xdut.vctl; the coarse, forced and noise decks start from it by node sets.
+- **The forced values** come from a coarse pass: Z_T, Zin, Z_V2 at 149.3 MHz from VPRE in 50 mV steps
+  over 0.6 V and at the top. Then VPRE, the top, and for each Rx that starts, the VCTL where the
+  small-signal Re{Z_T}/Rtot falls through 1.12 (or half way from the start state's ratio to 1, if that
+  is lower) and 0.95, interpolated in ln Re{Z_T}: 6 values where 400 kOhm starts, 4 where it does not.
+  The equilibrium lay inside its bracket at every corner and Rx (25-50 mV wide, segment_mv).
+- **AC at each forced value:** Z_T, Zin, Z_V2 with 1 A into ELIN at 149.3 MHz and 1 % either side;
+  Zout, Z12 with 1 A into ELOUT (the drive's resistor raised to 1 TOhm for these).
+- **Drive at each forced value:** model/drive.py's sine through Rx and a DC block, growing 25 % a cycle
+  from 0.2 to over 2 times the set amplitude (14-15 cycles), trapezoidal integration at 24 steps a
+  cycle. Growth correction at each u: the second-order expansion of Z_T(s) (and Z_V2(s)) about jw from
+  the three AC points, a local fit; on the start state at tt it agrees with the model bench's 13-pole
+  fit within 0.001 dB and 0.005 deg. The first cycle then reads within 0.13 dB and 0.6 deg of the AC run
+  at every forced value (small_<k>_db, small_<k>_deg): what remains is the one-cycle window's leak of
+  the growing sine's image at -w (about ln 1.25/(4 pi) of it), not the chain. 24 steps in place of 32
+  moved Re{Z_T,1} by 0.05 % (a scratch run at tt).
+- **Equilibrium:** Rtot and |Z_V2| at u0, solved again until u0 stands still.
+- **F of the Leeson form** from .noise of the whole IP (Sparse) with VCTL forced at each u0.
+- **S_u** from .noise of tia_alc alone (alcblk's fixture, HOLD released, V2 at its DC): P held by a
+  source where the integrator balances and VCTL at u0 by a 1 GH bench choke (a short at DC, open at
+  1 kHz); P's own noise, which the source removes, is added as its replica RS's through ki/w. This is
+  VCTL's noise with the envelope loop open (s_u_open_nv, the model's pn_vctl_1k_dbc); divided by
+  |1 + L(j 2 pi 1 kHz)| it is the closed loop's (pn_vctl_1k_closed_dbc).
+- **Fast attack in the model:** the measured rate as the slew, reached 1 % of the set amplitude past
+  the threshold (the comparator's own gain is not measured).
+
+Figures (`signoff sim signoff/tia.toml alc --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
+--samples 0 -j 2 --out build/glue/c5`, commit 22d4e7e; extracted core; the same figures from a run of the
+working tree before that commit):
+
+| Figure | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc |
+|---|---|---|---|---|---|
+| startup_margin_400k_all (>= 1.3) | 1.099 | 0.685 | 1.279 | 1.364 | 0.896 |
+| Re{Z_T}/Rtot at VPRE, 400 kOhm (starts if > 1) | 1.074 | 0.670 | 1.207 | 1.339 | 0.896 |
+| **Rx 140 kOhm:** amplitude_ua; swing_mv | 0.468; 65.8 | 0.830; 116.8 | 0.402; 56.5 | 0.297; 41.8 | 0.413; 58.0 |
+| u0_v (VPRE) | 0.594 (0.231) | 0.532 (0.232) | 0.703 (0.367) | 0.643 (0.250) | 0.530 (0.250) |
+| compression_db (-1 to 1) | +0.007 | +0.096 | +0.003 | +0.013 | +0.006 |
+| fc_khz (1 to 5); pm_deg (>= 45) | 3.25; 77.1 | 3.71; 77.9 | 2.57; 78.0 | 2.63; 70.4 | 3.94; 73.1 |
+| ripple_pct (<= 0.1) | 0.019 | 0.022 | 0.016 | 0.014 | 0.023 |
+| settled; settle_us (<= 1000) | 0; 2999 | 0; 2998 | 0; 2998 | 0; 2997 | 0; 2999 |
+| overshoot_pct (<= 20); peak_pct | 5982; 18.7 | 6.1e18; 17.4 | 1.1e7; 21.4 | 2.1e10; 19.6 | 6.0e6; 13.9 |
+| pulling_ppm; pulling_start_ppm | +8.0; -43.6 | +10.9; -27.3 | -1.6; -79.1 | -1.8; -48.8 | +21.1; +3.7 |
+| pn_1k_dbc; pn_1m_dbc (Leeson, F at u0) | -71.0; -90.9 | -75.6; -95.5 | -70.4; -90.4 | -67.6; -87.5 | -70.5; -90.4 |
+| pn_vctl_1k_dbc open; closed loop | -95.7; -106.6 | -87.9; -100.0 | -91.6; -100.0 | -88.5; -97.7 | -107.8; -121.7 |
+| k_r, A/s per V; k_a, 1/s | -0.168; -245 | -0.385; +87 | -0.137; -682 | -0.075; -348 | -0.174; +251 |
+| **Rx 400 kOhm:** amplitude_ua; swing_mv | 0.512; 205 | - | 0.444; 178 | 0.322; 129 | - |
+| compression_db; fc_khz; pm_deg | -0.29; 1.06; 119.0 | - | +0.02; 3.94; 93.4 | -0.05; 7.78; 87.3 | - |
+| settled; settle_us; overshoot_pct; peak_pct | 0; 1657; 11.7; 11.5 | - | 0; 2997; 4.6e18; 13.6 | 0; 2999; 1.1e13; 13.1 | - |
+| tia_alc: kd; fd_khz; kp; ki; fast attack threshold, rate V/us | 1.006; 915; 0.61; 2947; 1.11, 0.72 | 0.740; 731; 0.62; 2985; 1.14, 0.47 | 1.078; 839; 0.51; 2083; 1.12, 0.63 | 1.335; 1187; 0.60; 3732; 1.11, 0.78 | 1.138; 1207; 0.64; 4559; 1.10, 0.88 |
+| Z_V2 magnitude at u0, kOhm; its spread over VCTL | 194; 14 % | 128; 11 % | 207; 17 % | 257; 15 % | 188; 10 % |
+| S_u open loop at 1 kHz, nV/rtHz (P's part) | 3246 (429) | 3258 (450) | 3181 (299) | 3422 (523) | 3284 (573) |
+
+Rows: alc_compression, alc_pm, alc_fc and alc_ripple are met at every corner; alc_overshoot and
+alc_settle are missed at every corner; startup_margin_400k_all is missed at four (met at
+ff_cold_highrc). At 400 kOhm (rows at tt, ss_cold_highrc, ff_cold_highrc, where the start state starts;
+`signoff sim` judges them at all five and reports the other two as not measured): compression, pm and
+ripple met; alc_fc_400k missed at ff_cold_highrc (7.78 kHz); alc_overshoot_400k met at tt (11.7 %),
+missed at the other two; alc_settle_400k missed at all three.
+
+CPU: `signoff sim signoff/tia.toml alc --corner tt --samples 0` took 114.5 s user (commit 22d4e7e): alcblk 37 s, op 6 s, coarse pass 10 s, the six forced values (AC and drives)
+46 s, the noise decks 7 s, the envelope 3 s. Five corners: 8 min 41 s user, about twice the 60 s a
+corner aimed at, and 8.7 of the sign-off's 10 core-minutes left.
+
+- **The envelope never settles at Rx 140 kOhm: the fast attack winds VCTL to the rail.** At tt the
+  amplitude grows from rest at the start state's 3.06 times the loss, passes the fast attack's
+  threshold (1.11 of the set amplitude) at about 70 us, peaks at 1.19 times the equilibrium, and the
+  fast attack drives VCTL at 0.72 V/us to its top, 1.20 V, within a microsecond; there Re{Z_T} is 49
+  kOhm against 141, and the amplitude decays with a 25 us time constant, far too slowly to turn the
+  fast attack off before VCTL is at the rail. The integrator then returns at k_i (d - d_set), about
+  0.27 V/ms with no signal, and the amplitude regrows only after some 2.9 ms, when the fast attack
+  fires again: a relaxation cycle, the same at every corner (peaks 1.14-1.21 times the equilibrium).
+  overshoot_pct and settle_us are taken against the run's end, which lies in that cycle, hence the
+  absurd overshoots; peak_pct (against the equilibrium) says what the first peak is. Cause: the fast
+  attack is a 5 uA switch with no bound on how far it moves VCTL, while its turn-off waits for the
+  resonator's own decay. Open, for tia_alc: a fast attack whose current follows the excess (or stops
+  at the largest cut needed, near 0.75 V), and an integrator that returns faster. The model is
+  kind to the circuit here in two ways: the block's OTA slews at most at its 1 nA tail into 6.4 pF
+  (0.16 V/ms), slower than the linear integrator; and during start-up the detector sees |Z_V2| at VPRE,
+  up to 17 % below its value at u0 that the model uses, so the fast attack trips at a higher A. It is
+  unkind in one: it follows A below the resonator's thermal amplitude (to 3e-19 uA at tt, against
+  6e-5 uA), so its regrowth takes some 33 e-folds that a real resonator would not need; the 2 ms of the
+  integrator's return remain, and with them the cycle.
+- **V2 does not hold A alone.** |Z_V2| moves 10-17 % between VPRE and the top: MCTL's shunt at G loads
+  V2 through the buffer's coupling. The model's detector has |Z_V2| in A only; the bench takes it at u0
+  (right at the equilibrium and for the linear loop; the direct path u -> |Z_V2| -> d is left out of
+  L(s), a positive feedback of about 2 % of the loop gain at crossover at tt, from the coarse pass's slope of
+  |Z_V2|, 75 kOhm/V near u0).
+  Open.
+- **The envelope's integration crawled on a clamp.** At ss_cold_highrc with 400 kOhm the run took 25
+  min: x came down onto VPRE with the integrator's rate negative, and a rate cut to zero at the bound
+  itself left the implicit solver no solution across it, so it stepped ever shorter (Zeno). Fix (model/alc.py):
+  each clamp stops x over its last millivolt, the rate scaled down linearly to zero there, continuous
+  in x; 0.9 s, and the model's tests unchanged.
+- **The coarse pass first ran on 9 values from VPRE to the top** (0.12-0.13 V apart): the brackets for
+  400 kOhm at ff_cold_highrc came 179 mV apart across the knee of Re{Z_T}(u), and fc_khz_400k read
+  6.3 kHz from that chord (7.78 with the brackets 38 mV apart). Fix: 50 mV steps over 0.6 V (each
+  corner's equilibria lie 0.14-0.39 V above VPRE), and the top.
+- **Open:** the 400 kOhm rows need the start state to start the fitted resonator at every corner
+  (startup_margin_400k_all); the corners of the _400k rows name where it starts today and must grow
+  with it. The transistor closed loop at tt (review N4) has not been run. The drive's first cycle
+  carries the window's leak (up to +0.13 dB): compression_db is biased by as much. The bench's CPU.
