@@ -3,14 +3,16 @@
 * small-signal analysis, which cannot see the amplitude loop: this deck runs the procedure as a tester
 * does, with ALCEN = 1, from a state in which the loop had cut the gain before the tester switched to
 * test mode (VCTL at 0.6 V: about 104.5 dBOhm at tt, 8 dB under the start state). HOLD = !ALCEN | TEST
-* must preset VCTL to its maximum-gain level VPRE, so that the figure is the start state's Z_T.
+* must preset VCTL to its maximum-gain level VPRE, so that the figure is the start state's Z_T. The
+* loop's state is the charge on tia_alc's integrator node XI (CF + CI), behind RZ from VCTL: both start
+* at 0.6 V, so that a preset that fails leaves the gain cut.
 *  1. Test mode; Rt,DC = delta(V(TIN) - V(TSNS)) / delta(I) from +-5 uA forced into TIN (one DC sweep),
 *     as in the testmode bench.
 *  2. TIN's DC at V(TSNS), and 6 mV of 149.3 MHz at TIN through the tester's 50 ohm (about 0.3 uA into
 *     TN: below the chain's linear limit); a transient from the operating point with VCTL started at
 *     0.6 V (.ic), 0.6 us at 32 steps a cycle by the trapezoidal rule (as the model's drive: gear's
 *     damping would move the phase, not the magnitude read here). HOLD's preset takes about 50 ns
-*     (MH's channel into VCTL's 6.4 pF); the fundamentals of V(TAP) and V(TIN) are taken over the last
+*     (MH's channel into XI's 6.5 pF); the fundamentals of V(TAP) and V(TIN) are taken over the last
 *     ten cycles, 0.533 to 0.6 us: Z_T,tran = V_TAP * Rt,DC / V_TIN.
 *  3. Normal mode, 1 A of AC into ELIN at 149.3 MHz: Z_T (the start state, as the zt bench).
 * Figures: test_tran_error_db = |Z_T,tran| - |Z_T| in dB (project row test_tran_conversion, +-1 dB, at tt:
@@ -26,8 +28,9 @@ cmeter TSNS 0 50p
 rmeter TSNS 0 1e12
 cprobe TAP 0 200f
 rprobe TAP 0 1e9
-* the state the loop left behind: VCTL at 0.6 V when the tester switches to test mode
-.ic v(xdut.vctl)=0.6
+* the state the loop left behind: VCTL and the integrator's node at 0.6 V when the tester switches
+* to test mode
+.ic v(xdut.vctl)=0.6 v(xdut.xalc.xi)=0.6
 
 * KLU, as every bench but noise (design notes, Benches)
 .options klu

@@ -30,11 +30,14 @@ PI filter with clamps (class Controller), d_set the set point in the detector's 
 
     dx/dt = k_i (d - d_set) [+ fast attack],  x held in [u_min, u_max]               (3)
     (the clamps stop x over their last millivolt, CLAMP_BAND, so that dx/dt stays continuous in x)
-    u     = clamp(x + k_p (d - d_set), u_min, u_max)                                  (4)
+    u     = clamp(x + k_p (d - d_set) + t_fa r_fa, u_min, u_max)                     (4)
 
 More amplitude gives more u and less gain: k_p, k_i >= 0 and dRe{Z_T,1}/du < 0. Fast attack: while
 d > d_fa (the detector's output at r_fa times the set amplitude, fast_attack_threshold), x rises at
-an extra rate min(k_fa (d - d_fa), s_fa), s_fa the block's largest slew. HOLD (mode changes, N5)
+an extra rate r_fa = min(k_fa (d - d_fa), s_fa), s_fa the block's largest slew, and u stands t_fa r_fa
+above x: the fast attack's current flows through a resistor RZ into the integrator's capacitance C_t,
+so that it is a PI of its own, k_fa = g_fa / C_t and t_fa = RZ C_t its zero's time constant (0 for a
+fast attack straight into the capacitance). HOLD (mode changes, N5)
 presets VCTL to u_min (= VPRE, the maximum gain): x = u = u_min while it lasts.
 
 Start. A resonator at rest is in thermal equilibrium with its own loss: equipartition puts kT/2 of
@@ -288,7 +291,7 @@ def fast_attack_threshold(d_set, d_off, r_fa=1.1):
 @dataclass(frozen=True)
 class Controller:
     """The PI filter with clamps and the fast-attack path (equations 3 and 4). k_p in V/V, k_i and k_fa
-    in 1/s, s_fa in V/s; d_fa None: no fast-attack path."""
+    in 1/s, s_fa in V/s, t_fa in s; d_fa None: no fast-attack path."""
     k_p: float
     k_i: float
     d_set: float
@@ -297,12 +300,15 @@ class Controller:
     d_fa: float = None
     k_fa: float = 0.0
     s_fa: float = math.inf
+    t_fa: float = 0.0
 
     def __post_init__(self):
         if not (math.isfinite(self.u_min) and math.isfinite(self.u_max) and self.u_min < self.u_max):
             raise ModelError("Controller: the clamps need u_min < u_max")
-        if not (self.k_p >= 0 and self.k_i >= 0 and self.k_fa >= 0 and self.s_fa > 0):
-            raise ModelError("Controller: k_p, k_i and k_fa must not be negative, s_fa must be positive")
+        if not (self.k_p >= 0 and self.k_i >= 0 and self.k_fa >= 0 and self.s_fa > 0 and self.t_fa >= 0):
+            raise ModelError("Controller: k_p, k_i, k_fa and t_fa must not be negative, s_fa must be positive")
+        if self.t_fa > 0 and not math.isfinite(self.s_fa):
+            raise ModelError("Controller: a fast attack with a zero (t_fa > 0) needs a finite slew s_fa")
         if not math.isfinite(self.d_set):
             raise ModelError("Controller: d_set must be finite")
         if self.d_fa is not None and not self.d_fa > self.d_set:
@@ -413,10 +419,9 @@ def startup(chain, detector, controller, rtot, temperature, lx=LX, t_end=T_END, 
     def control(d, x):
         """(u, dx/dt) out of HOLD."""
         e = d - c.d_set
-        u = min(max(x + c.k_p * e, c.u_min), c.u_max)
-        rate = c.k_i * e
-        if fast and d > c.d_fa:
-            rate += min(c.k_fa * (d - c.d_fa), c.s_fa)
+        r_fa = min(c.k_fa * (d - c.d_fa), c.s_fa) if fast and d > c.d_fa else 0.0
+        u = min(max(x + c.k_p * e + c.t_fa * r_fa, c.u_min), c.u_max)
+        rate = c.k_i * e + r_fa
         # a clamp stops x over its last CLAMP_BAND, so that the rate is continuous in x: a rate cut to
         # zero at the bound itself left the implicit solver no solution across it while x rested on a
         # clamp, and it crawled there in ever smaller steps

@@ -9,7 +9,7 @@ Rx 140 kOhm and, where the start state starts, at 400 kOhm. Decks, all written i
 
   alcblk   tia_alc alone: benches/alcblk.py, run here on the cell's own netlist, in alcblk/: the
            detector's slope kd and offset, its pole fd, the set point, kp and ki, VCTL's preset
-           (VPRE, the lower clamp) and top, the fast attack's threshold and rate, VCTL's ripple
+           (VPRE, the lower clamp) and top, the fast attack's threshold, gain, slew and zero, VCTL's ripple
   op       (KLU) the whole IP (the shared fixture: package model, IREF, mid code, normal mode,
            C0 = 200 fF on both electrodes), VCTL forced to VPRE by a source from ground to the
            internal net (it overrides tia_alc's output); its node voltages for the node sets
@@ -42,8 +42,8 @@ cycle's fundamental of a growing sine, whose image at -w leaks into a one-cycle 
 ln g / (4 pi) of it).
 
 Then (model/alc.py, alc_inputs.py): the chain Re{Z_T,1}(A, u), the detector (kd, fd, offset, |Z_V2|
-at the equilibrium), the controller (kp, ki, the set point, VPRE to the top, the fast attack at its
-threshold with its measured rate as the slew), Rtot at the equilibrium (solved until Rtot and |Z_V2|
+at the equilibrium), the controller (kp, ki, the set point, VPRE to the top, the fast attack from its
+threshold with its measured gain per volt, slew and zero), Rtot at the equilibrium (solved until Rtot and |Z_V2|
 there agree with u0), the envelope from a resonator at rest and its linearisation. Figures as
 "name = number", 400 kOhm ones with the suffix _400k; a JSON record alc_<corner>.json. Any failed
 simulation, unread value or model error exits non-zero.
@@ -82,14 +82,19 @@ DRIVE_TO = 2.0            # the last at twice it or more
 DRIVE_SKIP = 2            # cycles left out at the start (alc_inputs.read_drive's skip)
 DRIVE_STEPS = 24          # a cycle, the largest step
 DRIVE_OPTIONS = ".options trtol=20 method=trap"
+# 1 pS from every node to ground in the whole-IP decks at forced VCTL: without it the coarse pass's
+# operating point at VCTL near 0.8 V failed at ff_cold_lowrc (timestep too small in the transient
+# operating point) once tia_alc's integrator node sat behind RZ; 1 pA at 1 V, a thousandth of the nA
+# currents in tia_alc and nothing beside the core's uA
+RSHUNT = "\n* every node 1 pS to ground (RSHUNT in model/alc_bench.py)\n.options rshunt=1e12\n"
 CHOKE_H = 1e9             # vnoise: VCTL held at DC only (with CF + CI, 6 pF, a resonance near 2 Hz)
 FM_VCTL = 1e3             # S_u at 1 kHz
 SETTLE_ITER = 8           # the equilibrium solved again until u0 moves less than 1 uV
-FA_STEP = 0.01            # the fast attack reaches its slew 1 % of the set amplitude past its threshold
 OFFSETS = {"1k": 1e3, "1m": 1e6}
 RXS = {"": RX_DESIGN, "_400k": RX_FITTED}
 BLOCK = ["kd", "kd_offset_mv", "a_set_mv", "fd_khz", "fd2_khz", "kp", "ki", "int_offset_mv", "vctl_min_v",
-         "vctl_max_v", "ripple_uv", "ripple_2f0_uv", "fa_threshold", "fa_rate_v_per_us", "fa_bw_khz", "cpu_s"]
+         "vctl_max_v", "ripple_uv", "ripple_2f0_uv", "fa_threshold", "fa_k_per_s", "fa_slew_v_per_us", "fa_zero_us",
+         "fa_bw_khz", "cpu_s"]
 
 
 def say(text):
@@ -347,7 +352,7 @@ def main():
     coarse_u = [u_min + COARSE_STEP * k for k in range(steps + 1) if u_min + COARSE_STEP * k < u_max - COARSE_STEP] + [u_max]
     netlist.run_ngspice(folder, "coarse", netlist.top_deck(root, header, cells_file, found,
                                                            coarse_control(folder, coarse_u, f),
-                                                           lines=sources(u_min) + start(held)))
+                                                           lines=sources(u_min) + RSHUNT + start(held)))
     rows = []
     for k in range(len(coarse_u)):
         freq, (zt, zin, zv2) = spice.complex_table(p(f"coarse_{k}.txt"), 3)
@@ -370,7 +375,7 @@ def main():
     netlist.run_ngspice(folder, "forced", netlist.top_deck(root, header, cells_file, found,
                                                            forced_control(folder, forced_u, f, RX_DESIGN, cycles),
                                                            lines=sources(u_min) + "\n" + drive_source(a_first, f, RX_DESIGN)
-                                                           + start(held)))
+                                                           + RSHUNT + start(held)))
     runs, corrections = [], []
     for k, u in enumerate(forced_u):
         freq3, zt3, zv23 = spot_row(p(f"forced_in3_{k}.txt"), p(f"forced_in_{k}.txt"))
@@ -387,9 +392,9 @@ def main():
     zv2_mag = np.abs(ac.zv2)
     rtot_u = {key: ac.rtot(rx) for key, rx in RXS.items()}
     d_fa = alc.fast_attack_threshold(d_set, d_off, blk["fa_threshold"])
-    s_fa = blk["fa_rate_v_per_us"] * 1e6
     controller = alc.Controller(k_p=blk["kp"], k_i=blk["ki"], d_set=d_set, u_min=u_min, u_max=u_max,
-                                d_fa=d_fa, k_fa=s_fa / (FA_STEP * (d_set - d_off)), s_fa=s_fa)
+                                d_fa=d_fa, k_fa=blk["fa_k_per_s"], s_fa=blk["fa_slew_v_per_us"] * 1e6,
+                                t_fa=blk["fa_zero_us"] * 1e-6)
     margin_400k_all = abs(ac.zt[0]) / rtot_u["_400k"][0]
     re_ratio = {key: ac.zt[0].real / rtot_u[key][0] for key in RXS}
     states = {}
@@ -441,7 +446,8 @@ def main():
             "kd": blk["kd"], "kd_offset_mv": blk["kd_offset_mv"], "fd_khz": blk["fd_khz"], "fd2_khz": blk["fd2_khz"],
             "kp": blk["kp"], "ki": blk["ki"], "d_set_mv": d_set * 1e3, "a_set_mv": blk["a_set_mv"],
             "u_min_v": u_min, "u_max_v": u_max, "fa_threshold": blk["fa_threshold"],
-            "fa_rate_v_per_us": blk["fa_rate_v_per_us"], "ripple_uv": blk["ripple_uv"], "ripple_2f0_uv": blk["ripple_2f0_uv"],
+            "fa_k_per_s": blk["fa_k_per_s"], "fa_slew_v_per_us": blk["fa_slew_v_per_us"],
+            "fa_zero_us": blk["fa_zero_us"], "ripple_uv": blk["ripple_uv"], "ripple_2f0_uv": blk["ripple_2f0_uv"],
             "forced_count": len(forced_u), "zv2_spread_pct": 100 * ac.v2_spread(),
             "drive_cycles": cycles}
     for k, (u, row) in enumerate(zip(forced_u, drives)):

@@ -94,8 +94,14 @@ PINS = [
 # The amplitude loop in words, as the lead settles them (design notes, Amplitude control). TO BE FILLED BY
 # THE LEAD: while either is empty the generator refuses to print a datasheet.
 ALC_WORDS = {
-    "sensed_node": "",   # FILL: the node the detector senses and what holding it holds (drive current or swing)
-    "set_point": "",     # FILL: the set amplitude at that node, what sets it and what it tracks
+    "sensed_node": ("V2, the Cherry-Hooper stage's output, through tia_alc's isolating follower (about 1.4 fF on V2). "
+                    "V2 lies ahead of the gain control (the shunt at the buffer's gate that VCTL sets), so holding its "
+                    "amplitude holds the resonator's drive current A, not the swing at AOUT, which scales with Rtot"),
+    "set_point": ("The detector's output where tia_alc's integrator balances: the set replica's gate sits on a tap of a "
+                  "string that carries a copy of the trimmed master current through rppd, so the set amplitude at V2 "
+                  "tracks I_M x rppd over the detector chain's gain and moves with the corner (alcblk prints it as "
+                  "a_set_mv); the AMPOK window (about +-5 %, with hysteresis) and the fast attack (about 1.1 x) are "
+                  "taps of the same string"),
 }
 
 # The alc bench's figures, in the order of the datasheet's table. The bench prints each per corner as
@@ -110,11 +116,11 @@ ALC_FIGURES = [
     ("swing_mv", "AOUT amplitude, A x Rtot", "mV", None, None),
     ("compression_db", "Fundamental gain at A over the small-signal gain, same VCTL", "dB",
      "alc_compression", "alc_compression_400k"),
-    ("pm_deg", "Phase margin of the envelope loop", "deg", "alc_phase_margin", "alc_phase_margin_400k"),
-    ("fc_khz", "Crossover of the envelope loop", "kHz", "alc_crossover", "alc_crossover_400k"),
+    ("pm_deg", "Phase margin of the envelope loop", "deg", "alc_pm", "alc_pm_400k"),
+    ("fc_khz", "Crossover of the envelope loop", "kHz", "alc_fc", "alc_fc_400k"),
     ("ripple_pct", "|Z_T| moved by the 2 f0 ripple on VCTL", "%", "alc_ripple", "alc_ripple_400k"),
     ("overshoot_pct", "Overshoot of A from a resonator at rest", "%", "alc_overshoot", "alc_overshoot_400k"),
-    ("settle_us", "Settling of A within +-5 % from rest", "us", "alc_settle", None),
+    ("settle_us", "Settling of A within +-5 % from rest", "us", "alc_settle", "alc_settle_400k"),
     ("pulling_ppm", "Pulling at equilibrium", "ppm", None, None),
     ("pn_1k_dbc", "Phase noise at 1 kHz (estimate, Leeson)", "dBc/Hz", None, None),
     ("pn_1m_dbc", "Phase noise at 1 MHz (estimate, Leeson)", "dBc/Hz", None, None),
@@ -122,8 +128,8 @@ ALC_FIGURES = [
     ("regulated", "Regulated (1), or resting on a clamp (0)", "", None, None),
 ]
 ALC_SUFFIX = {RX_DESIGN: "", RX_FITTED: "_400k"}
-# The model bench's row of the start state's margin at Rx 400 kOhm at every corner, and its figure.
-START_ROW = ("startup_margin_400k_all", "model.startup_margin_400k")
+# The row of the start state's margin at Rx 400 kOhm at every corner, and its figure (the alc bench's).
+START_ROW = ("startup_margin_400k_all", "alc.startup_margin_400k_all")
 
 
 def fail(message):

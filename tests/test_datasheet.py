@@ -199,8 +199,8 @@ def test_alc_good_run(alc_run, alc_config):
     rows, _ = alc_config
     assert datasheet.alc_excused(rows, RE_400K) == {
         name: {"ss_hot_lowrc": datasheet.not_starting(RE_400K)["ss_hot_lowrc"]}
-        for name in ("alc_compression_400k", "alc_phase_margin_400k", "alc_crossover_400k", "alc_ripple_400k",
-                     "alc_overshoot_400k")}
+        for name in ("alc_compression_400k", "alc_pm_400k", "alc_fc_400k", "alc_ripple_400k",
+                     "alc_overshoot_400k", "alc_settle_400k")}
     # a judged figure is read from values.csv: change it there only
     alc, absent, incomplete = read_alc(alc_run, rows, ALC_VALUES.replace("alc_compression,tt,-0.42,",
                                                                          "alc_compression,tt,-0.43,"))
@@ -211,7 +211,7 @@ def test_alc_good_run(alc_run, alc_config):
     assert alc[RX_FITTED]["ss_hot_lowrc"] is None                          # does not start
     assert alc[RX_FITTED]["ff_cold_highrc"]["swing_mv"] == 210
     assert alc[RX_FITTED]["ff_cold_lowrc"]["pm_deg"] == 49.8
-    assert alc[RX_FITTED]["tt"]["settle_us"] == 890                          # printed, not judged
+    assert alc[RX_FITTED]["tt"]["settle_us"] == 890
     assert all(alc[rx][c]["regulated"] == 1 for rx in alc for c in alc[rx] if alc[rx][c])
 
 
@@ -249,7 +249,7 @@ def test_alc_starts_where_the_run_says_it_does_not(alc_run, alc_config):
     values = runfolder.read_values(str(alc_run))
     excused = datasheet.alc_excused(rows, dict(RE_400K, ss_hot_lowrc=1.02))
     assert excused == {}
-    with pytest.raises(ModelError, match="alc_crossover_400k"):
+    with pytest.raises(ModelError, match="alc_fc_400k"):
         runfolder.collect(rows, values, False, excused)
 
 

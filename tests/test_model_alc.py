@@ -195,6 +195,25 @@ def test_fast_attack_cuts_the_overshoot():
         assert f["settle_us"] < 1e3 and 0 < f["startup_us"] < f["settle_us"]
 
 
+def test_fast_attack_zero_is_a_step_of_u():
+    """t_fa puts u at x + k_p e + t_fa r_fa while the fast attack acts (its current through RZ into the
+    integrator's capacitance). A chain at Re{Z_T,1} = Rtot holds A at its thermal start, and a detector
+    offset of 0.51 V holds d 10 mV past d_fa = 0.5 V: with k_p = k_i = 0 and k_fa = 50 /s, r_fa = 0.5 V/s,
+    so x ramps at 0.5 V/s from u_min and u stands t_fa r_fa = 0.1 V above it."""
+    chain = flat_chain(100e3)
+    det = alc.Detector(k_d=1.0, f_d=1e6, d_off=0.51, zv2=1.0)
+    ctl = alc.Controller(k_p=0.0, k_i=0.0, d_set=0.4, u_min=0.4, u_max=1.0, d_fa=0.5, k_fa=50.0, s_fa=10.0,
+                         t_fa=0.2)
+    env = alc.startup(chain, det, ctl, 100e3, T, t_end=2e-4)
+    assert env.x[-1] == pytest.approx(0.4 + 0.5 * 2e-4, abs=1e-9)
+    assert np.allclose(env.u - env.x, 0.1, atol=1e-6)
+    with pytest.raises(ModelError):         # a zero needs a finite slew
+        alc.Controller(k_p=0.0, k_i=0.0, d_set=0.4, u_min=0.4, u_max=1.0, d_fa=0.5, k_fa=50.0, t_fa=0.2)
+    with pytest.raises(ModelError):
+        alc.Controller(k_p=0.0, k_i=0.0, d_set=0.4, u_min=0.4, u_max=1.0, d_fa=0.5, k_fa=50.0, s_fa=10.0,
+                       t_fa=-1e-6)
+
+
 def test_equilibrium_figures_hand_values():
     """At A0 = 1 uA the loop case's u0 solves Re{Z_T,1}(1 uA, u) = Rtot between 0.7 and 1.0 V; then
     compression, ripple, pulling at the start state and the Leeson figures by hand from the table."""

@@ -43,7 +43,7 @@ command = "python3 -m model.alc_bench"
 
 [[spec]]
 name = "startup_margin_400k_all"
-figure = "model.startup_margin_400k"
+figure = "alc.startup_margin_400k_all"
 min = 1.3
 about = "Model: start-up margin of the start state with Rx = 400 kOhm, at every corner"
 
@@ -64,21 +64,21 @@ unit = "dB"
 about = "Amplitude loop, Rx 400 kOhm: fundamental gain at the set amplitude over the small-signal gain"
 
 [[spec]]
-name = "alc_phase_margin"
+name = "alc_pm"
 figure = "alc.pm_deg"
 min = 45
 unit = "deg"
 about = "Amplitude loop, Rx 140 kOhm: phase margin of the envelope loop"
 
 [[spec]]
-name = "alc_phase_margin_400k"
+name = "alc_pm_400k"
 figure = "alc.pm_deg_400k"
 min = 45
 unit = "deg"
 about = "Amplitude loop, Rx 400 kOhm: phase margin of the envelope loop"
 
 [[spec]]
-name = "alc_crossover"
+name = "alc_fc"
 figure = "alc.fc_khz"
 min = 1
 max = 5
@@ -86,7 +86,7 @@ unit = "kHz"
 about = "Amplitude loop, Rx 140 kOhm: crossover of the envelope loop"
 
 [[spec]]
-name = "alc_crossover_400k"
+name = "alc_fc_400k"
 figure = "alc.fc_khz_400k"
 min = 1
 max = 5
@@ -120,6 +120,13 @@ figure = "alc.overshoot_pct_400k"
 max = 20
 unit = "%"
 about = "Amplitude loop, Rx 400 kOhm: overshoot of the amplitude from a resonator at rest"
+
+[[spec]]
+name = "alc_settle_400k"
+figure = "alc.settle_us_400k"
+max = 1000
+unit = "us"
+about = "Amplitude loop, Rx 400 kOhm: settling of the amplitude within +-5 % from a resonator at rest"
 
 [[spec]]
 name = "alc_settle"
