@@ -10,8 +10,8 @@ equilibrium amplitude A0 (amplitude_ua), VCTL there (u0_v), Rtot (rtot_kohm) and
 (pulling_ppm), all at Rx 140 kOhm. Then, in $SIGNOFF_DIR:
 
   op     the whole IP with the motional branch Rx-Lx-Cx from ELOUT to ELIN (C0 is the fixture's), VCTL
-         held at u0 by .ic and a DC current A0 circulating through Lx from a source across it (Cx blocks
-         DC, so nothing else carries it): the operating point has the motional current at its peak and
+         and tia_alc's integrator node XI held at u0 by .ic and a DC current A0 circulating through Lx
+         from a source across it (Cx blocks DC, so nothing else carries it): the operating point has the motional current at its peak and
          Cx's voltage at zero, the phase of a steady oscillation at that instant
   osc    the transient from there: the source across Lx falls to 0 in 1 ps, Lx keeps its current, which
          now flows round the loop; $OSC_US microseconds (default 4) at $OSC_STEPS steps a period
@@ -118,7 +118,7 @@ def main():
 
     tran = f"tran {step:.6g} {run_us * 1e-6:.6g} 0 {step:.6g}"
     trap = "* the trapezoidal rule, as the model's drive (gear damps a high-Q branch: known traps)\n.options method=trap"
-    osc_lines = branch_lines(a0, RX_DESIGN, True) + f"\n.ic v(xdut.vctl)={u0:.6g}\n" + trap
+    osc_lines = branch_lines(a0, RX_DESIGN, True) + f"\n.ic v(xdut.vctl)={u0:.6g} v(xdut.xalc.xi)={u0:.6g}\n" + trap
     control = f"""save i(vmx) v(xdut.vctl)
 {tran}
 wrdata {p('osc.txt')} i(vmx) v(xdut.vctl)"""
