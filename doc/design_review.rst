@@ -2,8 +2,10 @@ Review table
 ============
 
 Every finding of the reviews of limber-disc, one row each: R1-R9 of the design review of the plan,
-cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, and S1-S5
-of the review of the second stage (Design review of the plan, "Review of the second stage"). Each
+cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, S1-S5
+of the review of the second stage (Design review of the plan, "Review of the second stage"), N1-N5 of
+the review of the third stage ("Review of the third stage") and T1-T3 of the review of the amplitude
+control's first landing (issue of the amplitude loop, part 7). Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
 that covers it. Figures come from run S6 (`.ci/run` on a fresh clone of commit a681504, 2026-12-23
 18:16-18:29 UTC, exit 0, SIGNOFF OPEN), on the extracted core, unless another run is named. Severity: high, a binding row or the
@@ -128,3 +130,44 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - medium
      - every crossing sets vdd and vddo; the benches print both; the split cases run on purpose
      - `make crossings` on commit 8481e88 (design notes, Crossings): all eight cases ran, the two split supplies among them; three project rows missed and are kept as rows at their crossings
+   * - N1
+     - One linear PI loop cannot meet overshoot, crossover and ripple at start-up: A runs to the chain's limit and the integrator winds past equilibrium
+     - high
+     - tia_alc: a fast attack above about 1.1 x the set amplitude (a rectifying transconductor through RZ into the integrator's capacitance: a PI of its own, its delay 228-305 ns against 1/(3 r) of about 2.6 us), the slow PI beside it (zero below crossover), the integrator held at the floor VPRE and at its outputs' swing at the top; the first cut (an integrating 5 uA switch) wound VCTL to the rail and ran a 2.8 ms cycle (design notes, tia_alc, second pass)
+     - rows alc_overshoot, alc_settle, alc_pm, alc_fc, alc_ripple at every corner (bench alc): overshoot 10.2-17.4 %, settling 239-370 us, pm 63-77 deg, fc 2.3-3.1 kHz (working tree of commit cd37b21); planted fault alc_fast_attack_no_zero (alc_settle); AMPOK's sequences in the logic bench: next issue
+   * - N2
+     - New taps on AOUT and V1 eat the last degree of phase and the last 0.02 dB
+     - high
+     - the detector senses V2 through one isolating follower (1.37-1.50 fF on V2); nothing on V1, G or AOUT; the squarer's tap (next issue) keeps the rest of the 3 fF
+     - rows zt, zt_phase, zt_mismatch_extremes at every corner with tia_alc in tia_top (run S13); alcblk's cv2_ff at every corner
+   * - N3
+     - Every bias off leaves hundreds of uA in power-down
+     - high
+     - not built: EN and power-down are the next issue's
+     - open (issue of the clock output, enable and power-down)
+   * - N4
+     - Closed-loop checks cannot run in the CPU budget, and no slope against VCTL
+     - high
+     - bench alc: AC and drive runs at 4-6 forced VCTL a corner, tia_alc's own transients (alcblk), the envelope model from rest and linearised; no slope, gain or pole entered by hand; the transistor closed loop once outside CI (`make oscillate`)
+     - the alc rows at every corner; `make oscillate` at tt (README, Amplitude control); the bench's CPU, 150-199 s a corner, is over the 60 s aimed at (design notes)
+   * - N5
+     - No block owns VCTL at mode changes; test mode with ALCEN = 1 reads the set point, not Z_T
+     - high
+     - HOLD = !ALCEN | TEST (tia_ctrl) presets tia_alc's integrator node to VPRE, a diode of MCTL's fingers, through MH; a power-up hold does the same until the detector settles; the test drive at 6 mV (about 0.3 uA into TN); EN joins HOLD in the next issue
+     - row test_tran_conversion at tt (-0.34 dB, working tree); planted fault hold_preset_open (-10.9 dB, caught); row startup with VCTL among its nodes and an ALCEN 1 -> 0 -> 1 case, 15.0-27.6 us (working tree); EN restart: next issue
+   * - T1
+     - Crossing rows with too few recorded attempts (rin_positive_ss_cold_high, headroom_ff_hot_low, headroom_ff_hot_high)
+     - medium
+     - the VDDA decoupling's rppd at 12.3 ohm; MT4 at 0.72/1 um; M5 and MNB at 6/2 um with MNS on its own diode
+     - rows rin_positive_ss_cold_high, headroom_ff_hot_low, headroom_ff_hot_high met (+18 ohm, 60.9 mV, 66.9 mV; design notes, Attempts at missed limits)
+   * - T2
+     - The trim's purpose not stated
+     - low
+     - the datasheet's Trim section at tt and ss_hot_lowrc beside the ALC's regulated state
+     - the datasheet, generated from run S13
+   * - T3
+     - Failures hard to find in the design notes
+     - low
+     - the notes open with one line per failure: what, cause, fix, section
+     - Design notes, "Failures met, one line each"
+

@@ -12,7 +12,8 @@ Rx 140 kOhm and, where the start state starts, at 400 kOhm. Decks, all written i
            (VPRE, the lower clamp) and top, the fast attack's threshold, gain, slew and zero, VCTL's ripple
   op       (KLU) the whole IP (the shared fixture: package model, IREF, mid code, normal mode,
            C0 = 200 fF on both electrodes), VCTL forced to VPRE by a source from ground to the
-           internal net (it overrides tia_alc's output); its node voltages for the node sets
+           internal net (it overrides tia_alc's output), and tia_alc's integrator node XI with it;
+           its node voltages for the node sets
   coarse   (KLU) the coarse pass: Z_T, Zin and Z_V2 at 149.3 MHz with VCTL from VPRE in 50 mV steps
            over 0.6 V, and at the top; Zout at VPRE. The forced values are chosen from it (choose_forced): VPRE, the
            top, and for each Rx whose start state starts, the VCTL where the small-signal
@@ -142,7 +143,15 @@ def block_figures(folder, text):
 
 def sources(u):
     return ("iin 0 ELIN dc 0 ac 1\niout 0 ELOUT dc 0 ac 0\n"
-            f"* VCTL forced: the source overrides tia_alc's output\nvfu xdut.vctl 0 dc {u:.6g}")
+            f"* VCTL forced: the source overrides tia_alc's output\nvfu xdut.vctl 0 dc {u:.6g}\n"
+            "* and tia_alc's integrator node XI with it (behind RZ; no current flows in RZ at DC): left free,\n"
+            "* its nA node took every operating point into gmin stepping (the coarse pass 32 s at tt, not 7)\n"
+            f"vfx xdut.xalc.xi 0 dc {u:.6g}")
+
+
+def force(u):
+    """The control lines that move VCTL and XI together to u."""
+    return f"alter vfu dc = {u:.9g}\nalter vfx dc = {u:.9g}"
 
 
 def ac_in(path, f):
@@ -254,7 +263,7 @@ def forced_control(folder, us, f, rx, cycles):
     blocks = ["save v(ELOUT) v(ELIN) v(xdut.v2) i(vdm)"]
     for k, u in enumerate(us):
         blocks.append(f"""* forced value {k}: VCTL = {u:.6g} V
-alter vfu dc = {u:.9g}
+{force(u)}
 alter rdrive = 1e12
 {ac_in(p(f'forced_in3_{k}.txt'), f)}
 {ac_out(p(f'forced_out_{k}.txt'), f)}
@@ -269,13 +278,13 @@ def coarse_control(folder, us, f):
     """Zout at the deck's VCTL (VPRE), then Z_T, Zin and Z_V2 at each coarse value."""
     runs = [ac_out(os.path.join(folder, "coarse_out.txt"), f)]
     for k, u in enumerate(us):
-        runs.append(f"alter vfu dc = {u:.9g}\nac lin 1 {f:.12g} {f:.12g}\n"
+        runs.append(f"{force(u)}\nac lin 1 {f:.12g} {f:.12g}\n"
                     f"wrdata {os.path.join(folder, f'coarse_{k}.txt')} v(ELOUT) v(ELIN) v(xdut.v2)\ndestroy all")
     return "\n".join(runs)
 
 
 def inoise_control(folder, points, f):
-    return "\n".join(f"alter vfu dc = {u:.9g}\nnoise v(ELOUT) iin lin 1 {f:.12g} {f:.12g}\nsetplot noise1\n"
+    return "\n".join(f"{force(u)}\nnoise v(ELOUT) iin lin 1 {f:.12g} {f:.12g}\nsetplot noise1\n"
                      f"wrdata {os.path.join(folder, f'inoise_{key}.txt')} inoise_spectrum\ndestroy all"
                      for key, u in points)
 

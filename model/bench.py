@@ -195,7 +195,11 @@ def main():
 
     # 1. the operating point, once; the later decks start from it by node sets (KLU's leave out the
     # nodes that a source ties to ground)
-    op_deck = netlist.top_deck(root, header, cells_file, found, op_control(folder), lines=sources())
+    # (every node 1 pS to ground in this deck alone: with the planted fault preamp_load_half the operating
+    # point at ss_cold_highrc failed, timestep too small, once tia_alc's integrator node XI sat behind RZ
+    # on nA currents; 1 pA at 1 V, and the later decks only start from its node voltages)
+    op_deck = netlist.top_deck(root, header, cells_file, found, op_control(folder),
+                               lines=sources() + "\n.options rshunt=1e12")
     netlist.run_ngspice(folder, "op", op_deck)
     nodes = spice.operating_point(p("op_nodes.txt"))
     held = spice.source_nodes(op_deck)

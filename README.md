@@ -20,10 +20,10 @@ power-down are the next work.
  TIN ─[Rt]─ TN ─[TG_t]┘  test   (−N·R1)        (+A2, R-C-R tee)│   │(−A3)       └─[TG_tap]─ TAP
  TSNS ─[Rs]─[TG_s]─ TN   DC sense only; TN loaded like ELIN     │   CSH ─ MCTL: the gain control, set by VCTL
                                                                  │   VCTL
- V2 ─ tia_alc: follower, peak detector against a set point, PI filter with clamps, fast attack ─┘  AMPOK
+ V2 ─ tia_alc: follower, peak detector against a set point, PI filter, fast attack through RZ ─┘  AMPOK
  IREF ─ tia_bias: I_M = 50 µA·(0.64 + 0.04·C + 0.005·F), seven cascoded sinks ─ each stage builds its own gate bias
  TC[3:0] TF[3:0] TEST ALCEN ─ tia_ctrl (SystemVerilog on kit cells) ─ CTH[14:0] FTH[14:0] NRM NRMB TST TSTB HOLD
- HOLD = !ALCEN | TEST presets VCTL to VPRE, the maximum-gain level (the start state)
+ HOLD = !ALCEN | TEST (and tia_alc's own power-up hold) presets VCTL to VPRE, the maximum-gain level (the start state)
  VDDA/VSSA: pre-amp, Cherry-Hooper, bias, input-side gate drivers   VDDO/VSSO: buffer, amplitude loop, output-side drivers, logic
  tia_core = tia_preamp + tia_ch (drawn: layout/tia_core.tcl); tia_top = the IP, with the kit's 2 kV ESD pair on ELIN, ELOUT, TIN, TSNS, TAP
 ```

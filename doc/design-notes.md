@@ -91,12 +91,19 @@ Amplitude control (the gain control in tia_buf, the leaf tia_alc):
 - VPRE left MCTL conducting 0.25 uA; one replica finger; four fingers at about 20 nA.
 - The block bench's B-source pwl() extrapolated; ngspice's pwl; a last point far out. A forced deck stopped on "timestep too small"; an AMPOK edge; abstol and chgtol.
 - The block bench costs 41-50 s a corner; two RF transients at 0.3 ns; open.
-- The envelope from rest never settles at Rx 140 kOhm (a cycle of about 2.8 ms); the fast attack slews VCTL to the rail while the amplitude decays over 25-30 us, and the integrator needs about 2 ms back; open (tia_alc's fast attack).
+- The envelope from rest never settled at Rx 140 kOhm (a cycle of about 2.8 ms); the fast attack slewed VCTL to the rail while the amplitude decays over 25-30 us, and the integrator needs about 2 ms back; the fast attack a PI of its own (a transconductor through RZ into the integrator's capacitance): settled in 239-370 us, overshoot 10-17 % (tia_alc, second pass).
+- A weak fast attack (a proportional-rate integrator) let A run to the chain's limit (+300 %); the integrator alone cannot move VCTL 0.35 V within a millisecond at a small error; the proportional step through RZ (envelope-model sizing, tia_alc, second pass).
+- The fast attack's rectifier leaked at the set point (MNF4 2.5 nA at tt, 70 nA at ss_hot_lowrc with MNF2 in triode); a soft rectifier; MNF3/MNF4 at L 4 um and a 440 nA dead zone.
+- A switch cutting the integrator's source below the window put a 0.8 nA step within 3 mV of the set point at ss_hot_lowrc (ki read 4 to 7 times high, pm 32 deg); kept, the step now 5 % away once the fast attack's leak was cut; without it VCTL rested 5-16 mV above VPRE and the startup row missed at ss_hot_lowrc.
+- A series device to cut the idle fast attack's leak (MFQ) stole the output's compliance; its gate at the mirror's; removed.
+- The fast attack's zero read 2-4 times short from a step of VCTL, then a third short at 1 MHz; the output's compliance, then the rhigh's own capacitance; RZ from an AC run at 100 kHz.
+- The coarse pass's operating point failed at VCTL near 0.8 V at ff_cold_lowrc with XI behind RZ; convergence; 1 pS from every node to ground in the whole-IP decks at forced VCTL.
+- AMPOK's window sits -1.4/+10.8 % about the equilibrium at ss_hot_lowrc; the integrator's 3.3 mV offset there; open.
 - |Z_V2| moves 10-17 % with VCTL, so V2 does not hold A alone; the buffer's gate shunt loads V2; the model takes |Z_V2| at the equilibrium, open.
 - The envelope's integration crawled on a clamp (25 min at ss_cold_highrc, 400 kOhm); the rate cut to zero at the bound itself; the clamps stop x over their last millivolt.
 - A coarse pass of 9 points put the 400 kOhm brackets 0.18 V apart; the knee of Re{Z_T}(u); 50 mV steps over 0.6 V.
 - The drive's first cycle reads up to 0.13 dB high at 25 % a cycle; the growing sine's image leaks into a one-cycle window; printed per forced value, open.
-- The envelope bench costs about 110 s a corner against 60; alcblk run inside it (37 s) and six drives (45 s); open.
+- The envelope bench costs 150-200 s a corner against 60; alcblk run inside it (21-27 s), the coarse pass (28-43 s), six drives (55-75 s) and the noise decks (26-58 s); open, and the sign-off's CPU over 60 core-minutes with it (tia_alc, second pass).
 
 Bias (tia_bias):
 - The reference cascode in triode; legs in weak inversion; a plain NMOS cascode diode.
@@ -1658,7 +1665,8 @@ first specification, envelope model; design review, N1 and N4). Its docstring li
   VCTL's noise with the envelope loop open (s_u_open_nv, the model's pn_vctl_1k_dbc); divided by
   |1 + L(j 2 pi 1 kHz)| it is the closed loop's (pn_vctl_1k_closed_dbc).
 - **Fast attack in the model:** the measured rate as the slew, reached 1 % of the set amplitude past
-  the threshold (the comparator's own gain is not measured).
+  the threshold (the comparator's own gain is not measured). This was the first cut's; the second
+  pass measures the fast attack's gain, slew and zero (tia_alc, second pass, below).
 
 Figures (`signoff sim signoff/tia.toml alc --corner tt,ss_hot_lowrc,ss_cold_highrc,ff_cold_highrc,ff_cold_lowrc
 --samples 0 -j 2 --out build/glue/c5`, commit 22d4e7e; extracted core; the same figures from a run of the
@@ -1735,3 +1743,108 @@ corner aimed at, and 8.7 of the sign-off's 10 core-minutes left.
   (startup_margin_400k_all); the corners of the _400k rows name where it starts today and must grow
   with it. The transistor closed loop at tt (review N4) has not been run. The drive's first cycle
   carries the window's leak (up to +0.13 dB): compression_db is biased by as much. The bench's CPU.
+
+### tia_alc, second pass (the fast attack as a PI of its own, review N1)
+
+Cause of the first cut's limit cycle (The envelope bench, above): a fast attack that is an integrator
+alone (a 5 uA switch into VCTL's capacitance) moves VCTL by as much as the amplitude's excess lasts,
+and the amplitude's excess lasts until the resonator itself decays (25-30 us), so VCTL runs to the
+rail; the slow integrator (1 nA into 6.5 pF) then needs milliseconds back. Sizing in the envelope model
+(model/alc.py) on the records of `signoff sim signoff/tia.toml alc` at the five corners (commit 5724b5c,
+before this pass), with the controller's fast attack varied by hand in a scratch script (not a bench):
+- a fast attack whose rate follows the excess (k_fa 3e3 to 3e4 per second, slew 0.5 to 10 V/ms) and no
+  more: overshoot 260-317 % (A runs to the chain's limit before VCTL has moved the 0.35 V that the
+  equilibrium needs), settling 670-1010 us at tt;
+- the same with a proportional step, u = x + k_p e + RZ I_fa while I_fa flows (the fast attack's current
+  through a resistor RZ into the integrator's capacitance: a PI of its own, its zero at RZ C_t): 15 %
+  and 295 us at tt, 11.5-15.2 % and 251-757 us at the other corners with g_fa 100 uA/V and RZ 1 MOhm.
+
+Circuit (xschem/tia_alc.sch, its header and the notes beside the devices):
+- **GMF**, the fast attack's transconductor: the comparator's pair (MPF1/MPF2, 1 uA) feeds a rectifier
+  (MNF3, a diode, takes I(MPF2) - I(MPF1) when it is positive), MNF4 (x8) into the PMOS diode MPF3,
+  mirrored by MFA into VCTL; MFD sources a 440 nA dead zone into FAP; MFH cuts it on HOLDI.
+- **RZ**, 1.6 MOhm rhigh (507 um), between VCTL and the integrator's node **XI** (the OTA's output, CF,
+  CI, MH): VCTL = XI + RZ I_fa, no DC current once the fast attack is idle.
+- **CF/(CF + CI) = 0.55** (3.55 and 2.9 pF): 0.84 put fc at 4.6 kHz at tt; 0.6 put fc at 400 kOhm at
+  5.08 kHz at ff_cold_highrc (row alc_fc_400k, at most 5).
+- From the unfinished branch alc2 of the first pass (taken after the runs below): VPRE stiff (MPRE 40
+  fingers at 0.44 uA), the OTA's NMOS side on VPRE (its sink stops at the floor; the clamp MCL/MCLR
+  removed), MSL cutting the OTA's source below the window, and a power-up hold: X (22 nA into a 1 pF
+  accumulation capacitor) ends phase 1 (MPU holds VCTL at VDDO, so MCTL drains K while G rises) and
+  then HOLDI (= HOLD | power-up) presets XI through MH until XB trips (about 15 us at tt).
+- No internal linear loop and no self-biased part: every current is a copy of IAL; the fast attack is
+  part of the envelope loop, judged by the alc rows; nothing new for the loops bench.
+
+Bench alcblk, changed with it (its docstring): the fast attack's current from a DC sweep of P (gain on
+its linear part, largest current, threshold where that line reaches zero), RZ from an AC run at 100
+kHz, fa_zero_us = RZ C_t; the model (model/alc.py, Controller.t_fa, equation 4) takes k_fa = g_fa/C_t,
+s_fa = I_max/C_t and t_fa. A test (tests/test_model_alc.py, test_fast_attack_zero_is_a_step_of_u)
+holds the step.
+
+Figures (`signoff sim signoff/tia.toml alc --corner C --samples 0` at each of the five corners, five
+runs side by side, working tree of commit cd37b21; schematic of tia_alc, extracted core):
+
+| Figure | tt | ss_hot_lowrc | ss_cold_highrc | ff_cold_highrc | ff_cold_lowrc |
+|---|---|---|---|---|---|
+| kd; set amplitude at V2, mV | 0.988; 90.9 | 0.720; 105.4 | 1.079; 82.9 | 1.319; 76.7 | 1.114; 77.9 |
+| kp; ki, V/s per V; integrator offset, mV | 0.544; 2977; 0.32 | 0.428; 3306; 3.28 | 0.477; 2018; 0.36 | 0.468; 3655; -0.35 | 0.468; 4455; -0.36 |
+| fast attack: threshold; gain k_fa, 1/s; slew, V/us; zero RZ C_t, us | 1.088; 1.7e+07; 1.32; 7.7 | 1.125; 1.5e+07; 1.24; 4.7 | 1.099; 1.7e+07; 1.06; 7.4 | 1.085; 2.3e+07; 1.44; 10.3 | 1.080; 2.8e+07; 1.75; 6.2 |
+| fast attack: g_fa, uA/V; I_max, uA; delay, ns; RZ, kOhm | 115; 8.7; 239; 1167 | 86; 7.4; 228; 790 | 120; 7.6; 305; 1021 | 168; 10.4; 248; 1430 | 168; 10.4; 242; 1054 |
+| VPRE; VCTL top, V; VCTL at rest above VPRE, mV | 0.230; 1.19; 0.35 | 0.232; 1.06; 2.18 | 0.366; 1.07; 0.05 | 0.249; 1.31; 0.15 | 0.249; 1.31; 0.15 |
+| AMPOK on/off, amplitude rising | 0.952 / 1.069 | 0.986 / 1.108 | 0.952 / 1.075 | 0.948 / 1.064 | 0.948 / 1.061 |
+| AMPOK on/off, amplitude falling | 1.044 / 0.927 | 1.084 / 0.963 | 1.050 / 0.930 | 1.040 / 0.926 | 1.038 / 0.923 |
+| capacitance added to V2, fF (budget 1.5) | 1.43 | 1.37 | 1.50 | 1.48 | 1.38 |
+| **Rx 140 kOhm:** amplitude_ua; swing_mv; u0_v | 0.493; 69.3; 0.585 | 0.840; 118.2; 0.528 | 0.417; 58.7; 0.694 | 0.316; 44.4; 0.628 | 0.440; 61.9; 0.519 |
+| compression_db; fc_khz; pm_deg; ripple_pct | +0.012; 3.01; 74.3; 0.017 | +0.095; 2.58; 64.3; 0.011 | +0.007; 2.50; 77.0; 0.009 | +0.010; 2.32; 63.1; 0.009 | +0.014; 3.13; 63.0; 0.013 |
+| overshoot_pct (<= 20); settle_us (<= 1000) | 12.9; 273 | 17.4; 370 | 14.7; 323 | 11.8; 245 | 10.2; 239 |
+| startup_margin_400k_all; Re{Z_T}/Rtot at VPRE, 400 kOhm | 1.031; 1.010 | 0.661; 0.647 | 1.211; 1.146 | 1.265; 1.244 | 0.827; 0.826 |
+| **Rx 400 kOhm:** regulated; fc_khz; pm_deg | 0; -; - | - | 1; 2.48; 105.0 | 1; 4.75; 86.4 | - |
+| overshoot_pct_400k; settle_us_400k | 0.0; 2969 | - | 11.2; 756 | 9.5; 376 | - |
+| pulling_ppm; pn_1k_dbc; pn_1m_dbc | +8.2; -71.3; -91.3 | +10.1; -75.6; -95.6 | -1.2; -70.7; -90.6 | -0.3; -68.0; -88.0 | +21.1; -70.9; -90.8 |
+
+The startup bench (`signoff sim signoff/tia.toml startup`, each corner, the working tree before the
+CF/CI change, which moves no DC level): settle_us 19.2 tt, 24.4 ss_hot_lowrc, 27.6 ss_cold_highrc,
+15.0 ff_cold_highrc, 15.0 ff_cold_lowrc (row at most 50; VCTL among the nodes, the ALCEN 1 -> 0 -> 1 case
+in). testtran at tt: -0.34 dB (row +-1 dB). The planted faults (signoff/tia.toml): hold_preset_open
+read -10.9 dB on test_tran_conversion in a patched copy at tt; alc_fast_attack_no_zero missed
+alc_settle at tt (2997 us) in a patched copy at tt; the envelope model with t_fa = 20 ns on this
+pass's records missed it at all five corners (not settled within 3 ms).
+
+At 400 kOhm the rows hold where the start state regulates (ss_cold_highrc, ff_cold_highrc); at tt the
+start state's Re{Z_T}/Rtot is 1.010, so the chain limits the amplitude (0.36 uA) below the set point,
+the loop rests on its floor and prints no fc, pm or ripple (pending, with startup_margin_400k_all).
+
+CPU: the alc bench took 150-199 s a corner (five corners side by side on this machine: alcblk 21-27,
+operating point 4-6, coarse pass 28-43, forced AC and drives 55-75, noise 26-58, envelope 1-2); the
+coarse pass took 10 s a corner before the 1 pS shunts (below) were added, not isolated by a run.
+
+- **A fast attack that only integrates winds VCTL past the equilibrium** (the first cut, above).
+  Fix: its current through RZ, a step as well as a ramp.
+- **A weak integrating fast attack lets A run to the chain's limit** (+260-317 % in the model). Cause:
+  the 0.35 V between VPRE and the equilibrium, which no bounded rate covers within the e-folding time
+  of 7.8 us. Fix: the step through RZ.
+- **The rectifier leaked at the set point.** MNF4 took 2.5 nA at tt with CFO at 28 mV (more than the
+  integrator's 1 nA tail); at ss_hot_lowrc, with MNF2 pushed into triode, MNF3 took 17 nA and MNF4 70.
+  Fix: MNF3/MNF4 at L 4 um and MFD's dead zone (40 nA, then 110 nA, both beaten at ss_hot_lowrc; 440
+  nA); the taps moved so that the threshold stays near 1.1 (TF at -13.5 % put it at 1.12-1.15 and the
+  overshoot at 19-24 %; at -5.5 % with the dead zone, 1.08-1.13).
+- **The source cut-off MSL sat within 3 mV of the set point at ss_hot_lowrc**: the integrator's current
+  stepped by 0.8 nA there, alcblk's fit of gm_i took the step (ki 13,000-21,000 against 3,300) and pm
+  read 32-41 deg. Removing MSL left VCTL resting 5-16 mV above VPRE and the startup row missed at
+  ss_hot_lowrc (VCTL not settled by 60 us). Fix: MSL kept; the fast attack's leak cut (above), which
+  moved the set point back 5 % from the window's edge. Open: the integrator's own 3.3 mV offset at
+  ss_hot_lowrc (2.3 mV in the first cut), which leaves AMPOK's window at -1.4/+10.8 % there.
+- **A series switch to stop the idle fast attack's leak (MFQ, gate FAP) stole the output's compliance**:
+  the zero read 1.6 us. Removed; the dead zone alone holds FAP at VDDO.
+- **The fast attack's zero read short twice.** From the step's jump over its ramp, 2-4 times short:
+  the step ran VCTL into the output's compliance and the rise behind GMF's mirror gates (about 0.25 us)
+  fell into the fit; from an AC run at 1 MHz, a third short: the rhigh's capacitance to its body
+  (the kit's model: 1.64 MOhm at DC at tt). Fix: RZ from an AC run at 100 kHz (1.17 MOhm at tt; 0.79
+  at ss_hot_lowrc, where the rhigh's sheet is low).
+- **The coarse pass's operating point failed at ff_cold_lowrc** (VCTL forced to 0.8 V, timestep too
+  small in the transient operating point) once XI sat behind RZ. Fix: every node 1 pS to ground in the
+  whole-IP decks at forced VCTL (RSHUNT in model/alc_bench.py), 1 pA at 1 V.
+- **Open.** The set amplitude spans 77-105 mV of V2 over the corners (it tracks I_M x rppd over the
+  detector's gain). The capacitance on V2 meets its 1.5 fF at ss_cold_highrc with no margin (1.50 fF).
+  Mismatch of tia_alc not run. VCTL's top is the outputs' swing (1.06-1.31 V), no clamp near 1.0 V.
+
