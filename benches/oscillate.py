@@ -26,7 +26,10 @@ rate sigma is the slope of ln|I_k| and the frequency offset the slope of arg I_k
 the cycles after the first $OSC_SKIP_US microseconds (default 1: the detector and the proportional path
 settle first). Each is
 corrected by the bare branch's error. Printed: sigma_per_s (corrected), loop_gain_error = 2 Lx sigma /
-Rtot (the loop's normalised gain error: zero at the model's equilibrium), f_offset_ppm (corrected, against
+Rtot (the loop's normalised gain error: zero at the model's equilibrium, if VCTL stayed at u0),
+sigma_model_per_s (the model's rate (Re{Z_T,1}(A_k, u_k) - Rtot)/(2 Lx) at each fitted cycle's amplitude
+and mean VCTL u_k, averaged; the chain from the alc bench's record alc_tt.json), loop_gain_error_vs_model
+= 2 Lx (sigma - sigma_model)/Rtot, vctl_mean_v (VCTL's mean over the fitted cycles), f_offset_ppm (corrected, against
 f0 = 1/(2 pi sqrt(Lx Cx))), pulling_model_ppm, f_error_ppm (the difference), the bare branch's errors
 (bare_sigma_error_per_s, bare_f_error_ppm), vctl_start_v, vctl_end_v, amplitude_start_ua,
 amplitude_end_ua, and the run's CPU seconds. Any failed simulation or unread value exits non-zero.
@@ -40,7 +43,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import CX, LX, RX_DESIGN, ModelError, drive, loop, spice  # noqa: E402
+from model import CX, LX, RX_DESIGN, ModelError, alc, drive, loop, spice  # noqa: E402
 import netlist  # noqa: E402  (benches/netlist.py)
 
 NEEDED = ("amplitude_ua", "u0_v", "rtot_kohm", "pulling_ppm")
@@ -60,6 +63,18 @@ def alc_figures(folder):
     if missing:
         raise ModelError(f"{path}: no figure {', '.join(missing)}")
     return found
+
+
+def alc_chain(folder):
+    """The alc bench's chain Re{Z_T,1}(A, u) at tt from its record alc_tt.json (its forced AC and drive
+    runs), as model/alc_bench.py built it."""
+    path = os.path.join(folder, "spec", "alc", "tt", "alc_tt.json")
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no record of the alc bench at tt")
+    import json
+    r = json.load(open(path))
+    return alc.Chain(r["forced_u_v"], [complex(*z) for z in r["zt_ohm"]], [d["amps_a"] for d in r["drives"]],
+                     [d["re_zt1_ohm"] for d in r["drives"]])
 
 
 def branch_lines(a0, rx, with_tia):
@@ -102,7 +117,9 @@ def main():
     src = os.environ.get("OSC_FROM")
     if not src:
         raise ModelError("OSC_FROM is not set: `make oscillate` runs the alc bench first and names its folder")
-    fig = alc_figures(src if os.path.isabs(src) else os.path.join(root, src))
+    src = src if os.path.isabs(src) else os.path.join(root, src)
+    fig = alc_figures(src)
+    chain = alc_chain(src)
     a0, u0, rtot = fig["amplitude_ua"] * 1e-6, fig["u0_v"], fig["rtot_kohm"] * 1e3
     run_us = float(os.environ.get("OSC_US", "4"))
     steps = int(os.environ.get("OSC_STEPS", "64"))
@@ -149,8 +166,15 @@ wrdata {p('bare.txt')} i(vmx)
     f_exact = math.sqrt(1 / (LX * CX) - (RX_DESIGN / (2 * LX)) ** 2) / (2 * math.pi)
     sigma_err, f_err = sigma_b - sigma_exact, (f0 + df_b) - f_exact
     sigma_c, df_c = sigma - sigma_err, df - f_err
+    # the model's rate along the run: VCTL does not stay at u0 (the detectors start from the operating
+    # point with no signal, and the proportional path moves XI as they settle), so the model is also
+    # taken at each cycle's mean VCTL and amplitude, and the rate's error is read against it
+    u_k = np.array([float(np.mean(vctl[(t >= m - 0.5 / f0) & (t < m + 0.5 / f0)])) for m in mids])
+    sigma_model = float(np.mean([(chain.re1(abs(xk), uk) - rtot) / (2 * LX) for xk, uk in zip(x, u_k)]))
     figures = {
         "sigma_per_s": sigma_c, "loop_gain_error": 2 * LX * sigma_c / rtot,
+        "sigma_model_per_s": sigma_model, "loop_gain_error_vs_model": 2 * LX * (sigma_c - sigma_model) / rtot,
+        "vctl_mean_v": float(np.mean(u_k)),
         "f_offset_ppm": df_c / f0 * 1e6, "pulling_model_ppm": fig["pulling_ppm"],
         "f_error_ppm": df_c / f0 * 1e6 - fig["pulling_ppm"],
         "bare_sigma_error_per_s": sigma_err, "bare_f_error_ppm": f_err / f0 * 1e6,
