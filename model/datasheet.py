@@ -418,9 +418,23 @@ def not_starting(re_margin_400k):
             for c, m in re_margin_400k.items() if m <= 1}
 
 
-def alc_excused(rows, re_margin_400k):
+# The figures that the alc bench prints only when the loop is regulated: resting on a clamp, there is
+# no loop to judge (model/alc.py, figures).
+CLAMP_FREE = ("pm_deg", "fc_khz", "ripple_pct")
+
+
+def on_clamp(logs, rx):
+    """{corner: reason} where the alc bench's log says the loop rests on a clamp at rx (regulated = 0)."""
+    suffix = ALC_SUFFIX[rx]
+    return {c: f"the loop rests on its clamp at Rx {rx / 1e3:g} kOhm (regulated{suffix} = 0 in the {ALC_BENCH} "
+               "bench's log): no loop to judge"
+            for c, got in (logs or {}).items() if got.get("regulated" + suffix) == 0}
+
+
+def alc_excused(rows, re_margin_400k, logs=None):
     """{row: {corner: reason}}: the rows at Rx 400 kOhm (ALC_FIGURES) at their corners where the start
-    state does not start; runfolder.collect takes these as rightly missing."""
+    state does not start, and the rows on CLAMP_FREE figures where the alc bench's log (logs, {corner:
+    {name: value}}) says the loop rests on a clamp; runfolder.collect takes these as rightly missing."""
     dead = not_starting(re_margin_400k)
     by_name = {r.name: r for r in rows}
     out = {}
@@ -429,6 +443,13 @@ def alc_excused(rows, re_margin_400k):
             waived = {c: why for c, why in dead.items() if c in by_name[name].corners}
             if waived:
                 out[name] = waived
+    for rx in ALC_SUFFIX:
+        clamped = on_clamp(logs, rx)
+        for fig, name in alc_rows(rx).items():
+            if fig in CLAMP_FREE and name in by_name:
+                waived = {c: why for c, why in clamped.items() if c in by_name[name].corners and c not in dead}
+                if waived:
+                    out.setdefault(name, {}).update(waived)
     return out
 
 
@@ -471,16 +492,22 @@ def alc_figures(rows, found_of, logs, re_margin_400k, corners=CORNERS):
                 out[rx][c] = None
                 continue
             got = {}
+            clamped = logs[c].get("regulated" + suffix) == 0
             for name in names:
                 row = by_name.get(judged.get(name))
                 if row is not None and c in row.corners:
                     v = found_of.get(row.name, {}).get((c, None))
+                    if v is None and clamped and name in CLAMP_FREE:
+                        got[name] = None            # on a clamp: no loop to judge
+                        continue
                     if v is None:
                         raise ModelError(f"row {row.name} has no figure at {c}, and the start state starts there "
                                          f"(Rx {rx / 1e3:g} kOhm)")
                     got[name] = v.value
                 elif name + suffix in logs[c]:
                     got[name] = logs[c][name + suffix]
+                elif clamped and name in CLAMP_FREE:
+                    got[name] = None
                 else:
                     raise ModelError(f"the {ALC_BENCH} bench's log at {c} prints no {name + suffix}")
             if got["regulated"] not in (0, 1):
@@ -731,7 +758,8 @@ def build(args):
         if lacks:
             raise ModelError(f"{records[c]['folder']}: the record has no figure {', '.join(lacks)}")
     re_400k = {c: records[c]["figures"]["re_margin_400k"] for c in CORNERS}
-    excused = alc_excused(rows, re_400k) if alc_on else {}
+    logs = alc_logs(run) if alc_on else {}
+    excused = alc_excused(rows, re_400k, logs) if alc_on else {}
     margins = {c: margin_curve(records[c]) for c in CORNERS}
     zt_curves, noise_curves = {}, {}
     for c in CORNERS:
@@ -752,7 +780,10 @@ def build(args):
         expected = len(row.expected()) - len(waived)
         no_corner = "no_corners" in benches.get(row.bench, {})
         limit = row.limit_text() + (f" {row.unit}" if row.unit else "")
-        dead = f"; does not start at {', '.join(waived)}" if waived else ""
+        starts_not = [c for c, why in waived.items() if "does not start" in why]
+        clamp = [c for c in waived if c not in starts_not]
+        dead = (f"; does not start at {', '.join(starts_not)}" if starts_not else "") + \
+               (f"; on its clamp at {', '.join(clamp)}" if clamp else "")
         if not found:
             text = "not in this run" if expected else "does not start at any of its corners"
             table.append([row.name, row.about, limit, text, text, text, source(row, views, benches)])
@@ -767,7 +798,7 @@ def build(args):
                       where_text(row, w, no_corner) + part + dead, state, source(row, views, benches)])
 
     # 3. the amplitude loop's regulated state, from the alc bench (required once it is listed)
-    alc = alc_figures(rows, found_of, alc_logs(run), re_400k) if alc_on else None
+    alc = alc_figures(rows, found_of, logs, re_400k) if alc_on else None
 
     # 4. the integration figures the benches printed
     # the bench of the feedthrough row prints the allowed coupling beside it (zt, or sweep once the
@@ -1148,6 +1179,8 @@ def amplitude_section(d):
                     cells.append("does not start")
                 elif fig == "regulated":
                     cells.append("yes" if got[fig] == 1 else "no, on a clamp")
+                elif got[fig] is None:
+                    cells.append("on its clamp")
                 else:
                     cells.append(fmt(got[fig]))
             lines.append([f"{what}{f' ({unit})' if unit else ''}", limit] + cells)

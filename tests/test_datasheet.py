@@ -233,6 +233,37 @@ def test_alc_row_missing_without_reason_fails(alc_run, alc_config, drop):
             read_alc(alc_run, rows, text, partial=True)
 
 
+def test_alc_loop_on_its_clamp(alc_run, alc_config):
+    """At tt the log says regulated_400k = 0 and prints no pm, fc or ripple at 400 kOhm: those rows are
+    rightly missing there (on its clamp), the other figures are still read; without the log's word they
+    are missing, and a clamp does not excuse a row on another figure."""
+    rows, _ = alc_config
+    log = alc_run / "spec" / "alc" / "tt" / "command.log"
+    text = log.read_text().replace("regulated_400k = 1", "regulated_400k = 0")
+    for gone in ("pm_deg_400k = 52.4\n", "fc_khz_400k = 1.38\n", "ripple_pct_400k = 0.052\n"):
+        assert gone in text
+        text = text.replace(gone, "")
+    log.write_text(text)
+    values = "\n".join(l for l in ALC_VALUES.splitlines()
+                       if not l.startswith(("alc_pm_400k,tt,", "alc_fc_400k,tt,", "alc_ripple_400k,tt,"))) + "\n"
+    (alc_run / "spec" / "values.csv").write_text(values)
+    logs = datasheet.alc_logs(str(alc_run))
+    excused = datasheet.alc_excused(rows, RE_400K, logs)
+    assert set(excused["alc_pm_400k"]) == {"ss_hot_lowrc", "tt"} and "clamp" in excused["alc_pm_400k"]["tt"]
+    found, absent, incomplete = runfolder.collect(rows, runfolder.read_values(str(alc_run)), False, excused)
+    alc = datasheet.alc_figures(rows, found, logs, RE_400K)
+    got = alc[RX_FITTED]["tt"]
+    assert got["pm_deg"] is None and got["fc_khz"] is None and got["ripple_pct"] is None
+    assert got["regulated"] == 0 and got["settle_us"] == 890
+    with pytest.raises(ModelError, match="does not hold in full"):
+        runfolder.collect(rows, runfolder.read_values(str(alc_run)), False, datasheet.alc_excused(rows, RE_400K))
+    # a clamp excuses no row on a judged figure outside CLAMP_FREE
+    short = "\n".join(l for l in values.splitlines() if not l.startswith("alc_overshoot_400k,tt,")) + "\n"
+    (alc_run / "spec" / "values.csv").write_text(short)
+    with pytest.raises(ModelError, match="does not hold in full"):
+        runfolder.collect(rows, runfolder.read_values(str(alc_run)), False, excused)
+
+
 def test_alc_figure_where_it_does_not_start_fails(alc_run, alc_config):
     rows, _ = alc_config
     with pytest.raises(ModelError, match="holds a figure at ss_hot_lowrc, where the start state does not start"):
