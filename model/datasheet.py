@@ -453,6 +453,29 @@ def alc_excused(rows, re_margin_400k, logs=None):
     return out
 
 
+def clamp_values(rows, values, excused, logs):
+    """values with the figures of the rows that a clamp excuses somewhere added from the alc bench's
+    logs at their other corners, for a row that values.csv does not hold at all: signoff writes no
+    value of a row one of whose runs printed nothing (the loop on its clamp), so the figures printed at
+    its other corners stand in the bench's log alone. Each added Value says so (netlist 'alc log')."""
+    held = {v.row for v in values}
+    added = list(values)
+    for rx, suffix in ALC_SUFFIX.items():
+        for fig, name in alc_rows(rx).items():
+            row = next((r for r in rows if r.name == name), None)
+            if row is None or fig not in CLAMP_FREE or name in held:
+                continue
+            if not any("clamp" in why for why in excused.get(name, {}).values()):
+                continue
+            for c in row.corners:
+                if c in excused.get(name, {}):
+                    continue
+                if fig + suffix not in logs.get(c, {}):
+                    raise ModelError(f"row {name}: the {ALC_BENCH} bench's log at {c} prints no {fig + suffix}")
+                added.append(runfolder.Value(name, c, logs[c][fig + suffix], row.unit, f"{ALC_BENCH} log"))
+    return added
+
+
 def alc_logs(run, corners=CORNERS):
     """{corner: {name: value}} from the alc bench's logs; a missing log stops the generator."""
     out = {}
@@ -769,6 +792,8 @@ def build(args):
         noise_curves[c] = (fn, i_n)
 
     # 2. every row: its worst figure at its own corners
+    if alc_on:
+        values = clamp_values(rows, values, excused, logs)
     try:
         found_of, absent, incomplete = runfolder.collect(rows, values, args.partial, excused)
     except ModelError as err:
