@@ -134,7 +134,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - One linear PI loop cannot meet overshoot, crossover and ripple at start-up: A runs to the chain's limit and the integrator winds past equilibrium
      - high
      - tia_alc: a fast attack above about 1.1 x the set amplitude (a rectifying transconductor through RZ into the integrator's capacitance: a PI of its own, its delay 228-305 ns against 1/(3 r) of about 2.6 us), the slow PI beside it (zero below crossover), the integrator held at the floor VPRE and at its outputs' swing at the top; the first cut (an integrating 5 uA switch) wound VCTL to the rail and ran a 2.8 ms cycle (design notes, tia_alc, second pass)
-     - rows alc_overshoot, alc_settle, alc_pm, alc_fc, alc_ripple at every corner (bench alc): overshoot 10.2-17.4 %, settling 239-370 us, pm 63-77 deg, fc 2.3-3.1 kHz (working tree of commit cd37b21); planted fault alc_fast_attack_no_zero (alc_settle); AMPOK's sequences in the logic bench: next issue
+     - rows alc_overshoot, alc_settle, alc_pm, alc_fc, alc_ripple at every corner (bench alc): overshoot 10.2-17.4 %, settling 239-370 us, pm 63-77 deg, fc 2.3-3.1 kHz (run S13: `.ci/run` on a fresh clone of commit 6d2cd84); planted fault alc_fast_attack_no_zero caught on alc_settle (run S13); at Rx 400 kOhm met where the start state regulates, pending at tt; AMPOK's sequences in the logic bench: next issue
    * - N2
      - New taps on AOUT and V1 eat the last degree of phase and the last 0.02 dB
      - high
@@ -149,12 +149,12 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - Closed-loop checks cannot run in the CPU budget, and no slope against VCTL
      - high
      - bench alc: AC and drive runs at 4-6 forced VCTL a corner, tia_alc's own transients (alcblk), the envelope model from rest and linearised; no slope, gain or pole entered by hand; the transistor closed loop once outside CI (`make oscillate`)
-     - the alc rows at every corner; `make oscillate` at tt (README, Amplitude control); the bench's CPU, 150-199 s a corner, is over the 60 s aimed at (design notes)
+     - the alc rows at every corner (run S13); `make oscillate` on commit 0aa58f2: loop-gain error -0.172, -0.092 against the model at the run's own VCTL, open (design notes, Runs of the second pass); the bench's CPU 81-100 s a corner, the sign-off 56.5 core-minutes (run S13)
    * - N5
      - No block owns VCTL at mode changes; test mode with ALCEN = 1 reads the set point, not Z_T
      - high
      - HOLD = !ALCEN | TEST (tia_ctrl) presets tia_alc's integrator node to VPRE, a diode of MCTL's fingers, through MH; a power-up hold does the same until the detector settles; the test drive at 6 mV (about 0.3 uA into TN); EN joins HOLD in the next issue
-     - row test_tran_conversion at tt (-0.34 dB, working tree); planted fault hold_preset_open (-10.9 dB, caught); row startup with VCTL among its nodes and an ALCEN 1 -> 0 -> 1 case, 15.0-27.6 us (working tree); EN restart: next issue
+     - row test_tran_conversion at tt (-0.335 dB, run S13); planted fault hold_preset_open caught (run S13; -10.9 dB in a patched copy at tt); row startup with VCTL among its nodes and an ALCEN 1 -> 0 -> 1 case, 15.0-27.6 us (run S13); EN restart: next issue
    * - T1
      - Crossing rows with too few recorded attempts (rin_positive_ss_cold_high, headroom_ff_hot_low, headroom_ff_hot_high)
      - medium
@@ -164,7 +164,7 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - The trim's purpose not stated
      - low
      - the datasheet's Trim section at tt and ss_hot_lowrc beside the ALC's regulated state
-     - the datasheet, generated from run S13
+     - the datasheet, generated from run S13 (its Trim and Amplitude control sections)
    * - T3
      - Failures hard to find in the design notes
      - low

@@ -99,6 +99,10 @@ Amplitude control (the gain control in tia_buf, the leaf tia_alc):
 - The fast attack's zero read 2-4 times short from a step of VCTL, then a third short at 1 MHz; the output's compliance, then the rhigh's own capacitance; RZ from an AC run at 100 kHz.
 - The coarse pass's operating point failed at VCTL near 0.8 V at ff_cold_lowrc with XI behind RZ; convergence; 1 pS from every node to ground in the whole-IP decks at forced VCTL.
 - AMPOK's window sits -1.4/+10.8 % about the equilibrium at ss_hot_lowrc; the integrator's 3.3 mV offset there; open.
+- The planted fault preamp_load_half stopped the model bench's operating point at ss_cold_highrc (no catch); XI's nA node behind RZ; 1 pS shunts in that operating point (Runs of the second pass).
+- The alc bench's operating points ran into gmin stepping (coarse pass 32 s at tt); XI free behind RZ while VCTL was forced; XI forced with VCTL (7 s).
+- In the closed loop VCTL left u0 by 33 mV in 4 us; the detectors started with no signal and CF carried XI up; the model read at the run's own VCTL (Runs of the second pass).
+- The transistor closed loop's gain lies 0.092 of Rtot below the envelope model's at the same VCTL and amplitude; not isolated; open.
 - |Z_V2| moves 10-17 % with VCTL, so V2 does not hold A alone; the buffer's gate shunt loads V2; the model takes |Z_V2| at the equilibrium, open.
 - The envelope's integration crawled on a clamp (25 min at ss_cold_highrc, 400 kOhm); the rate cut to zero at the bound itself; the clamps stop x over their last millivolt.
 - A coarse pass of 9 points put the 400 kOhm brackets 0.18 V apart; the knee of Re{Z_T}(u); 50 mV steps over 0.6 V.
@@ -187,6 +191,7 @@ Datasheet:
 - signoff sim refuses --samples 1; its design; zt alone.
 - The noise bench's operating point at ss_cold_highrc failed once; Sparse; open then, solved by the two-deck noise bench.
 - The datasheet did not say what the trim is for (review T2); a plot at tt alone; a Trim section at tt and ss_hot_lowrc beside Amplitude control.
+- The generator refused run S13: the 400 kOhm rows on pm, fc and ripple held no value (signoff writes none for a row one of whose runs printed nothing, the loop on its clamp at tt); their other corners read from the alc bench's log, 'on its clamp' at tt.
 
 Crossings and attempts at missed limits:
 - headroom_ff_hot_low 10.6 mV; the V1 servo's offset moving with the code, D4 too high for MC; MT4 at 0.72/1 um (met, 60.9 mV; Attempts at missed limits).
@@ -1751,7 +1756,7 @@ alone (a 5 uA switch into VCTL's capacitance) moves VCTL by as much as the ampli
 and the amplitude's excess lasts until the resonator itself decays (25-30 us), so VCTL runs to the
 rail; the slow integrator (1 nA into 6.5 pF) then needs milliseconds back. Sizing in the envelope model
 (model/alc.py) on the records of `signoff sim signoff/tia.toml alc` at the five corners (commit 5724b5c,
-before this pass), with the controller's fast attack varied by hand in a scratch script (not a bench):
+before this pass), with the controller's fast attack varied in a scratch script (not a bench, not kept):
 - a fast attack whose rate follows the excess (k_fa 3e3 to 3e4 per second, slew 0.5 to 10 V/ms) and no
   more: overshoot 260-317 % (A runs to the chain's limit before VCTL has moved the 0.35 V that the
   equilibrium needs), settling 670-1010 us at tt;
@@ -1848,3 +1853,42 @@ coarse pass took 10 s a corner before the 1 pS shunts (below) were added, not is
   detector's gain). The capacitance on V2 meets its 1.5 fF at ss_cold_highrc with no margin (1.50 fF).
   Mismatch of tia_alc not run. VCTL's top is the outputs' swing (1.06-1.31 V), no clamp near 1.0 V.
 
+
+### Runs of the second pass: the sign-off, the closed loop, CPU
+
+Run S13, `.ci/run` on a fresh clone of commit 6d2cd84 (2026-12-24 05:05-05:21 UTC, empty HOME, exit
+0): SIGNOFF PASS for the core, SIGNOFF OPEN for the IP, the five planted faults of the IP caught
+(hold_preset_open and alc_fast_attack_no_zero among them); 14.7 min wall, 56.5 core-minutes of user
+time, 1.7 of system time. The run before it (commit cd37b21, 04:33-04:53 UTC) took
+63.2 core-minutes and failed one fault: preamp_load_half's model bench stopped in its operating point
+at ss_cold_highrc (timestep too small), no catch; fixed by 1 pS shunts in the model bench's operating
+point, and the alc bench's whole-IP decks now force XI with VCTL (the coarse pass 7 s at tt, not 32).
+
+CPU of each new or changed bench (the user time of one `signoff sim` of it, on this machine):
+- alc (the envelope bench): 81-100 s a corner in run S13, 451 s for the five corners; alcblk inside it
+  18-22 s a corner.
+- alcblk alone (no row reads it, so the sign-off does not run it): 14-25 s a corner.
+- testtran (test_tran_conversion, tt): 50 s.
+- startup with VCTL among its nodes and the ALCEN case (locked row startup): 83 s at tt.
+- The planted faults of this pass: hold_preset_open runs testtran at tt (about 50 s);
+  alc_fast_attack_no_zero runs alc at the five corners (about 450 s).
+- make oscillate (outside CI): 91 s for its alc run at tt and 584 s for the closed loop and the bare
+  branch.
+
+The closed loop at transistor level (`make oscillate` on commit 0aa58f2, 2026-12-24 05:06-05:21 UTC;
+part 6 of the issue of the amplitude loop, review N4), figures as benches/oscillate.py prints them:
+sigma_per_s -10,657 (corrected by the bare branch's -85 /s), loop_gain_error -0.172, vctl_start_v
+0.585, vctl_end_v 0.617, vctl_mean_v 0.618, sigma_model_per_s -4,956 (the envelope model's rate at each
+fitted cycle's amplitude and mean VCTL), loop_gain_error_vs_model -0.092, f_offset_ppm +5.40 against
+pulling_model_ppm +8.24 (f_error_ppm -2.84; the bare branch's -802 ppm taken out), amplitude 0.489 to
+0.474 uA against the model's 0.493.
+- **VCTL leaves u0 in the closed loop's first microsecond.** The run starts VCTL and XI at u0, but the
+  detectors (P, P2 and PF, CF's lower plate) at their no-signal operating point; as P2 rises with the
+  signal, CF carries XI up by about 0.55 of it (33 mV), and the envelope decays. The bench now reads the
+  model at the run's own VCTL and amplitude (loop_gain_error_vs_model); a start with the detectors'
+  nodes at their regulated levels (alcblk would have to print them) is not built.
+- **Open: the transistor loop's gain is 0.092 of Rtot (0.8 dB) below the envelope model's** at the same
+  VCTL and amplitude. Not isolated: candidates are VCTL's 2 f0 ripple and the fast-settling detectors
+  in the closed loop (the model's chain is measured at a static VCTL), the growth correction of the
+  drives (the model's chain), and the TIA's own integration error at 64 steps (the bare branch corrects
+  only the branch's). A longer run from a start with the detectors settled is the next check.
