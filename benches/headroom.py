@@ -69,10 +69,7 @@ def control(found):
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    found = netlist.subckts(text)
-    cells_file = os.path.join(folder, "cells_headroom.spice")
-    open(cells_file, "w").write(text)
+    _, found, cells_file = netlist.cells(folder, "headroom")
     log = netlist.run_ngspice(folder, "deck", netlist.top_deck(root, os.environ["SIGNOFF_HEADER"], cells_file,
                                                               found, control(found)))
     values = {}

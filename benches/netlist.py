@@ -1,5 +1,6 @@
 """Reading the cells' netlist that the sign-off hands a command bench ($SIGNOFF_NETLIST), and the
-whole-IP deck that such a bench simulates. Shared by the loops and headroom benches.
+whole-IP deck that such a bench simulates. Shared by the command benches (loops, headroom, noise,
+oscillate, and the model's model and alc benches).
 
 A leaf's devices are found by what they connect, never by their names, so that the same search
 serves the schematic netlists and an extracted core: there the leaves tia_preamp and tia_ch are
@@ -15,6 +16,15 @@ import subprocess
 PATHS = {"tia_preamp": "xdut.xcore.xpa", "tia_ch": "xdut.xcore.xch", "tia_buf": "xdut.xbuf", "tia_alc": "xdut.xalc",
          "tia_bias": "xdut.xbias", "tia_testpath": "xdut.xtp"}
 FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
+
+
+def cells(folder, name):
+    """The cells' netlist that the sign-off hands a command bench: (its text, its subcircuits, the
+    path of the copy written into folder as cells_NAME.spice, which the bench's decks include)."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    path = os.path.join(folder, f"cells_{name}.spice")
+    open(path, "w").write(text)
+    return text, subckts(text), path
 
 
 def lines_of(text):

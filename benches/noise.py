@@ -31,10 +31,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     root = os.getcwd()
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    found = netlist.subckts(text)
-    cells_file = os.path.join(folder, "cells_noise.spice")
-    open(cells_file, "w").write(text)
+    _, found, cells_file = netlist.cells(folder, "noise")
     op_file = os.path.join(folder, "op_nodes.txt")
 
     op_control = f"""op

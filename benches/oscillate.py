@@ -34,6 +34,7 @@ f0 = 1/(2 pi sqrt(Lx Cx))), pulling_model_ppm, f_error_ppm (the difference), the
 (bare_sigma_error_per_s, bare_f_error_ppm), vctl_start_v, vctl_end_v, amplitude_start_ua,
 amplitude_end_ua, and the run's CPU seconds. Any failed simulation or unread value exits non-zero.
 """
+import json
 import math
 import os
 import re
@@ -71,7 +72,6 @@ def alc_chain(folder):
     path = os.path.join(folder, "spec", "alc", "tt", "alc_tt.json")
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no record of the alc bench at tt")
-    import json
     r = json.load(open(path))
     return alc.Chain(r["forced_u_v"], [complex(*z) for z in r["zt_ohm"]], [d["amps_a"] for d in r["drives"]],
                      [d["re_zt1_ohm"] for d in r["drives"]])
@@ -127,10 +127,7 @@ def main():
     skip = float(os.environ.get("OSC_SKIP_US", "1")) * 1e-6
     f0 = loop.series_frequency()
     step = 1 / (f0 * steps)
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    found = netlist.subckts(text)
-    cells_file = os.path.join(folder, "cells_osc.spice")
-    open(cells_file, "w").write(text)
+    _, found, cells_file = netlist.cells(folder, "osc")
     p = lambda name: os.path.join(folder, name)
 
     tran = f"tran {step:.6g} {run_us * 1e-6:.6g} 0 {step:.6g}"

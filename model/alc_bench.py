@@ -326,10 +326,7 @@ def main():
     t_k = noise.kelvin(os.environ["SIGNOFF_TEMP"])
     vddo = float(os.environ["SIGNOFF_VDDO"])
     root = os.getcwd()
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    found = netlist.subckts(text)
-    cells_file = os.path.join(folder, "cells_alc_bench.spice")
-    open(cells_file, "w").write(text)
+    text, found, cells_file = netlist.cells(folder, "alc_bench")
     p = lambda name: os.path.join(folder, name)
     f = F_SPEC
     clock = {"start": cpu_seconds()}

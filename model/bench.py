@@ -187,10 +187,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     t_k = noise.kelvin(os.environ["SIGNOFF_TEMP"])
     root = os.getcwd()
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    found = netlist.subckts(text)
-    cells_file = os.path.join(folder, "cells_model.spice")
-    open(cells_file, "w").write(text)
+    _, found, cells_file = netlist.cells(folder, "model")
     p = lambda name: os.path.join(folder, name)
 
     # 1. the operating point, once; the later decks start from it by node sets (KLU's leave out the
