@@ -9,6 +9,7 @@ devices renumbered.
 """
 import os
 import re
+import resource
 import subprocess
 
 # Where each leaf sits in the bench (the fixture's XDUT is tia_top), and, for an extracted core,
@@ -16,6 +17,12 @@ import subprocess
 PATHS = {"tia_preamp": "xdut.xcore.xpa", "tia_ch": "xdut.xcore.xch", "tia_buf": "xdut.xbuf", "tia_alc": "xdut.xalc",
          "tia_bias": "xdut.xbias", "tia_testpath": "xdut.xtp"}
 FLATTENED = {"tia_preamp": ("tia_core", "xdut.xcore", "xpa_"), "tia_ch": ("tia_core", "xdut.xcore", "xch_")}
+
+# 1 pS from every node to ground, for the whole-IP decks whose operating point fails without it
+# (timestep too small) since tia_alc's integrator node XI sits behind RZ on nA currents: 1 pA at 1 V,
+# a thousandth of the currents in tia_alc and nothing beside the core's uA (design notes, tia_alc,
+# second pass). Taken by the model bench's op deck and the alc bench's decks at forced VCTL.
+RSHUNT = "\n* every node 1 pS to ground (netlist.RSHUNT)\n.options rshunt=1e12\n"
 
 
 def cells(folder, name):
@@ -113,6 +120,12 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def cpu_seconds():
+    """CPU seconds (user and system) of this process and of its finished ngspice runs."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
 
 
 def run_ngspice(folder, name, text):

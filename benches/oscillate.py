@@ -38,7 +38,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 
 import numpy as np
@@ -183,8 +182,7 @@ wrdata {p('bare.txt')} i(vmx)
         if not math.isfinite(value):
             raise ModelError(f"figure {name} is not finite")
         print(f"{name} = {value:.6g}")
-    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))
+    used = netlist.cpu_seconds()
     print(f"oscillate: {used:.1f} s of CPU, this process and its ngspice runs", file=sys.stderr)
 
 

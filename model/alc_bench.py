@@ -53,7 +53,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -83,11 +82,8 @@ DRIVE_TO = 2.0            # the last at twice it or more
 DRIVE_SKIP = 2            # cycles left out at the start (alc_inputs.read_drive's skip)
 DRIVE_STEPS = 24          # a cycle, the largest step
 DRIVE_OPTIONS = ".options trtol=20 method=trap"
-# 1 pS from every node to ground in the whole-IP decks at forced VCTL: without it the coarse pass's
-# operating point at VCTL near 0.8 V failed at ff_cold_lowrc (timestep too small in the transient
-# operating point) once tia_alc's integrator node sat behind RZ; 1 pA at 1 V, a thousandth of the nA
-# currents in tia_alc and nothing beside the core's uA
-RSHUNT = "\n* every node 1 pS to ground (RSHUNT in model/alc_bench.py)\n.options rshunt=1e12\n"
+# the whole-IP decks at forced VCTL take netlist.RSHUNT: without it the coarse pass's operating point at
+# VCTL near 0.8 V failed at ff_cold_lowrc (timestep too small in the transient operating point)
 CHOKE_H = 1e9             # vnoise: VCTL held at DC only (with CF + CI, 6 pF, a resonance near 2 Hz)
 FM_VCTL = 1e3             # S_u at 1 kHz
 SETTLE_ITER = 8           # the equilibrium solved again until u0 moves less than 1 uV
@@ -100,11 +96,6 @@ BLOCK = ["kd", "kd_offset_mv", "a_set_mv", "fd_khz", "fd2_khz", "kp", "ki", "int
 
 def say(text):
     print(f"alc: {text}", file=sys.stderr)
-
-
-def cpu_seconds():
-    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))
 
 
 def figures_of(text):
@@ -329,10 +320,10 @@ def main():
     text, found, cells_file = netlist.cells(folder, "alc_bench")
     p = lambda name: os.path.join(folder, name)
     f = F_SPEC
-    clock = {"start": cpu_seconds()}
+    clock = {"start": netlist.cpu_seconds()}
 
     def mark(name):
-        clock[name] = cpu_seconds()
+        clock[name] = netlist.cpu_seconds()
 
     # 1. tia_alc alone
     blk = block_figures(folder, text)
@@ -346,7 +337,7 @@ def main():
 
     # 2. the operating point, VCTL at VPRE; later decks start from it by node sets
     op_deck = netlist.top_deck(root, header, cells_file, found,
-                               f"op\nset numdgt=12\nprint all > {p('op_nodes.txt')}", lines=sources(u_min))
+                               spice.op_control(p("op_nodes.txt")), lines=sources(u_min))
     netlist.run_ngspice(folder, "op", op_deck)
     nodes = spice.operating_point(p("op_nodes.txt"))
     held = spice.source_nodes(op_deck)
@@ -358,7 +349,7 @@ def main():
     coarse_u = [u_min + COARSE_STEP * k for k in range(steps + 1) if u_min + COARSE_STEP * k < u_max - COARSE_STEP] + [u_max]
     netlist.run_ngspice(folder, "coarse", netlist.top_deck(root, header, cells_file, found,
                                                            coarse_control(folder, coarse_u, f),
-                                                           lines=sources(u_min) + RSHUNT + start(held)))
+                                                           lines=sources(u_min) + netlist.RSHUNT + start(held)))
     rows = []
     for k in range(len(coarse_u)):
         freq, (zt, zin, zv2) = spice.complex_table(p(f"coarse_{k}.txt"), 3)
@@ -381,7 +372,7 @@ def main():
     netlist.run_ngspice(folder, "forced", netlist.top_deck(root, header, cells_file, found,
                                                            forced_control(folder, forced_u, f, RX_DESIGN, cycles),
                                                            lines=sources(u_min) + "\n" + drive_source(a_first, f, RX_DESIGN)
-                                                           + RSHUNT + start(held)))
+                                                           + netlist.RSHUNT + start(held)))
     runs, corrections = [], []
     for k, u in enumerate(forced_u):
         freq3, zt3, zv23 = spot_row(p(f"forced_in3_{k}.txt"), p(f"forced_in_{k}.txt"))
@@ -525,7 +516,7 @@ def main():
     }
     with open(p(f"alc_{corner}.json"), "w") as out:
         json.dump(record, out, indent=1)
-    say(f"{cpu_seconds():.1f} s of CPU, this process and its ngspice runs")
+    say(f"{netlist.cpu_seconds():.1f} s of CPU, this process and its ngspice runs")
 
 if __name__ == "__main__":
     try:

@@ -38,7 +38,6 @@ non-zero.
 import json
 import math
 import os
-import resource
 import sys
 
 # One BLAS thread: the fits are small, and a pool of threads only burns CPU time waiting (on import
@@ -74,12 +73,6 @@ OFFSETS = {"1k": 1e3, "1m": 1e6}
 
 def sources():
     return "iin 0 ELIN dc 0 ac 1\niout 0 ELOUT dc 0 ac 0"
-
-
-def op_control(folder):
-    return f"""op
-set numdgt=12
-print all > {os.path.join(folder, 'op_nodes.txt')}"""
 
 
 def ac_control(folder):
@@ -192,11 +185,10 @@ def main():
 
     # 1. the operating point, once; the later decks start from it by node sets (KLU's leave out the
     # nodes that a source ties to ground)
-    # (every node 1 pS to ground in this deck alone: with the planted fault preamp_load_half the operating
-    # point at ss_cold_highrc failed, timestep too small, once tia_alc's integrator node XI sat behind RZ
-    # on nA currents; 1 pA at 1 V, and the later decks only start from its node voltages)
-    op_deck = netlist.top_deck(root, header, cells_file, found, op_control(folder),
-                               lines=sources() + "\n.options rshunt=1e12")
+    # (netlist.RSHUNT in this deck alone: with the planted fault preamp_load_half the operating point at
+    # ss_cold_highrc failed, timestep too small; the later decks only start from its node voltages)
+    op_deck = netlist.top_deck(root, header, cells_file, found, spice.op_control(p("op_nodes.txt")),
+                               lines=sources() + netlist.RSHUNT)
     netlist.run_ngspice(folder, "op", op_deck)
     nodes = spice.operating_point(p("op_nodes.txt"))
     held = spice.source_nodes(op_deck)
@@ -315,8 +307,7 @@ def main():
     }
     with open(p(f"model_{corner}.json"), "w") as out:
         json.dump(record, out, indent=1)
-    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-               for field in ("ru_utime", "ru_stime"))
+    used = netlist.cpu_seconds()
     print(f"model: {used:.1f} s of CPU, this process and its ngspice runs", file=sys.stderr)
 
 

@@ -46,6 +46,14 @@ def real_table(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+def op_control(path):
+    """The control lines of an operating point whose node voltages operating_point(path) reads, at 12
+    digits (the node sets of the later decks start from them)."""
+    return f"""op
+set numdgt=12
+print all > {path}"""
+
+
 def operating_point(path):
     """The node voltages of a 'print all > file' listing of an op plot, as {node: volts}. Branch
     currents and device-internal quantities (names with '#') are left out."""

@@ -1848,7 +1848,8 @@ coarse pass took 10 s a corner before the 1 pS shunts (below) were added, not is
   at ss_hot_lowrc, where the rhigh's sheet is low).
 - **The coarse pass's operating point failed at ff_cold_lowrc** (VCTL forced to 0.8 V, timestep too
   small in the transient operating point) once XI sat behind RZ. Fix: every node 1 pS to ground in the
-  whole-IP decks at forced VCTL (RSHUNT in model/alc_bench.py), 1 pA at 1 V.
+  whole-IP decks at forced VCTL, 1 pA at 1 V (RSHUNT; since the review after run S15 it lives in
+  benches/netlist.py, shared with the model bench's operating point).
 - **Open.** The set amplitude spans 77-105 mV of V2 over the corners (it tracks I_M x rppd over the
   detector's gain). The capacitance on V2 meets its 1.5 fF at ss_cold_highrc with no margin (1.50 fF).
   Mismatch of tia_alc not run. VCTL's top is the outputs' swing (1.06-1.31 V), no clamp near 1.0 V.
