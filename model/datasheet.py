@@ -453,11 +453,12 @@ def alc_excused(rows, re_margin_400k, logs=None):
     return out
 
 
-def clamp_values(rows, values, excused, logs):
+def clamp_values(rows, values, excused, logs, dead):
     """values with the figures of the rows that a clamp excuses somewhere added from the alc bench's
     logs at their other corners, for a row that values.csv does not hold at all: signoff writes no
     value of a row one of whose runs printed nothing (the loop on its clamp), so the figures printed at
-    its other corners stand in the bench's log alone. Each added Value says so (netlist 'alc log')."""
+    its other corners stand in the bench's log alone. Each added Value says so (netlist 'alc log').
+    dead: not_starting's corners; an excused corner outside them is one that a clamp excuses."""
     held = {v.row for v in values}
     added = list(values)
     for rx, suffix in ALC_SUFFIX.items():
@@ -465,7 +466,7 @@ def clamp_values(rows, values, excused, logs):
             row = next((r for r in rows if r.name == name), None)
             if row is None or fig not in CLAMP_FREE or name in held:
                 continue
-            if not any("clamp" in why for why in excused.get(name, {}).values()):
+            if all(c in dead for c in excused.get(name, {})):
                 continue
             for c in row.corners:
                 if c in excused.get(name, {}):
@@ -781,6 +782,7 @@ def build(args):
         if lacks:
             raise ModelError(f"{records[c]['folder']}: the record has no figure {', '.join(lacks)}")
     re_400k = {c: records[c]["figures"]["re_margin_400k"] for c in CORNERS}
+    dead_400k = not_starting(re_400k)
     logs = alc_logs(run) if alc_on else {}
     excused = alc_excused(rows, re_400k, logs) if alc_on else {}
     margins = {c: margin_curve(records[c]) for c in CORNERS}
@@ -793,7 +795,7 @@ def build(args):
 
     # 2. every row: its worst figure at its own corners
     if alc_on:
-        values = clamp_values(rows, values, excused, logs)
+        values = clamp_values(rows, values, excused, logs, dead_400k)
     try:
         found_of, absent, incomplete = runfolder.collect(rows, values, args.partial, excused)
     except ModelError as err:
@@ -805,8 +807,9 @@ def build(args):
         expected = len(row.expected()) - len(waived)
         no_corner = "no_corners" in benches.get(row.bench, {})
         limit = row.limit_text() + (f" {row.unit}" if row.unit else "")
-        starts_not = [c for c, why in waived.items() if "does not start" in why]
-        clamp = [c for c in waived if c not in starts_not]
+        # an excused corner either does not start (not_starting) or rests on a clamp (alc_excused)
+        starts_not = [c for c in waived if c in dead_400k]
+        clamp = [c for c in waived if c not in dead_400k]
         dead = (f"; does not start at {', '.join(starts_not)}" if starts_not else "") + \
                (f"; on its clamp at {', '.join(clamp)}" if clamp else "")
         if not found:
