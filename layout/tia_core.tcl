@@ -351,7 +351,7 @@ set xC3 [expr {$cur(p) - 1.0}]
 # servo's integrator, 6400 um2 as 9 devices: the kit's MIM stops at 5625 um2) under the rest.
 mim CF3 [expr {$xm0 + 17.0}] 27.76 24 2 VB2 VSSA [expr {$xm0 + 21.0}] 0
 mim C1 [expr {$xm0 + 87.38}] 20 20 1 V1 A [expr {$xm0 + 91.38}] [expr {$xm0 + 97.98}]
-mim CF [expr {$xm0 + 109.38}] 24 24 1 TZ VSSA [expr {$xm0 + 131.58}] 0
+mim CF [expr {$xm0 + 109.38}] 24 12 1 TZ VSSA [expr {$xm0 + 131.58}] 0
 mim CS [expr {$xm0 + 135.38}] 26.665 26.67 9 VS VSSA [expr {$xm0 + 169.58}] 0
 
 set xR [expr {max($cur(n), $cur(p)) + 1.0}]

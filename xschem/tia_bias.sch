@@ -7,14 +7,14 @@ E {}
 T {tia_bias: trimmed master current and seven cascoded current sinks} -760 0 0 0 0.4 0.4 {}
 T {Bias: IREF 50 uA into the NMOS cascode diode MRC over MR0. I_M = 50 uA x (0.64 + 0.04 C + 0.005 F) from
 a fixed leg and 15 + 15 thermometer unit legs, each leg with its own switch, summed through MCS
-into MPM; MPC turns I_M into the output reference MO0/MOC; seven cascoded sinks IPA1..IBF2 and IAL copy it 1:1.
+into MPM; MPC turns I_M into the output reference MO0/MOC; seven cascoded sinks IPA1..IBF2 and IAL copy it 1:1, ICH1 1.2:1.
 Trim legs are built of one 0.5 x 2 um unit; the output mirror is wide-swing, its cascodes biased by VCN from MB.
 MC[14:0], MSC[14:0], MF[14:0], MSF[14:0] are bus instances of 15 legs each (netlisted XMC[14] .. XMC[0]).} -760 50 0 0 0.2 0.2 {}
 T {cascode bias} -460 240 0 0 0.3 0.3 {}
 T {reference} 60 240 0 0 0.3 0.3 {}
 T {trim DAC: fixed, coarse and fine legs} 380 240 0 0 0.3 0.3 {}
 T {sum and output reference} 1300 240 0 0 0.3 0.3 {}
-T {cascoded sinks, 1:1 copies of I_M (IAL: the amplitude loop)} 1760 240 0 0 0.3 0.3 {}
+T {cascoded sinks, copies of I_M (1:1, ICH1 1.2:1; IAL: the amplitude loop)} 1760 240 0 0 0.3 0.3 {}
 T {trim code from tia_ctrl
 (thermometer; CTH coarse,
 FTH fine)} -760 330 0 0 0.2 0.2 {}
@@ -257,8 +257,8 @@ N 2140 670 2140 700 {}
 T {MOC_IPA2 cascode: sink
 holds from 0.35 V to VDDA} 2190 575 0 0 0.15 0.15 {}
 T {MO_IPA2 1:1 copy of I_M} 2180 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 530 0 0 {name=MOC_ICH1 l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 670 0 0 {name=MO_ICH1 l=2u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 530 0 0 {name=MOC_ICH1 l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 670 0 0 {name=MO_ICH1 l=2u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 420 2420 500 {}
 N 2420 560 2420 640 {}
 C {devices/lab_wire.sym} 2420 590 0 0 {name=l20 lab=Y_ICH1}
@@ -270,7 +270,9 @@ N 2420 670 2440 670 {}
 N 2440 670 2440 700 {}
 T {MOC_ICH1 cascode: sink
 holds from 0.35 V to VDDA} 2490 575 0 0 0.15 0.15 {}
-T {MO_ICH1 1:1 copy of I_M} 2480 640 0 0 0.15 0.15 {}
+T {MO_ICH1 1.2:1 copy of I_M
+(36 fingers against 30):
+a faster Cherry-Hooper} 2480 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 530 0 0 {name=MOC_ICH2 l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 670 0 0 {name=MO_ICH2 l=2u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2720 420 2720 500 {}
@@ -335,7 +337,7 @@ the amplitude loop's bias
 T {wire loads (estimated until the block is drawn)} -460 770 0 0 0.3 0.3 {}
 T {cap_cpara to VSSA on every net: C = 0.1 fF per um of planned route, the route being the half-perimeter of the box around the devices
 the net joins, 2 fF at least; a port gets its in-block part here (tia_top adds the routes between blocks). VSSA itself gets none.
-Planned floor plan (um, x right, y up, about 175 x 60): output columns MO0/MOC and the six MO/MOC copies, 25 wide each, y 0-15;
+Planned floor plan (um, x right, y up, about 175 x 60): output columns MO0/MOC and the six MO/MOC copies, 25 wide each (ICH1's 30), y 0-15;
 NMOS unit array (MR0, MFX interleaved low; MLB at the right edge; MC legs as 4 x 2 groups and MF units in the top rows under
 their switches; unit 0.5/2 um = 2.5 x 1.5) x 0-60, y 15-47; switch row y 47-51; MRC, MCS, MB y 51-54; MPM, MPC, MPB, MPB2 y 54-60.} -460 805 0 0 0.2 0.2 {}
 N -480 700 -480 1000 {}

@@ -39,12 +39,13 @@ N 330 -200 290 -200 {}
 C {devices/lab_pin.sym} 290 -200 0 0 {name=l3 lab=PB1}
 N 370 -170 370 170 {}
 C {devices/lab_wire.sym} 370 -40 0 0 {name=l4 lab=X}
-T {MP1: 24 units, 1.2 mA, the current MG1
-sinks; margin >= 100 mV at ss_hot_lowrc} 470 -260 0 0 0.15 0.15 {}
+T {MP1: 24 units, 1.44 mA, the current MG1
+sinks; margin >= 110 mV at ss_hot_lowrc,
+56 mV at code 1111} 470 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 200 0 0 {name=MG1 l=0.13u w=2u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
 N 370 230 370 400 {}
 N 370 200 370 230 {}
-T {MG1: 24 units, 1.2 mA; gm1 (10-12.7 mS) sets the stage gain.
+T {MG1: 24 units, 1.44 mA; gm1 (11.2-14.1 mS) sets the stage gain.
 No cascode: Vds = X level, so >= 400 mV margin;
 two fingers: less drain C on X} 480 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 520 100 0 0 {name=RX w=0.5u l=6u model=rppd body=VSSA spiceprefix=X b=0 m=1}
@@ -73,13 +74,13 @@ C {devices/lab_wire.sym} 850 5 0 0 {name=l7 lab=TZ}
 T {RZ: 1 square in series with CF: the tee lag
 CF x RZ (same rppd and cmim as its zero, R6)
 bounds the rise of the feedback impedance} 940 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 850 50 0 0 {name=CF w=24u l=24u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 850 50 0 0 {name=CF w=24u l=12u m=1 model=cap_cmim spiceprefix=X}
 N 850 80 850 110 {}
 C {devices/lab_pin.sym} 850 110 0 1 {name=l8 lab=VSSA}
-T {CF: tee middle, about 0.87 pF; 20 um
-gave 1.0 deg less lag for 0.3 dB less
-gain (RF 15+15, RX 10 squares,
-ss_hot_lowrc)} 940 10 0 0 0.15 0.15 {}
+T {CF: tee middle, about 0.44 pF (24 x 12 um);
+at 24 x 24 um its lag moved 3.7 deg with
+the passives at ss, 85 C (bcs to wcs),
+here 2.1 deg with IB1 at 60 uA} 940 10 0 0 0.15 0.15 {}
 N 370 0 800 0 {}
 N 800 0 800 200 {}
 N 800 200 1230 200 {}
@@ -89,13 +90,13 @@ N 1270 -200 1270 -230 {}
 N 1230 -200 1190 -200 {}
 C {devices/lab_pin.sym} 1190 -200 0 0 {name=l9 lab=PB2}
 N 1270 -170 1270 170 {}
-T {MP2: 24 units, 1.2 mA source of MG2,
+T {MP2: 24 units, 1.44 mA source of MG2,
 on its own gate line PB2} 1360 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 200 0 0 {name=MG2 l=0.13u w=2u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X}
 N 1270 230 1270 400 {}
 N 1270 200 1270 230 {}
 N 1270 0 1500 0 {}
-T {MG2: 24 units, 1.2 mA (gm2 10-12.6 mS);
+T {MG2: 24 units, 1.44 mA (gm2 11.5-14.2 mS);
 X = V2 = Vgs(MG2) at DC} 1360 190 0 0 0.15 0.15 {}
 N 1600 -400 3200 -400 {}
 N 1600 400 3200 400 {}
@@ -197,7 +198,7 @@ N -20 850 -60 850 {}
 N -60 850 -60 940 {}
 N -60 940 20 940 {}
 N -250 1000 20 1000 {}
-T {MQB1: PMOS diode for IB1 (50 uA),
+T {MQB1: PMOS diode for IB1 (60 uA, 1.2 x I_M),
 lines PB1 (MP1) and PB2 (MP2)} -250 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 250 1100 0 0 {name=RB1 w=0.5u l=100u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 N 20 1000 250 1000 {}
