@@ -21,6 +21,12 @@ rprobe TAP 0 1e9
 * times faster than Sparse 1.3 (design notes, Benches); the noise bench alone keeps Sparse (KLU
 * breaks .noise).
 .options klu
+* The operating points at ngspice's default reltol (1e-3, in place of the sign-off's 1e-4), as in the
+* zt deck: on the core drawn with the tee's CF at 24 x 12 um, the first point of the DC sense failed
+* every method at ss_cold_highrc at 1e-4 (gmin and source stepping, the transient op). At the four
+* other corners both settings print the same Rt,DC and conversion to every digit (design notes,
+* Crossings, The phase at slow, hot MOS with wcs passives).
+.options reltol=1e-3
 .control
 set num_threads=1
 * both supplies as this run sets them: the sources' values (a crossing may set VDDA and VDDO apart),
