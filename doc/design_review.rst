@@ -5,7 +5,8 @@ Every finding of the reviews of limber-disc, one row each: R1-R9 of the design r
 cases 1 and 2 of the second review of the plan, L1-L6 of the review of the first landing, S1-S5
 of the review of the second stage (Design review of the plan, "Review of the second stage"), N1-N5 of
 the review of the third stage ("Review of the third stage") and T1-T3 of the review of the amplitude
-control's first landing (issue of the amplitude loop, part 7). Each
+control's first landing (issue of the amplitude loop, part 7), and P1, the phase at slow, hot MOS
+with wcs passives (issue of that name). Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench, row or test
 that covers it. Figures come from run S6 (`.ci/run` on a fresh clone of commit a681504, 2026-12-23
 18:16-18:29 UTC, exit 0, SIGNOFF OPEN), on the extracted core, unless another run is named. Severity: high, a binding row or the
@@ -170,4 +171,9 @@ loop's function fails; medium, a figure is wrong or a margin is unseen; low, a d
      - low
      - the notes open with one line per failure: what, cause, fix, section
      - Design notes, "Failures met, one line each"
+   * - P1
+     - Phase at ss, 85 C, rppd and cmim wcs: -22.30 and -22.79 deg
+     - high
+     - Cherry-Hooper at 1.2 x I_M, its CF halved
+     - rows zt_phase_ss_wcs_hot_low and zt_phase_ss_wcs_hot_high; met, -18.20 and -18.10 deg (run S19)
 

@@ -300,7 +300,9 @@ whose lead, about +40 deg at 149.3 MHz, cancels the chain's lags
 the chain lags most (ss_cold_highrc, ff_cold_highrc), high when hot,
 where ss_hot_lowrc has phase to spare and needs gain: +1.5 dB at
 ss_hot_lowrc and 0.5 deg more margin at ss_cold_highrc than the
-rppd (W 0.92 um centres ss_cold_highrc at -18.9 deg with the pre-amp of the T1 repairs)} 2640 1160 0 0 0.15 0.15 {}
+rppd. Hot with wcs passives the lead shrinks too (C2 wcs, MRH hot):
+the Cherry-Hooper's speed holds that crossing (W 0.92 um; ss_cold_highrc
+-14.5 deg, ss at 85 C with wcs passives -18.2 deg)} 2640 1160 0 0 0.15 0.15 {}
 N 2940 300 3020 300 {}
 C {sg13g2_pr/cap_cmim.sym} 3050 300 1 0 {name=C2 w=14e-6 l=14e-6 m=1 model=cap_cmim spiceprefix=X}
 N 3080 300 3120 300 {}

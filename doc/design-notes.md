@@ -108,6 +108,7 @@ Amplitude control (the gain control in tia_buf, the leaf tia_alc):
 - A coarse pass of 9 points put the 400 kOhm brackets 0.18 V apart; the knee of Re{Z_T}(u); 50 mV steps over 0.6 V.
 - The drive's first cycle reads up to 0.13 dB high at 25 % a cycle; the growing sine's image leaks into a one-cycle window; printed per forced value, open.
 - The envelope bench costs 150-200 s a corner against 60; alcblk run inside it (21-27 s), the coarse pass (28-43 s), six drives (55-75 s) and the noise decks (26-58 s); open, and the sign-off's CPU over 60 core-minutes with it (tia_alc, second pass).
+- The envelope loop's crossover at Rx 400 kOhm rose from 4.75 to 5.01 kHz at ff_cold_highrc with the faster Cherry-Hooper (run S17); dRe{Z_T}/dVCTL at the equilibrium -1414 to -1494 kOhm/V; CF = CI, CF/(CF + CI) 0.5 (4.70 kHz; Crossings, The phase at slow, hot MOS with wcs passives).
 
 Bias (tia_bias):
 - The reference cascode in triode; legs in weak inversion; a plain NMOS cascode diode.
@@ -171,6 +172,7 @@ Benches:
 - The sweep's 149.3 MHz point not on its grid; ngspice spreads a decade to its stop; both ends on the grid.
 - The startup transient's operating point failed at ss_cold_highrc, code 1111; a second op at DC supplies before a ramp from 0 V; tran uic, a power-up from rest.
 - Benches solved operating points they did not use; one parse each.
+- The testmode bench's DC sense failed every method at ss_cold_highrc on the core drawn with CF at 24 x 12 um (run S17); numerical, the extraction's node order (the same circuit edited into the older extraction solved); reltol 1e-3 as in zt, the same figures at the other corners (Crossings, The phase at slow, hot MOS with wcs passives).
 
 Model:
 - 3 zeros and 5 poles cannot fit the extracted chain; couplings, servos and the upper skirt; 13-14 poles chosen by the residual.
@@ -199,6 +201,8 @@ Crossings and attempts at missed limits:
 - rin_positive_ss_cold_high -4.65 ohm at 794 MHz; the 2 nH supply-pin loop resonating with the VDDA decoupling, VSSA's bounce fed back to the input; the decoupling's rppd at 12.3 ohm (met, +18 ohm).
 - feedthrough 2.84 with 2 fF; a chain of 106 dBOhm cannot hold it near -90 deg; three attempts recorded, unmet.
 - The start state at 400 kOhm, margin 0.58 at ss_hot_lowrc; the lead that re-centres the cold corners' phase costs about 5 dB; MRH, a triode PMOS lead that follows the lags (+1.5 dB), after two buffer attempts on the Bode line; unmet after three attempts.
+- zt_phase_ss_wcs_hot_low/high -22.30/-22.79 deg (ss, rppd and cmim wcs, 85 C); from bcs to wcs passives the pre-amp's and the Cherry-Hooper's load poles lag 7.8 deg more and the buffer gate's lead shrinks (cmim wcs, MRH hot); the Cherry-Hooper at 1.2 x I_M and the tee's CF halved (met, -18.20/-18.10 deg; Crossings, The phase at slow, hot MOS with wcs passives).
+- Re-centring the buffer's gate lead (MRH wider, C2 smaller, CS, RL, a finite CGF, an rppd beside MRH) cost about 0.2 dB at tt a degree, and tt had 0.08 dB before the 400 kOhm start state stops starting there; not taken (same section).
 
 
 ## Pre-amplifier (tia_preamp)
@@ -933,6 +937,84 @@ each kept as a row at its crossing in signoff/tia.toml and listed in the pending
   finding stands until a bench shows it harmless. Met since by the over-damped VDDA decoupling, and the loop with C0 and
   a bond wire ruled out (Attempts at missed limits).
 
+### The phase at slow, hot MOS with wcs passives (rows zt_phase_ss_wcs_hot_low, zt_phase_ss_wcs_hot_high)
+
+**The finding.** The locked corners pair slow, hot MOS with bcs passives only, and the crossings above
+ran wcs passives hot with ff MOS alone. At ss_cold_highrc moved to 85 C (ss MOS, rppd and cmim wcs)
+the phase row missed: -22.30 deg at VDDA = VDDO = 1.08 V and -22.79 deg at 1.32 V (112.09 and 115.18
+dBOhm; `signoff sim signoff/tia.toml zt --samples 0` on commit 966a641 with the two rows added),
+-23.52 deg at the split 1.08/1.32 V. A copy of the zt deck that prints V1, V2, the buffer's gate G and
+AOUT (a scratch deck, not a project bench) gives each stage's phase at 149.3 MHz:
+
+| Case | pre-amp V1/I | Cherry-Hooper V2/V1 | gate G/V2 | buffer AOUT/G | TG_out | Z_T |
+|---|---|---|---|---|---|---|
+| ss_hot_lowrc (bcs) | 180 - 30.1 | -10.9 | +35.9 | -180 - 5.5 | -1.2 | -11.86 deg, 108.46 dBOhm |
+| ss, wcs, 85 C, 1.08 V | 180 - 34.2 | -14.6 | +34.3 | -180 - 6.4 | -1.3 | -22.30 deg, 112.09 dBOhm |
+| the same, mended | 180 - 33.9 | -10.8 | +34.3 | -180 - 6.4 | -1.3 | -18.20 deg, 111.80 dBOhm |
+
+From bcs to wcs passives the pre-amp's V1 pole (R1 x C_V1) and the Cherry-Hooper's load lag 7.8 deg
+more, and the gate's lead, a high-pass of C2 (cmim) into MRH, shrinks by 1.6 deg: an rppd x cmim
+high-pass loses lead whenever R or C grows, and MRH grows hot. MRH's premise, that the hot corners
+have phase to spare, holds with bcs passives only.
+
+**A second bound at tt.** In the start state Re{Z_T}/Rtot at Rx 400 kOhm was 1.0095 at tt (alc bench):
+a change that cost Re{Z_T} at tt more than 0.08 dB would stop the 400 kOhm start there, and with it the
+rows alc_compression_400k and alc_overshoot_400k, met at tt.
+
+**Measured on scratch edits** (zt at the five corners and six crossings through `signoff sim`, the
+leaves' generated netlists or the extraction edited in a copy of the tree; figures at ss, wcs, 85 C,
+1.08 V against tt's Re{Z_T}):
+
+| Change | phase there | tt Re{Z_T} | ss_hot_lowrc | note |
+|---|---|---|---|---|
+| MRH 0.92 -> 1.0 um | +1.43 deg | -0.28 dB | -0.29 dB | 1.2 um: -17.7 deg for -1.0 dB at tt |
+| C2 14 -> 13 um | +2.78 | -0.53 | -0.59 | |
+| CS 96 -> 86 um; 120 um | +0.79; -2.7 | -0.5; +0.8 | -0.51; +0.90 | CS sits at its lead's maximum |
+| RL 12 -> 14 um | -0.61 | +0.18 | +0.23 | |
+| CGF 57 -> 30 um (GF no AC ground) | -3.0 | -0.55 | -0.36 | the spread 19 deg (24 before), at less lead |
+| MRH 0.6 um beside 16 um of rppd | +1.08 | -0.13 | -0.69 | the lead moves to bcs |
+| M1 24 -> 20 um | +4.9 | -0.51 | -2.06 | |
+| CF 24 x 24 -> 20 x 20 um (core) | +1.66 | -0.16 | -0.27 | |
+| IPA1 1.1 x I_M (pre-amp's M1) | +1.37 | -0.02 | -0.09 | M1 43 mV at code 1111; an operating point failed at ss_cold_highrc |
+| ICH1 1.2 x I_M (Cherry-Hooper) | +1.38 | +0.46 | +0.12 | 1.33 x: MP1 27 mV at code 1111 |
+
+Every re-centring of the buffer's lead trades about 0.2 dB at tt a degree, which the 400 kOhm bound
+does not allow. A faster Cherry-Hooper buys lead and gain together, bounded by its MP1's headroom at
+code 1111; a smaller CF takes less of the tee's RZ x CF lag and less of its spread with the passives.
+
+**Adopted (attempt 1, met):** ICH1 at 1.2 x I_M (tia_bias: MO_ICH1 36 fingers, MOC_ICH1 24), the
+Cherry-Hooper's sub-stages at 1.44 mA (gm 11.2-14.2 mS); CF at 24 x 12 um (about 0.44 pF), in the
+schematic and the drawn core (extraction matched, area unchanged). The Cherry-Hooper's phase spread
+from bcs to wcs passives at ss, 85 C falls from 3.7 to 2.1 deg. MRH, C2 and the rest of the buffer stay.
+Figures of run S19 (Runs, below): phase at the crossing -18.20 deg (1.08 V) and -18.10 deg (1.32 V); the split
+supplies there -19.34 (VDDA 1.08, VDDO 1.32) and -16.79 deg (1.32/1.08; `signoff sim ... zt` on the
+working tree after 3c27321, the split cases not kept as rows); the five corners -14.54 to +5.16 deg,
+Z_T 108.01 dBOhm at ss_hot_lowrc (mismatch 107.34 least), headroom 53.2 mV (MP1 of the Cherry-Hooper
+55.9 mV at ss_hot_lowrc, code 1111), Re{Zin} 129.5 Ohm at most, Re{Z_T}/Rtot at 400 kOhm at tt 1.0048.
+
+**Two things it moved.**
+- The testmode bench's DC sense then failed every method (gmin and source stepping, the transient op)
+  at ss_cold_highrc in run S17 (`.ci/run` on a fresh clone of 3c27321, 21:42-21:58 UTC, exit 2, the
+  only error). The circuit's DC is the one that the edited older extraction solved; the new
+  extraction orders its nodes otherwise. The deck now solves its operating points at reltol 1e-3, as
+  the zt deck does; at the four other corners both settings print Rt,DC and the conversion to every
+  digit (`signoff sim signoff/tia.toml testmode`, five corners, before and after).
+- The envelope loop's crossover at Rx 400 kOhm at ff_cold_highrc rose from 4.75 to 5.01 kHz (run S17),
+  over the rows' top of 5 kHz: dRe{Z_T}/dVCTL at the 400 kOhm equilibrium went from -1414 to -1494
+  kOhm/V. CF/(CF + CI) went from 0.55 to 0.5, CF = CI = 3.22 pF with the sum kept (and with it the fast
+  attack's zero): 4.82 kHz at 0.52, 4.70 at 0.5 (`signoff sim signoff/tia.toml alc`, five corners).
+
+**Runs.** S17: `.ci/run` on a fresh clone of commit 3c27321 (2026-12-24 21:42-21:58 UTC, exit 2),
+the testmode failure above its only error. S18, on commit 611a4b1, was stopped by hand before its end
+once S17's alc figures showed the crossover over 5 kHz; no figure is taken from it. S19: `.ci/run` on a
+fresh clone of commit 4b89de1 with an empty HOME (22:22-22:40 UTC, exit 0): SIGNOFF PASS for the core,
+SIGNOFF OPEN for the IP with the six rows of the pending list as its only misses, the five planted
+faults of the IP caught; 17.4 min wall, 67.7 core-minutes of user time. `make oscillate` on commit
+4b89de1 (22:23-22:38 UTC, 14.3 CPU-minutes): loop-gain error -0.159, -0.083 against the envelope model,
++11.1 ppm against the model's +14.4 ppm (README, Results).
+
+**CPU.** The two rows add two zt runs at one point each, about 3 s of CPU together.
+
 ## Attempts at missed limits
 
 ### Feedthrough loop with 2 fF (project row feedthrough, at most 0.5)
@@ -984,7 +1066,8 @@ scratch edit of the buffer's generated netlist unless taken. The starting point 
   -19.7 deg, ff_cold_lowrc -0.7): the rppd x cmim lead of the buffer's gate falls where R and C are high,
   exactly where the lags grow (review R6), and the cold corners lag most. MRH, a triode PMOS (0.88/0.13 um,
   gate on VSSO) in place of the rppd RH, has a resistance that follows mobility: low when cold (more lead
-  where the chain lags most), high when hot (more gain at ss_hot_lowrc, which has phase to spare). At
+  where the chain lags most), high when hot (more gain at ss_hot_lowrc, which has phase to spare; with bcs passives only, as the
+  crossing at ss, wcs, 85 C showed later: Crossings, The phase at slow, hot MOS with wcs passives). At
   W 1 um: ss_hot_lowrc 108.35 dBOhm at -9.8 deg, ss_cold_highrc -17.01 deg; at 0.8 um: 109.07 dBOhm but
   -20.80 deg; at 0.88 um (taken, commit 3136497): tt 112.88 dBOhm -12.17 deg, ss_hot_lowrc 108.78 -12.26,
   ss_cold_highrc 114.20 -19.19, ff_cold_highrc 114.76 -10.95, ff_cold_lowrc 111.11 +1.26: +1.5 dB at the
