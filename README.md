@@ -37,9 +37,10 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 
 ## Results
 
-All figures below come from **run S19**: `.ci/run` on a fresh clone of commit 4b89de1 with an empty
-HOME and ../shared beside it (2026-12-24, 22:22-22:40 UTC, exit 0, 17.4 min wall, 67.7 core-minutes of
-user time and 1.3 of system time). Its verdicts are SIGNOFF PASS for the drawn core (signoff/core.toml)
+All figures below come from **run S21**: `.ci/run` on a fresh clone of commit 92803f6 with an empty
+HOME and ../shared beside it (2026-12-24, 23:39-23:53 UTC, exit 0, 14.2 min wall, 55.6 core-minutes of
+user time and 1.8 of system time); run S19, on commit 4b89de1 with the same circuits and benches,
+printed the same figures on another machine. Its verdicts are SIGNOFF PASS for the drawn core (signoff/core.toml)
 and SIGNOFF OPEN for the IP (signoff/tia.toml): every miss stands in `signoff/pending`, and the five
 planted faults of the IP and the core's one are caught. Every analog bench simulates the core's
 capacitance-only extraction (**extracted** below) beside the other leaves' schematics with estimated
@@ -111,6 +112,10 @@ fitted cycles, where the envelope model's own rate is -4,687 /s; against the mod
 amplitude of the run, the transistor loop's gain is 0.083 of Rtot (0.7 dB) lower. The frequency
 offset is +11.1 ppm against the model's pulling of +14.4 ppm (-3.3 ppm). The 0.083 is open (design
 notes, Amplitude control, Runs of the second pass).
+
+The sign-off's CPU time, 55.6 core-minutes of user time for the whole `.ci/run` in run S21, is within the
+60 that the plan allows; the envelope bench takes 62-82 s a corner of it (design notes, Crossings, The
+phase at slow, hot MOS with wcs passives).
 
 ## Tools the project needs
 

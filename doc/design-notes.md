@@ -1011,9 +1011,20 @@ fresh clone of commit 4b89de1 with an empty HOME (22:22-22:40 UTC, exit 0): SIGN
 SIGNOFF OPEN for the IP with the six rows of the pending list as its only misses, the five planted
 faults of the IP caught; 17.4 min wall, 67.7 core-minutes of user time. `make oscillate` on commit
 4b89de1 (22:23-22:38 UTC, 14.3 CPU-minutes): loop-gain error -0.159, -0.083 against the envelope model,
-+11.1 ppm against the model's +14.4 ppm (README, Results).
++11.1 ppm against the model's +14.4 ppm (README, Results). S19's 67.7 core-minutes are over the 60
+of the plan; it shared a two-core machine with `make oscillate`. On the next machine (8 cores seen by
+nproc) two runs, one after the other: S20, `.ci/run` on a fresh clone of commit 966a641, the tree
+before the rows and the mend (2026-12-24 23:18-23:32 UTC, exit 0, 13.8 min wall, 52.8 core-minutes of
+user time, 1.7 of system time; verdicts as in run S13), and S21, `.ci/run` on a fresh clone of commit
+92803f6 (23:39-23:53 UTC, exit 0, 14.2 min wall, 55.6 and 1.8 core-minutes; the same verdicts and
+figures as S19, the datasheet generated from its folder).
 
-**CPU.** The two rows add two zt runs at one point each, about 3 s of CPU together.
+**CPU.** The two rows add two zt runs at one point each, about 3 s of CPU together. S21 against S20:
++165 s (+2.8 core-minutes) of user time in all. The two benches that print their CPU: alc 370.8 s for
+the five corners against 341.5 (61.5-82.2 s a corner against 58.9-76.8), most of it in its run of
+tia_alc alone (alcblk 16.0-26.2 s against 15.6-17.2; tia_alc's CF and CI changed), and model 146.9 s
+against 126.9; the planted fault's alc runs 370 s against 375. The other benches print no CPU of their
+own, and the rest of the difference was not split among them.
 
 ## Attempts at missed limits
 
