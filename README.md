@@ -40,7 +40,7 @@ Cherry-Hooper stage is two inverting sub-stages (+); the buffer inverts (−): Z
 All figures below come from **run S21**: `.ci/run` on a fresh clone of commit 92803f6 with an empty
 HOME and ../shared beside it (2026-12-24, 23:39-23:53 UTC, exit 0, 14.2 min wall, 55.6 core-minutes of
 user time and 1.8 of system time); run S19, on commit 4b89de1 with the same circuits and benches,
-printed the same figures on another machine. Its verdicts are SIGNOFF PASS for the drawn core (signoff/core.toml)
+printed the same figures on another machine. S21's verdicts are SIGNOFF PASS for the drawn core (signoff/core.toml)
 and SIGNOFF OPEN for the IP (signoff/tia.toml): every miss stands in `signoff/pending`, and the five
 planted faults of the IP and the core's one are caught. Every analog bench simulates the core's
 capacitance-only extraction (**extracted** below) beside the other leaves' schematics with estimated
